@@ -1,0 +1,57 @@
+* gdelay: group delay at half the corner, 0 dB boost against full boost
+.include cells.inc
+.include channel.inc
+.option method=gear reltol=1e-4 itl1=400
+
+.control
+.include trim_search.inc
+
+* delay at 0 dB boost, both ranges
+alter vrg dc = 0
+ac lin 201 4meg 6meg
+let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
+meas ac delay0_wide find delay at=5meg
+set delay0_wide_s = $&delay0_wide
+alter vrg dc = $&vsup
+ac lin 201 1meg 1.5meg
+let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
+meas ac delay0_narrow find delay at=1.25meg
+set delay0_narrow_s = $&delay0_narrow
+
+* set BOOST to 15
+.include boost_full.inc
+
+* delay at full boost, both ranges
+alter vrg dc = 0
+ac lin 201 4meg 6meg
+let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
+meas ac delay15_wide find delay at=5meg
+let change_wide_pct = 100*abs(delay15_wide/$delay0_wide_s - 1)
+print change_wide_pct
+set change_wide = $&change_wide_pct
+alter vrg dc = $&vsup
+ac lin 201 1meg 1.5meg
+let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
+meas ac delay15_narrow find delay at=1.25meg
+let change_narrow_pct = 100*abs(delay15_narrow/$delay0_narrow_s - 1)
+print change_narrow_pct
+
+* repeat the wide change with the bridge held at +37.5 mV
+alter vrg dc = 0
+alter vsigp dc = 0.01875
+alter vsign dc = 0.01875
+ac lin 201 4meg 6meg
+let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
+meas ac delay15_held find delay at=5meg
+set delay15_held_s = $&delay15_held
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+ac lin 201 4meg 6meg
+let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
+meas ac delay0_held find delay at=5meg
+let change_wide_held_pct = 100*abs($delay15_held_s/delay0_held - 1)
+print change_wide_held_pct
+.endc
+.end

@@ -1,0 +1,104 @@
+* stability: phase margin of every feedback loop, both ranges
+* Each loop's return ratio follows from Blackman's formula at its node:
+* T = Zdead/Zloop - 1, where Zdead is the common-mode impedance with the
+* loop's control node held by a 1 F capacitor and Zloop the normal one.
+.include cells.inc
+.include channel.inc
+.option method=gear reltol=1e-4 itl1=400
+
+* common-mode current injection, off until a loop is measured
+IV1P 0 xdut.xcore.v1p dc 0 ac 0
+IV1N 0 xdut.xcore.v1n dc 0 ac 0
+IV2P 0 xdut.xcore.v2p dc 0 ac 0
+IV2N 0 xdut.xcore.v2n dc 0 ac 0
+IV3P 0 outp dc 0 ac 0
+IV3N 0 outn dc 0 ac 0
+IPAP 0 xdut.vinp dc 0 ac 0
+IPAN 0 xdut.vinn dc 0 ac 0
+
+* loop holders, open until a loop is measured
+CHOLD1 xdut.xcore.ctn1 0 1e-18
+CHOLD2 xdut.xcore.ctn2 0 1e-18
+CHOLD3 xdut.xcore.ctn3 0 1e-18
+CHOLD4 xdut.xcore.ctp3 0 1e-18
+CHOLD5 xdut.xpreamp.cmo 0 1e-18
+
+.control
+.include trim_search.inc
+set pm_least = 180
+set pm_list = ( )
+alter vsigp acmag = 0
+alter vsign acmag = 0
+
+foreach range 0 1
+  let range_volts = vsup*$range
+  alter vrg dc = $&range_volts
+  foreach loop 1 2 3 4
+
+    * pick the injection and the holder: CMFB at V1, V2, V3, then the preamp
+    if $loop = 1
+      set inject = ( iv1p iv1n )
+      set holders = ( chold1 )
+      set node_p = xdut.xcore.v1p
+      set node_n = xdut.xcore.v1n
+    end
+    if $loop = 2
+      set inject = ( iv2p iv2n )
+      set holders = ( chold2 )
+      set node_p = xdut.xcore.v2p
+      set node_n = xdut.xcore.v2n
+    end
+    if $loop = 3
+      set inject = ( iv3p iv3n )
+      set holders = ( chold3 chold4 )
+      set node_p = outp
+      set node_n = outn
+    end
+    if $loop = 4
+      set inject = ( ipap ipan )
+      set holders = ( chold5 )
+      set node_p = xdut.vinp
+      set node_n = xdut.vinn
+    end
+    foreach source $inject
+      alter $source acmag = 1
+    end
+
+    * impedance with the loop working
+    ac dec 20 10k 1g
+    let zloop = (v($node_p) + v($node_n))/4
+    set plot_loop = $curplot
+
+    * impedance with the loop held
+    foreach holder $holders
+      alter $holder = 1
+    end
+    ac dec 20 10k 1g
+    let zdead = (v($node_p) + v($node_n))/4
+    let ratio = zdead/{$plot_loop}.zloop - 1
+    let ratio_mag = mag(ratio)
+    let ratio_phase = 180/pi*cph(ratio)
+    let ugf = 0
+    meas ac ugf when ratio_mag=1 fall=last
+    meas ac phase_at_ugf find ratio_phase at=$&ugf
+    let pm = 180 + phase_at_ugf
+    while pm > 180
+      let pm = pm - 360
+    end
+    echo loop $loop range $range ugf $&ugf margin $&pm
+    if pm < $pm_least
+      set pm_least = $&pm
+    end
+
+    * restore
+    foreach holder $holders
+      alter $holder = 1e-18
+    end
+    foreach source $inject
+      alter $source acmag = 0
+    end
+  end
+end
+echo pm_min_deg = $pm_least
+.endc
+.end

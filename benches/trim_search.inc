@@ -1,0 +1,72 @@
+* trim search
+* Sweeps TRIM over its eight codes in both ranges at 0 dB boost and keeps
+* the code whose worse corner error is least, then leaves it applied.
+* The pins are moved with alter, not alterparam and reset, so that each
+* operating point starts from the last one; results go into shell
+* variables, because each analysis opens a new plot.
+set trim_best = 0
+set trim_least = 1e9
+let trim_code = 0
+while trim_code < 8
+
+  * apply the code
+  let trim_bit = trim_code - 2*floor(trim_code/2)
+  let trim_volts = vsup*trim_bit
+  alter vt0 dc = $&trim_volts
+  let trim_bit = floor(trim_code/2) - 2*floor(trim_code/4)
+  let trim_volts = vsup*trim_bit
+  alter vt1 dc = $&trim_volts
+  let trim_bit = floor(trim_code/4)
+  let trim_volts = vsup*trim_bit
+  alter vt2 dc = $&trim_volts
+
+  * measure the wide corner
+  alter vrg dc = 0
+  ac dec 30 100k 100meg
+  let trim_gain = vdb(outp,outn)
+  meas ac trim_low find trim_gain at=200k
+  let trim_level = trim_low - 3
+  let trim_wide = 0
+  meas ac trim_wide when trim_gain=$&trim_level fall=1
+  set trim_wide_hz = $&trim_wide
+
+  * measure the narrow corner
+  alter vrg dc = $&vsup
+  ac dec 30 100k 100meg
+  let trim_gain = vdb(outp,outn)
+  meas ac trim_low find trim_gain at=100k
+  let trim_level = trim_low - 3
+  let trim_narrow = 0
+  meas ac trim_narrow when trim_gain=$&trim_level fall=1
+
+  * keep the best code
+  let trim_error_wide = 100*($trim_wide_hz/10e6 - 1)
+  let trim_error_narrow = 100*(trim_narrow/2.5e6 - 1)
+  let trim_worse = abs(trim_error_wide)
+  if abs(trim_error_narrow) > trim_worse
+    let trim_worse = abs(trim_error_narrow)
+  end
+  echo trim code $&trim_code wide $trim_wide_hz narrow $&trim_narrow
+  if trim_worse < $trim_least
+    set trim_least = $&trim_worse
+    set trim_best = $&trim_code
+    set trim_best_wide = $&trim_error_wide
+    set trim_best_narrow = $&trim_error_narrow
+  end
+  let trim_code = trim_code + 1
+end
+
+* apply the chosen code in the wide range
+let trim_code = $trim_best
+let trim_bit = trim_code - 2*floor(trim_code/2)
+let trim_volts = vsup*trim_bit
+alter vt0 dc = $&trim_volts
+let trim_bit = floor(trim_code/2) - 2*floor(trim_code/4)
+let trim_volts = vsup*trim_bit
+alter vt1 dc = $&trim_volts
+let trim_bit = floor(trim_code/4)
+let trim_volts = vsup*trim_bit
+alter vt2 dc = $&trim_volts
+alter vrg dc = 0
+alterparam code = $trim_best
+echo trim chosen code $trim_best

@@ -1,0 +1,38 @@
+* filter core
+.subckt filter VINP VINN OUTP OUTN VCP VCN VBP VBN VBPG T1 T1B T2 T2B RANGE VCMF AVDD AVSS
+
+* biquad: V1 bandpass, V2 lowpass
+Xgm1 VINP VINN V1P V1N VBP CTN1 T1 T1B T2 T2B AVDD AVSS gmcell
+XgmQ V1N V1P V1P V1N VBP CTN1 T1 T1B T2 T2B AVDD AVSS gmcell
+Xgm2 V2N V2P V1P V1N VBP CTN1 T1 T1B T2 T2B AVDD AVSS gmcell
+Xgm3 V1P V1N V2P V2N VBP CTN2 T1 T1B T2 T2B AVDD AVSS gmcell
+
+* real pole at the output
+Xgm4 V2P V2N OUTP OUTN VBP CTN3 T1 T1B T2 T2B AVDD AVSS gmcell
+Xgm5 OUTN OUTP OUTP OUTN VBP CTN3 T1 T1B T2 T2B AVDD AVSS gmcell
+
+* boost: k times (V1 + V2 - Vin) into the output node
+Xboost0 VINN VINP OUTP OUTN VCP VCN VBN VBPG CTP3 T1 T1B T2 T2B AVDD AVSS gilbert
+Xboost1 V1P V1N OUTP OUTN VCP VCN VBN VBPG CTP3 T1 T1B T2 T2B AVDD AVSS gilbert
+Xboost2 V2P V2N OUTP OUTN VCP VCN VBN VBPG CTP3 T1 T1B T2 T2B AVDD AVSS gilbert
+
+* common-mode loops
+Xcmfb1 V1P V1N VCMF CTN1 CTP1 VBP AVDD AVSS cmfb
+Xcmfb2 V2P V2N VCMF CTN2 CTP2 VBP AVDD AVSS cmfb
+Xcmfb3 OUTP OUTN VCMF CTN3 CTP3 VBP AVDD AVSS cmfb
+
+* integrating capacitors
+Xcap1 V1P V1N V1P V1N VCMF RANGE AVDD AVSS capbank
+Xcap2 V2P V2N V2P V2N VCMF RANGE AVDD AVSS capbank
+Xcap3 OUTP OUTN AVSS AVSS VCMF RANGE AVDD AVSS capbank
+
+* estimated wire loads (cparasitic: dropped from the LVS netlist)
+XwV1P V1P AVSS cparasitic c=120f
+XwV1N V1N AVSS cparasitic c=120f
+XwV2P V2P AVSS cparasitic c=120f
+XwV2N V2N AVSS cparasitic c=120f
+XwV3P OUTP AVSS cparasitic c=150f
+XwV3N OUTN AVSS cparasitic c=150f
+XwCP VCP AVSS cparasitic c=60f
+XwCN VCN AVSS cparasitic c=60f
+.ends filter

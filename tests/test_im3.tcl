@@ -1,0 +1,234 @@
+# IM3 post-processing tests
+
+package require tcltest 2.5
+
+namespace eval ::im3test {
+namespace import ::tcltest::*
+
+variable root [file dirname [file dirname [file normalize [info script]]]]
+variable im3Script [file join $root benches im3.tcl]
+
+# Make a scratch folder
+# Run on its own, tcltest keeps temporary files in the working
+# directory, which is the work tree, so records go to the system
+# temp area instead.
+variable scratch [file join [expr {
+    [info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"
+}] im3-test-[pid]-[clock clicks]]
+file mkdir $scratch
+
+# Build a record on a random time grid
+# Each component is {frequency amplitude phase}; steps are drawn
+# between 0.2 and 1 ns and the last point lands exactly on stopTime.
+proc makeRecord {components {offset 0.0} {stopTime 5e-6}} {
+    expr {srand(7)}
+    set twoPi [expr {2.0 * acos(-1)}]
+    set lines {}
+    set time 0.0
+    while 1 {
+        set value $offset
+        foreach component $components {
+            lassign $component frequency amplitude phase
+            set value [expr {$value + $amplitude * sin($twoPi * $frequency * $time + $phase)}]
+        }
+        lappend lines [format " %.8e  %.8e " $time $value]
+        if {$time >= $stopTime} {
+            break
+        }
+        set time [expr {min($time + 0.2e-9 + 0.8e-9 * rand(), $stopTime)}]
+    }
+    return $lines
+}
+
+proc writeLines {name lines} {
+    variable scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Convert dBc to volts
+proc belowTone {tone dbc} {
+    expr {$tone * pow(10.0, $dbc / 20.0)}
+}
+
+proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 5e-6}} {
+    makeRecord [list \
+        [list 5e6 $tone1 0.3] \
+        [list 5.5e6 $tone2 1.1] \
+        [list 4.5e6 [belowTone 0.075 $lowDbc] 2.0] \
+        [list 6e6 [belowTone 0.075 $highDbc] -0.7] \
+        [list 20e6 0.02 0.5]] 0.013 $stopTime
+}
+
+# Run the script in its own process
+# Settings are passed as a dict of environment variables; any IM3_ or
+# SIGNOFF_DIR values from the caller are hidden for the run.
+proc runIm3 {arguments {settings {}}} {
+    variable scratch
+    variable im3Script
+    set names {IM3_F1 IM3_F2 IM3_START IM3_STOP SIGNOFF_DIR}
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    dict for {name value} $settings {
+        set ::env($name) $value
+    }
+    set errorPath [file join $scratch stderr.txt]
+    set status [catch {
+        exec [info nameofexecutable] $im3Script {*}$arguments 2> $errorPath
+    } output]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    set channel [open $errorPath r]
+    set errors [read $channel]
+    close $channel
+    dict create status $status output $output errors $errors
+}
+
+# Parse name = number lines
+proc figures {result} {
+    if {[dict get $result status] != 0} {
+        error "im3.tcl failed: [dict get $result errors][dict get $result output]"
+    }
+    set values {}
+    foreach line [split [dict get $result output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "unexpected output line: \"$line\""
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Compare figures against targets
+# Returns the list of misses, so an empty result means every figure
+# is within its tolerance.
+proc misses {values expected} {
+    set found {}
+    foreach {name target tolerance} $expected {
+        if {![dict exists $values $name]} {
+            lappend found "$name missing"
+        } elseif {abs([dict get $values $name] - $target) > $tolerance} {
+            lappend found "$name = [dict get $values $name], expected $target +/- $tolerance"
+        }
+    }
+    return $found
+}
+
+# Summarize a run that must fail
+proc failure {result} {
+    list [expr {[dict get $result status] != 0}] \
+        [string match im3.tcl:* [dict get $result errors]] \
+        [regexp -line {^im3_dbc} [dict get $result output]]
+}
+
+# Check measured figures
+test im3-1.1 {low IM3 worse than high on a non-uniform grid} -body {
+    set path [writeLines low.txt [twoToneRecord 0.075 0.075 -40 -46]]
+    misses [figures [runIm3 [list $path]]] {
+        im3_dbc -40 0.3
+        tone1_mvpp 150 1
+        tone2_mvpp 150 1
+        im3_low_dbc -40 0.3
+        im3_high_dbc -46 0.3
+    }
+} -result {}
+
+test im3-1.2 {high IM3 worse than low} -body {
+    set path [writeLines high.txt [twoToneRecord 0.075 0.075 -46 -40]]
+    misses [figures [runIm3 [list $path]]] {
+        im3_dbc -40 0.3
+        im3_low_dbc -46 0.3
+        im3_high_dbc -40 0.3
+    }
+} -result {}
+
+test im3-1.3 {dBc is taken against the smaller tone} -body {
+    set path [writeLines unequal.txt [twoToneRecord 0.075 0.0375 -40 -46]]
+    misses [figures [runIm3 [list $path]]] {
+        tone1_mvpp 150 1
+        tone2_mvpp 75 1
+        im3_low_dbc -34 0.3
+        im3_high_dbc -40 0.3
+        im3_dbc -34 0.3
+    }
+} -result {}
+
+test im3-1.4 {figures come in a fixed order with im3_dbc last} -body {
+    set path [writeLines order.txt [twoToneRecord 0.075 0.075 -40 -46]]
+    dict keys [figures [runIm3 [list $path]]]
+} -result {tone1_mvpp tone2_mvpp im3_low_dbc im3_high_dbc im3_dbc}
+
+test im3-1.5 {default record is im3.txt under SIGNOFF_DIR} -body {
+    set folder [file join $scratch signoff]
+    file mkdir $folder
+    set channel [open [file join $folder im3.txt] w]
+    puts $channel [join [twoToneRecord 0.075 0.075 -40 -46] \n]
+    close $channel
+    misses [figures [runIm3 {} [list SIGNOFF_DIR $folder]]] {im3_dbc -40 0.3}
+} -result {}
+
+# Check rejected inputs
+test im3-2.1 {missing file} -body {
+    failure [runIm3 [list [file join $scratch absent.txt]]]
+} -result {1 1 0}
+
+test im3-2.2 {empty file} -body {
+    set path [file join $scratch empty.txt]
+    close [open $path w]
+    failure [runIm3 [list $path]]
+} -result {1 1 0}
+
+test im3-2.3 {text line in the middle of the record} -body {
+    set lines [twoToneRecord 0.075 0.075 -40 -46]
+    set middle [expr {[llength $lines] / 2}]
+    set path [writeLines garbled.txt [linsert $lines $middle "step 2 of 3 done"]]
+    failure [runIm3 [list $path]]
+} -result {1 1 0}
+
+test im3-2.4 {vector name header is rejected} -body {
+    set lines [twoToneRecord 0.075 0.075 -40 -46]
+    set path [writeLines header.txt [linsert $lines 0 " time            v(outp)-v(outn) "]]
+    failure [runIm3 [list $path]]
+} -result {1 1 0}
+
+test im3-2.5 {record ends before the window} -body {
+    set path [writeLines short.txt [twoToneRecord 0.075 0.075 -40 -46 4e-6]]
+    failure [runIm3 [list $path]]
+} -result {1 1 0}
+
+test im3-2.6 {window is not a whole number of beat periods} -body {
+    set path [writeLines partial.txt [twoToneRecord 0.075 0.075 -40 -46]]
+    failure [runIm3 [list $path] {IM3_START 3e-6 IM3_STOP 4.5e-6}]
+} -result {1 1 0}
+
+test im3-2.7 {time going backwards} -body {
+    set lines [twoToneRecord 0.075 0.075 -40 -46]
+    set middle [expr {[llength $lines] / 2}]
+    set swapped [lreplace $lines $middle [expr {$middle + 1}] \
+        [lindex $lines [expr {$middle + 1}]] [lindex $lines $middle]]
+    set path [writeLines backwards.txt $swapped]
+    failure [runIm3 [list $path]]
+} -result {1 1 0}
+
+test im3-2.8 {record without the tones} -body {
+    set path [writeLines silent.txt [makeRecord {} 0.013]]
+    failure [runIm3 [list $path]]
+} -result {1 1 0}
+
+# Remove the scratch folder
+file delete -force $scratch
+
+cleanupTests
+}
