@@ -4,6 +4,22 @@
 * The pins are moved with alter, not alterparam and reset, so that each
 * operating point starts from the last one; results go into shell
 * variables, because each analysis opens a new plot.
+
+* stop at once on an operating point that does not converge
+* The transient fallback is turned off, because it leaves the idle banks and
+* VCMF unsettled and so gives figures of a circuit that is not at rest.
+optran 1 1 1 0 0 0
+set op_level = 0
+op
+let op_probe = v(outp)
+set op_level = $&op_probe
+if $op_level = 0
+  echo Error: the operating point of the channel does not converge at this corner
+  quit
+end
+
+* keep the loop counter in the const plot, which every plot can see
+setplot const
 set trim_best = 0
 set trim_least = 1e9
 let trim_code = 0
@@ -28,6 +44,9 @@ while trim_code < 8
   let trim_level = trim_low - 3
   let trim_wide = 0
   meas ac trim_wide when trim_gain=$&trim_level fall=1
+  if trim_wide = 0
+    echo Error: trim search found no wide corner at code $&trim_code
+  end
   set trim_wide_hz = $&trim_wide
 
   * measure the narrow corner
@@ -38,6 +57,9 @@ while trim_code < 8
   let trim_level = trim_low - 3
   let trim_narrow = 0
   meas ac trim_narrow when trim_gain=$&trim_level fall=1
+  if trim_narrow = 0
+    echo Error: trim search found no narrow corner at code $&trim_code
+  end
 
   * keep the best code
   let trim_error_wide = 100*($trim_wide_hz/10e6 - 1)

@@ -506,7 +506,7 @@ T {60 kohm, same 0.6 V drop as the load
 degeneration} 400 830 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rhigh.sym} 420 940 0 0 {name=RV1
 w=1u
-l=73u
+l=22u
 b=0
 model=rhigh
 body=AVSS
@@ -517,11 +517,11 @@ lab=AVDD}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l96
 sig_type=std_logic
 lab=VCMF}
-T {100 kohm divider, stiff against switch
-leakage at start-up} 400 990 0 0 0.2 0.2 {layer=8}
+T {30 kohm divider, recharges the idle
+banks in a few us at start-up} 400 990 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1160 940 0 0 {name=RV2
 w=1u
-l=73u
+l=22u
 b=0
 model=rhigh
 body=AVSS

@@ -1,0 +1,54 @@
+# cumgm build
+
+CELLS := preamp gmcell gilbert cmfb capbank biasgen boostctl
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CORNER ?= tt
+RANGE ?= wide
+BOOST ?= max
+
+# map the channel settings
+range_wide := 0
+range_narrow := 1
+sim_range = $(range_$(RANGE))
+sim_boost = $(if $(filter max,$(BOOST)),15,$(filter $(BOOST),0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15))
+
+.PHONY: cells sim test signoff corners mc core model datasheet clean
+.DELETE_ON_ERROR:
+
+cells: $(NETLISTS)
+
+# netlist one leaf
+# xschem writes IS MISSING for an unresolved symbol and still exits 0,
+# and it needs a writable home, so it gets one under build/.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/home/.xschem
+	@echo "netlisting $*"
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/cells -N $*.spice $< </dev/null
+	@if grep -q 'IS MISSING' $@; then \
+	    echo "$@: unresolved symbol" >&2; grep 'IS MISSING' $@ >&2; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; exit 1; }
+
+sim: cells
+	$(if $(sim_range),,$(error RANGE must be wide or narrow, not "$(RANGE)"))
+	$(if $(sim_boost),,$(error BOOST must be max or 0 to 15, not "$(BOOST)"))
+	tclsh scripts/deck.tcl benches/sim.sp $(CORNER) build/sim rng=$(sim_range) bst=$(sim_boost)
+	tclsh benches/im3.tcl build/sim/im3.txt
+	gnuplot -e "folder='build/sim'" benches/sim.gp
+	@echo "plots in build/sim: ac.png noise.png im3.png"
+
+test: cells
+	tclsh tests/all.tcl
+
+signoff corners: cells
+	signoff run signoff/cumgm.toml
+
+mc core model datasheet:
+	@echo "$@: this part is not built yet" >&2
+	@exit 1
+
+clean:
+	rm -rf build

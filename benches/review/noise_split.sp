@@ -1,0 +1,36 @@
+* noise split: input noise at 1 MHz by block
+.include ../cells.inc
+.include ../channel.inc
+.option method=gear reltol=1e-4 itl1=400
+
+.control
+
+* lengthen ngspice's transient fallback before the trim search
+* Where Newton fails, as in the narrow range at ss_hot, the default fallback
+* stops before the banks and VCMF have settled and reads the narrow corner
+* at the wide one; 100 us settles them.
+optran 0 0 0 10n 100u 0
+.include ../trim_search.inc
+
+* take the gain from the bridge's differential input at 1 MHz
+ac lin 1 1meg 1meg
+let gain = mag(v(outp) - v(outn))/mag(v(inp) - v(inn))
+let preamp_gain = mag(v(xdut.vinp) - v(xdut.vinn))/mag(v(inp) - v(inn))
+set channel_gain = $&gain
+set preamp_gain = $&preamp_gain
+
+* run the noise with each device's contribution
+* The spectrum plot, which holds the contributions, is the current one after
+* the analysis; the integrated plot sits beside it.
+noise v(outp,outn) vsigp lin 1 1meg 1meg 1
+let channel_gain = $channel_gain
+let preamp_gain = $preamp_gain
+let split_out_nv = 1e9*onoise_spectrum
+let split_vn_in_nv = split_out_nv/channel_gain
+let ngspice_in_nv = 1e9*inoise_spectrum
+print channel_gain preamp_gain split_out_nv split_vn_in_nv ngspice_in_nv
+
+* dump the plot for the grouping script
+print all > noise1.txt
+.endc
+.end

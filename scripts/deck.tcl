@@ -1,0 +1,177 @@
+# Bench deck runner
+
+package require Tcl 8.6
+
+proc fail {message} {
+    puts stderr "deck.tcl: $message"
+    exit 1
+}
+
+proc progress {message} {
+    puts stderr "deck.tcl: $message"
+}
+
+# List the corners of the locked limits file
+set corners {
+    tt      {tt 3.3 27 typ}
+    ss_hot  {ss 3.0 125 wcs}
+    ss_cold {ss 3.0 -40 wcs}
+    ff_cold {ff 3.6 -40 bcs}
+}
+
+# Read the arguments
+if {[llength $argv] < 3} {
+    fail "usage: tclsh deck.tcl DECK CORNER OUTDIR ?NAME=VALUE ...?"
+}
+lassign $argv deckPath corner outDir
+set parameters {}
+foreach assignment [lrange $argv 3 end] {
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $assignment -> name value]} {
+        fail "not a NAME=VALUE parameter: \"$assignment\""
+    }
+    lappend parameters $name $value
+}
+
+# Look up the corner
+if {![dict exists $corners $corner]} {
+    fail "unknown corner \"$corner\"; known: [join [dict keys $corners] {, }]"
+}
+lassign [dict get $corners $corner] process vdd temperature passives
+set diode [expr {$process in {ss ff} ? $process : "tt"}]
+
+# Find the kit
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+set ngspiceDir [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+set modelDir [file join $ngspiceDir models]
+if {![file isdirectory $modelDir]} {
+    fail "no model folder: $modelDir"
+}
+set osdiFiles [lsort [glob -nocomplain -directory [file join $ngspiceDir osdi] *.osdi]]
+if {[llength $osdiFiles] == 0} {
+    fail "no compiled models in [file join $ngspiceDir osdi]"
+}
+
+# Read a file as lines
+proc readLines {path} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    split [string trimright $text \n] \n
+}
+
+# Inline every include
+# ngspice takes no .include inside .control, so every one is replaced by
+# the file's text, paths taken relative to the including file.
+proc inline {path stack} {
+    if {$path in $stack} {
+        fail "include loop: [join [concat $stack [list $path]] { -> }]"
+    }
+    set folder [file dirname $path]
+    set result {}
+    foreach line [readLines $path] {
+        if {![regexp -nocase {^\s*\.inc(?:lude)?\s+(.+?)\s*$} $line -> target]} {
+            lappend result $line
+            continue
+        }
+        set target [string trim $target {"'}]
+        set included [file normalize [file join $folder $target]]
+        if {![file isfile $included]} {
+            fail "$path: include not found: $target"
+        }
+        lappend result "* begin $target"
+        lappend result {*}[inline $included [concat $stack [list $path]]]
+        lappend result "* end $target"
+    }
+    return $result
+}
+
+if {![file isfile $deckPath]} {
+    fail "no such deck: $deckPath"
+}
+set deckPath [file normalize $deckPath]
+set deckLines [inline $deckPath {}]
+
+# Put the parameters before the end
+# Lines after .end are never read, so NAME=VALUE parameters go just above
+# it; they come after the fixture's defaults and so override them.
+set parameterLines {}
+foreach {name value} $parameters {
+    lappend parameterLines ".param $name=$value"
+}
+set endIndex [lsearch -all -regexp -nocase $deckLines {^\s*\.end\s*$}]
+if {[llength $endIndex] > 0} {
+    set deckLines [linsert $deckLines [lindex $endIndex end] {*}$parameterLines]
+} else {
+    lappend deckLines {*}$parameterLines
+}
+
+# Write the run deck
+set outDir [file normalize $outDir]
+file mkdir $outDir
+set runLines [list [lindex $deckLines 0]]
+foreach {library section} [list \
+        cornerMOSlv.lib mos_$process \
+        cornerMOShv.lib mos_$process \
+        cornerRES.lib res_$passives \
+        cornerCAP.lib cap_$passives \
+        cornerHBT.lib hbt_$passives \
+        cornerDIO.lib dio_$diode] {
+    lappend runLines ".lib [file join $modelDir $library] $section"
+}
+lappend runLines ".temp $temperature" ".param vdd=$vdd"
+lappend runLines {*}[lrange $deckLines 1 end]
+set channel [open [file join $outDir run.sp] w]
+puts $channel [join $runLines \n]
+close $channel
+
+# Write the ngspice start-up file
+set channel [open [file join $outDir .spiceinit] w]
+puts $channel "set num_threads=1"
+puts $channel "set ng_nomodcheck"
+puts $channel "set norefvalue"
+foreach osdi $osdiFiles {
+    puts $channel "osdi $osdi"
+}
+close $channel
+
+# Run ngspice
+# Both streams go to run.log, because ngspice reports errors on stderr;
+# stdbuf keeps its stdout line-buffered so that the two stay in order.
+set env(SPICE_USERINIT_DIR) $outDir
+set logPath [file join $outDir run.log]
+set command [list ngspice -b run.sp]
+if {[auto_execok stdbuf] ne ""} {
+    set command [linsert $command 0 stdbuf -oL]
+}
+progress "running [file tail $deckPath] at $corner in $outDir"
+set started [clock seconds]
+cd $outDir
+set status [catch {exec {*}$command >& run.log} message]
+progress "ngspice finished in [expr {[clock seconds] - $started}] s"
+if {$status != 0} {
+    if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        fail "ngspice exited with status [lindex $::errorCode 2], see $logPath"
+    }
+    fail "cannot run ngspice: $message"
+}
+
+# Check the log
+set logLines [readLines $logPath]
+set problems [lsearch -all -inline -regexp $logLines {^\s*Error|Timestep too small}]
+if {[llength $problems] > 0} {
+    fail "ngspice reported errors, see $logPath:\n[join [lrange $problems 0 9] \n]"
+}
+
+# Print the figures
+set numberPattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+foreach line $logLines {
+    if {[regexp "^\\s*(\[A-Za-z_\]\\w*)\\s*=\\s*($numberPattern)(?:\\s|\$)" $line -> name value]} {
+        puts "$name = $value"
+    }
+}
