@@ -52,3 +52,14 @@ mc core model datasheet:
 
 clean:
 	rm -rf build
+
+# run every block bench at tt, stopping at the first failure
+.PHONY: blocks
+blocks: cells
+	@for deck in benches/blocks/*.sp; do \
+	    name=$$(basename $$deck .sp); \
+	    mkdir -p build/blocks/$$name; \
+	    tclsh scripts/deck.tcl $$deck tt build/blocks/$$name \
+	        >build/blocks/$$name/figures.txt || exit 1; \
+	    cat build/blocks/$$name/figures.txt; \
+	done

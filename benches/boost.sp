@@ -13,7 +13,11 @@ meas ac dc_off_db find gain at=100k
 set dc_off = $&dc_off_db
 
 * set BOOST to 15
-.include boost_full.inc
+* BOOST moves through its parameter and a reset, so that the nodesets
+* follow it; an operating point after a plain alter starts from the
+* nodesets of BOOST 0 and does not converge.
+alterparam bst = 15
+reset
 
 * measure the wide range
 alter vrg dc = 0

@@ -19,7 +19,10 @@ meas ac delay0_narrow find delay at=1.25meg
 set delay0_narrow_s = $&delay0_narrow
 
 * set BOOST to 15
-.include boost_full.inc
+* BOOST moves through its parameter and a reset, so that the nodesets
+* follow it.
+alterparam bst = 15
+reset
 
 * delay at full boost, both ranges
 alter vrg dc = 0
@@ -44,10 +47,10 @@ ac lin 201 4meg 6meg
 let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
 meas ac delay15_held find delay at=5meg
 set delay15_held_s = $&delay15_held
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
+alterparam bst = 0
+reset
+alter vsigp dc = 0.01875
+alter vsign dc = 0.01875
 ac lin 201 4meg 6meg
 let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
 meas ac delay0_held find delay at=5meg

@@ -6,7 +6,7 @@
 .nodeset v(xdut.xcore.xcmfb1.sns)={vdd/2} v(xdut.xcore.xcmfb2.sns)={vdd/2} v(xdut.xcore.xcmfb3.sns)={vdd/2}
 .nodeset v(xdut.xcore.xcmfb1.ct)={vdd-0.7} v(xdut.xcore.xcmfb2.ct)={vdd-0.7} v(xdut.xcore.xcmfb3.ct)={vdd-0.7}
 .nodeset v(xdut.xcore.xcmfb1.xa)=0.75 v(xdut.xcore.xcmfb2.xa)=0.75 v(xdut.xcore.xcmfb3.xa)=0.75
-.nodeset v(xdut.xpreamp.cmo)=0.8 v(xdut.xpreamp.ret)=0.25 v(xdut.xpreamp.sns)=1.1 v(xdut.vcp)={vdd/2+0.27} v(xdut.vcn)={vdd/2+0.27}
+.nodeset v(xdut.xpreamp.cmo)=0.8 v(xdut.xpreamp.ret)=0.25 v(xdut.xpreamp.sns)=1.1 v(xdut.vcp)={vdd/2+0.27} v(xdut.vcn)={vdd/2+0.27-0.04*bst}
 .nodeset v(xdut.vbp)={vdd-0.86} v(xdut.vbn)=0.763 v(xdut.vbpg)=1.3825
 .nodeset v(xdut.xcore.xcap1.bp)={vdd/2} v(xdut.xcore.xcap1.bn)={vdd/2} v(xdut.xcore.xcap2.bp)={vdd/2} v(xdut.xcore.xcap2.bn)={vdd/2} v(xdut.xcore.xcap3.bp)={vdd/2} v(xdut.xcore.xcap3.bn)={vdd/2}
 .nodeset v(irin)=0.88 v(iref)=0.88

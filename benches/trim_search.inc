@@ -6,9 +6,17 @@
 * variables, because each analysis opens a new plot.
 
 * stop at once on an operating point that does not converge
-* The transient fallback is turned off, because it leaves the idle banks and
-* VCMF unsettled and so gives figures of a circuit that is not at rest.
-optran 1 1 1 0 0 0
+* Gmin and source stepping are allowed at 3.3 V, where they take seconds;
+* at 3.6 V gmin stepping takes a minute for each of a bench's twenty
+* operating points, so there a failed direct solution stops the deck. The
+* transient fallback stays off, because it leaves the idle banks and VCMF
+* unsettled.
+optran 1 0 0 0 0 0
+if vsup > 3.25
+  if vsup < 3.35
+    optran 1 1 1 0 0 0
+  end
+end
 set op_level = 0
 op
 let op_probe = v(outp)

@@ -66,7 +66,7 @@ The plan was reviewed before design work, and a second set of cases was worked t
      - Enlarging gm1 to recover DC loss makes the DC gain depend on BOOST, because the Gilbert cells weight Vin, V1 and V2 equally.
      - Risks function and boost
      - All six gmcells are equal, and the loss is made up in the preamp gain.
-     - ``dc_shift_db`` in the boost bench: −0.26 dB from BOOST 0 to 15 at tt, from the Gilbert cells' steering-dependent output conductance.
+     - ``dc_shift_db`` in the boost bench: the DC gain falls by 2.16 dB from BOOST 0 to 15 at tt. The case holds in another form: the Vin Gilbert cell works at the preamp's 1.11 V common mode and the V1 and V2 cells at VCMF, so their weights differ, and the V2 node loss leaves a highpass residue at DC. Still open.
    * - S4
      - With 1/gm at 10 % of the degeneration a gain of 4 needs load drops beyond the supply, and the noise target needs a gm the current cannot give.
      - Blocks function at hot corners

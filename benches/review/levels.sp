@@ -1,16 +1,28 @@
 * levels: saturation margins at the chosen code
 .include ../cells.inc
 .include ../channel.inc
+.param search=1
+.csparam trim_searched={search}
+.csparam trim_given={code}
 .option method=gear reltol=1e-4 itl1=400
 
 .control
 
-* lengthen ngspice's transient fallback before the trim search
-* Where Newton fails, as in the narrow range at ss_hot, the default fallback
-* stops before the banks and VCMF have settled and reads the narrow corner
-* at the wide one; 100 us settles them.
-optran 0 0 0 10n 100u 0
+* find the trim code, or take the one given with search=0
+* At ss_hot the fallback takes VRG's pulse value, the wide range, in place
+* of the altered dc value, so narrow points that need it read the wide corner.
+if trim_searched > 0
 .include ../trim_search.inc
+else
+  set trim_best = $&trim_given
+  echo trim given code $trim_best
+end
+
+* lengthen ngspice's transient fallback
+* Where Newton fails, as at full boost, the default fallback stops before the
+* idle banks have charged through VCMF; 100 us settles them. The trim search
+* clears the setting, so it is given after it.
+optran 0 0 0 10n 100u 0
 
 * list the tail, input and steering devices
 set listed = ( )
@@ -53,13 +65,14 @@ set least_load_device = none
 foreach setting 0 15
 
   * set BOOST
-  * Newton does not find the fully steered point; the long fallback set
-  * above reaches it, where the default one leaves VCMF about 0.45 V low.
+  * Newton does not find the fully steered point; the long fallback reaches
+  * it, where the default one leaves VCMF about 0.45 V low.
   if $setting = 15
     alter vb0 dc = $&vsup
     alter vb1 dc = $&vsup
     alter vb2 dc = $&vsup
     alter vb3 dc = $&vsup
+    optran 0 0 0 10n 100u 0
   end
   op
   let steer_mv = 1000*(v(xdut.vcp) - v(xdut.vcn))
@@ -73,7 +86,7 @@ foreach setting 0 15
   let cm_v3_mv = 1000*((v(outp) + v(outn))/2 - v(xdut.vcmf))
   let vcmf_mv = 1000*v(xdut.vcmf)
   echo levels boost $setting vcmf_mv $&vcmf_mv cm_error_mv $&cm_v1_mv $&cm_v2_mv $&cm_v3_mv
-  let ctn_mv = 1000*vector(4)
+  let ctn_mv = vector(4)
   let ctn_mv[0] = 1000*v(xdut.xcore.ctn1)
   let ctn_mv[1] = 1000*v(xdut.xcore.ctn2)
   let ctn_mv[2] = 1000*v(xdut.xcore.ctn3)

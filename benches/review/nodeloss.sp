@@ -1,16 +1,28 @@
 * nodeloss: DC gain and stray conductance of each node
 .include ../cells.inc
 .include ../channel.inc
+.param search=1
+.csparam trim_searched={search}
+.csparam trim_given={code}
 .option method=gear reltol=1e-4 itl1=400
 
 .control
 
-* lengthen ngspice's transient fallback before the trim search
-* Where Newton fails, as in the narrow range at ss_hot, the default fallback
-* stops before the banks and VCMF have settled and reads the narrow corner
-* at the wide one; 100 us settles them.
-optran 0 0 0 10n 100u 0
+* find the trim code, or take the one given with search=0
+* At ss_hot the fallback takes VRG's pulse value, the wide range, in place
+* of the altered dc value, so narrow points that need it read the wide corner.
+if trim_searched > 0
 .include ../trim_search.inc
+else
+  set trim_best = $&trim_given
+  echo trim given code $trim_best
+end
+
+* lengthen ngspice's transient fallback
+* Where Newton fails, as at full boost, the default fallback stops before the
+* idle banks have charged through VCMF; 100 us settles them. The trim search
+* clears the setting, so it is given after it.
+optran 0 0 0 10n 100u 0
 
 * The relations V2/VIN = 1/(1 + G2/Gm) and V3/V2 = 1/(1 + G3/Gm) hold at DC
 * for equal gm cells. gm1 and gmQ are sized apart, so the V2 figure also
@@ -18,13 +30,14 @@ optran 0 0 0 10n 100u 0
 foreach setting 0 15
 
   * set BOOST
-  * Newton does not find the fully steered point; the long fallback set
-  * above reaches it, where the default one leaves VCMF about 0.45 V low.
+  * Newton does not find the fully steered point; the long fallback reaches
+  * it, where the default one leaves VCMF about 0.45 V low.
   if $setting = 15
     alter vb0 dc = $&vsup
     alter vb1 dc = $&vsup
     alter vb2 dc = $&vsup
     alter vb3 dc = $&vsup
+    optran 0 0 0 10n 100u 0
   end
 
   * take the node gains at 10 kHz

@@ -1,16 +1,28 @@
 * noise split: input noise at 1 MHz by block
 .include ../cells.inc
 .include ../channel.inc
+.param search=1
+.csparam trim_searched={search}
+.csparam trim_given={code}
 .option method=gear reltol=1e-4 itl1=400
 
 .control
 
-* lengthen ngspice's transient fallback before the trim search
-* Where Newton fails, as in the narrow range at ss_hot, the default fallback
-* stops before the banks and VCMF have settled and reads the narrow corner
-* at the wide one; 100 us settles them.
-optran 0 0 0 10n 100u 0
+* find the trim code, or take the one given with search=0
+* At ss_hot the fallback takes VRG's pulse value, the wide range, in place
+* of the altered dc value, so narrow points that need it read the wide corner.
+if trim_searched > 0
 .include ../trim_search.inc
+else
+  set trim_best = $&trim_given
+  echo trim given code $trim_best
+end
+
+* lengthen ngspice's transient fallback
+* Where Newton fails, as at full boost, the default fallback stops before the
+* idle banks have charged through VCMF; 100 us settles them. The trim search
+* clears the setting, so it is given after it.
+optran 0 0 0 10n 100u 0
 
 * take the gain from the bridge's differential input at 1 MHz
 ac lin 1 1meg 1meg

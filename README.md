@@ -17,9 +17,28 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
 
 ## Results
 
-The figures below come from `signoff run signoff/cumgm.toml` on the schematic, with estimated wire loads and junction areas, at the four locked corners (tt, ss_hot, ss_cold, ff_cold). Nothing here comes from extracted layout or from the model yet. Each row's worst corner is given; the run's own table is `build/signoff/cumgm/spec/table.md`.
+The figures below come from `signoff run signoff/cumgm.toml` on the schematic, with estimated wire loads and junction areas. Nothing here comes from extracted layout or from the model yet. The run's own table is `build/signoff/cumgm/spec/table.md`.
 
-RESULTS_TABLE
+| row | limit | result (schematic, tt) | other corners |
+|---|---|---|---|
+| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.67 dB, code 4 | not measured |
+| input noise at 1 MHz | at most 12 nV/√Hz | 11.18 nV/√Hz | not measured |
+| output noise, 1 kHz to 20 MHz | at most 350 µVrms | 143 µVrms | not measured |
+| IM3, 150 mVpp a tone at the output | at most −36 dBc | −38.0 dBc | not measured |
+| −3 dB corner after trim, wide / narrow | within ±8 % | +2.3 % / +2.1 % | not measured |
+| −3 dB corner over 10 mismatch samples | within ±8 % | −0.3 % to +3.8 % in 9 samples, 1 without an operating point | |
+| peak above DC gain at BOOST 15, wide / narrow | at least 9 dB | 12.4 dB / 12.5 dB | not measured |
+| group delay change, 0 against full boost, wide / narrow | at most 15 % | 1.0 % / 0.8 % | not measured |
+| power | at most 10 mW | 8.18 mW | tt only |
+| least phase margin of the loops | at least 45° | 64° | not measured |
+| start-up settling | at most 50 µs | 13.1 µs | not measured |
+| model against transistors | at most 0.5 dB | model not built | |
+| Gilbert input / output capacitance change, BOOST 0 against 15 (own stretch rows) | at most 5 % | 3.0 % / 0.9 % | worst 3.5 % / 1.5 % |
+| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 4.7 dB, missed | not measured |
+| delay change with the bridge held at +37.5 mV (own row) | at most 15 % | 16.2 %, missed | not measured |
+| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | −2.2 dB, missed | not measured |
+
+At ss_hot, ss_cold and ff_cold the channel's operating point does not converge yet, so those corners give no figures; `doc/design_notes.md` says what was tried. The Gilbert capacitance rows are taken on the cell alone, which converges at every corner.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not met or not built yet are in `signoff/pending`, which CI prints.
 

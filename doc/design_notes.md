@@ -6,9 +6,11 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **The channel's operating point fell back to ngspice's transient solution.** Gmin and source stepping both failed, and the transient fallback left the idle capacitor banks still charging, so VCMF read 1.19 V instead of 1.65 V. Three causes were found. The TRIM[0] leg in `biasgen` left its drain floating when off, so the leg is now steered to AVDD instead. The 10 µA reference flows into 100 MΩ in the testbench, which starts Newton near 1000 V, so the IREF node has a nodeset. The default limit of 100 direct Newton iterations was just short of the 109 the channel needs, so every deck sets `itl1=400`. The nodesets live in `benches/nodeset.inc` and scale with the supply. Nodesets on the TRIM decoder outputs were taken out again, because a guess that fits one code pulls Newton away at the others.
 
+**The channel's operating point converges only at tt.** At ss_hot, ss_cold and ff_cold, and at tt with the supply at 3.0 V, direct Newton iterations from the nodesets fail, and so do gmin and source stepping, except at ff_cold, where gmin stepping succeeds after about 7000 iterations (an hour for one bench). At tt the supply can be stepped down from 3.3 V to 3.10 V in 10 mV steps with every node moving smoothly, so no state is lost there, but 50 mV steps already fail. At ss_cold a 20 µs transient from power-on comes within 10 mV of the expected levels, and Newton still fails from that state. Each leaf converges on its own at ss_cold, and linear resistors in place of the kit's, a shunt of 10 MΩ to 10 GΩ on every node and the KLU solver made no difference. The cause is not found yet. Until it is, the trim search stops a deck with an error when its first operating point fails in direct iterations, and ngspice's transient fallback is off, because its 10 µs run left VCMF and the idle banks unsettled and gave figures of a circuit that was not at rest (the narrow corner read 5.3 MHz at ss_hot). Every row at ss_hot, ss_cold and ff_cold is therefore unmeasured and stands in `signoff/pending`.
+
 **Switching BOOST from 0 to 15 in one step made the operating point fail.** The fully steered Gilbert quads are far from the balanced state. `benches/boost_full.inc` now steps BOOST one bit at a time with an operating point after each.
 
-**With a 300 kΩ VCMF divider the filter latched with V2 at the rail.** Drain leakage of the 400 µm bank switches at 2.7 V across them pulled VCMF down, which lowered V1 and cut off gm3's NMOS pair. The divider is now 100 kΩ a side.
+**With a 300 kΩ VCMF divider the filter latched with V2 at the rail.** Drain leakage of the 400 µm bank switches at 2.7 V across them pulled VCMF down, which lowered V1 and cut off gm3's NMOS pair. The divider was stiffened to 100 kΩ a side, and later to 30 kΩ so that the idle banks recharge within a few µs at start-up.
 
 ## Common-mode loops
 
@@ -21,6 +23,8 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 **The Gilbert cells loaded V3 with 25 µS each at 0 dB boost.** With balanced steering, each output sees two steering drains whose sources are held by the other half of the quad, so the quad gives no cascode gain. The steering devices were lengthened from 0.5 µm to 1.5 µm, which brings the conductance to 7 µS a cell. The extra gate capacitance puts the steering pole lower, and the boost path has 1.5° of extra phase at 10 MHz.
 
 **The filter loses 1.06 dB at DC.** The biquad gives 0.96 and the real pole 0.92. All six gmcells are equal, so the loss is made up in the preamp gain rather than by sizing gm1 or gm4 apart, which would make the DC gain depend on BOOST.
+
+**The DC gain falls by 2.2 dB at full boost.** With a converged operating point at BOOST 15, the boost bench reads 9.51 dB at 100 kHz against 11.67 dB at BOOST 0. At DC the highpass Vin − V1 − V2 should vanish, but the V2 node loses 4 % and the Vin Gilbert cell runs at the preamp's 1.11 V common mode while the V1 and V2 cells run at VCMF, so the three weights differ. The residue, times k of about 3.5, comes off the output. The peak figure is taken against the DC gain at the same setting, so it reads high by the same amount. Not fixed yet: the Vin cell needs the same input common mode as the others, or its own weight.
 
 ## Preamp
 
