@@ -21,7 +21,7 @@ end
 * lengthen ngspice's transient fallback
 * Where Newton fails, as at full boost, the default fallback stops before the
 * idle banks have charged through VCMF; 100 us settles them. The trim search
-* clears the setting, so it is given after it.
+* sets its own, so this one follows it.
 optran 0 0 0 10n 100u 0
 
 * The relations V2/VIN = 1/(1 + G2/Gm) and V3/V2 = 1/(1 + G3/Gm) hold at DC

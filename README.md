@@ -49,7 +49,7 @@ make sim
 make test
 ```
 
-`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests. `make signoff` runs the sign-off.
+`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests. `make blocks` runs each leaf's own testbench with its next stage as load (results in `doc/block_runs.md`), and `make signoff` runs the sign-off. The decks that cover the design review are described in `doc/review_runs.md`.
 
 The project needs these tools, which must be on the PATH:
 
