@@ -18,6 +18,9 @@ foreach range 0 1
   set plot_op = $curplot
 
   * ramp AVDD from zero
+  * A transient's operating point takes VDD's dc value, not the ramp's start,
+  * so the dc value goes to zero for the ramp and back afterwards.
+  alter vdd dc = 0
   tran 20n 60u
   let settle_range = 0
   foreach node $watched
@@ -30,6 +33,7 @@ foreach range 0 1
     end
   end
   let settle_range_us = 1e6*settle_range
+  alter vdd dc = $&vsup
   echo startup range $range settles after $&settle_range_us us
   if settle_range_us > $settle_worst
     set settle_worst = $&settle_range_us

@@ -9,8 +9,9 @@
 .control
 
 * find the trim code, or take the one given with search=0
-* At ss_hot the fallback takes VRG's pulse value, the wide range, in place
-* of the altered dc value, so narrow points that need it read the wide corner.
+* At ss_hot some narrow points of the search converge only through the
+* transient fallback, which the search turns off and which would take VRG's
+* pulse value, the wide range, in place of the altered dc value.
 if trim_searched > 0
 .include ../trim_search.inc
 else
