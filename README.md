@@ -3,16 +3,15 @@
 cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built from sg13_hv MOS devices on a 3.0 V to 3.6 V supply from −40 °C to 125 °C. A source-degenerated PMOS preamp with 12 dB of gain drives a third-order Gm-C lowpass, Butterworth at 0 dB boost. The lowpass's biquad adds a pair of symmetric real zeros at ±ω0/√k through three Gilbert-cell transconductors, so the high-frequency boost restores the sensor's field roll-off without moving the group delay. RANGE switches the corner between 10 MHz and 2.5 MHz, BOOST[3:0] sets k, and TRIM[2:0] centres the corner at each process corner.
 
 ```
-            preamp               filter (core)
- INP ──┐   ┌───────┐   VINP   ┌──────────────────────────────────┐
-       ├──▶│ PMOS  │─────────▶│ gm1 ─▶ V1 ─ gm3 ─▶ V2 ─ gm4 ─▶ V3 ├──▶ OUTP
- INN ──┘   │ 12 dB │─────────▶│  ▲  gmQ  ▲   gm2     │   gm5  ▲   ├──▶ OUTN
-           └───────┘   VINN   │  └───────┴───────────┘          │   │   (2 pF ADC)
-               ▲              │  Gilbert ×3: k·(V1 + V2 − Vin) ──┘   │
- IREF ──▶ biasgen ──▶ trimmed slices     CMFB at V1, V2, V3          │
- TRIM[2:0] ──┘        boostctl ──▶ VCP, VCN      capbank ×3 ◀─ RANGE │
- BOOST[3:0] ─────────────┘                                           │
-                      └──────────────────────────────────────────────┘
+                 VINP/VINN                 V1            V2            V3 = OUTP/OUTN
+ INP/INN ─▶ preamp ─┬─▶ gm1 ─▶ (+) ─▶ C ──┬─▶ gm3 ─▶ C ──┬─▶ gm4 ─▶ (+) ─▶ C ──▶ 2 pF ADC
+  (bridge)  12 dB   │          ▲  gmQ ◀───┤             │           ▲  gm5 ◀─┤
+                    │          └── gm2 ◀──┼─────────────┘           │        │
+                    │                     │                         │        │
+                    └──── Gilbert ×3: −k·Vin + k·V1 + k·V2 ─────────┘        │
+                                                                             │
+ IREF, TRIM[2:0] ─▶ biasgen ─▶ trimmed slice bias, VCMF      CMFB at V1, V2, V3
+ BOOST[3:0] ─────▶ boostctl ─▶ VCP, VCN (Gilbert steering)   capbank ×3 ◀── RANGE
 ```
 
 ## Results
