@@ -21,33 +21,33 @@ reset
 
 * measure the wide range
 alter vrg dc = 0
+set peak_low = 100e3
+set peak_from = 1e6
+set peak_to = 40e6
 ac dec 40 100k 100meg
-let gain = vdb(outp,outn)
-meas ac dc_wide_db find gain at=100k
-meas ac top_wide_db max gain from=1meg to=40meg
-let peak_wide_db = top_wide_db - dc_wide_db
-let dc_shift_db = dc_wide_db - $dc_off
+.include peak.inc
+let peak_wide_db = $peak_db
+let dc_shift_db = $peak_base_db - $dc_off
 print peak_wide_db dc_shift_db
-set peak_wide = $&peak_wide_db
 
 * measure the narrow range
 alter vrg dc = $&vsup
+set peak_from = 250e3
+set peak_to = 10e6
 ac dec 40 100k 100meg
-let gain = vdb(outp,outn)
-meas ac dc_narrow_db find gain at=100k
-meas ac top_narrow_db max gain from=250k to=10meg
-let peak_narrow_db = top_narrow_db - dc_narrow_db
+.include peak.inc
+let peak_narrow_db = $peak_db
 print peak_narrow_db
 
 * repeat the wide range with the bridge held at +37.5 mV
 alter vrg dc = 0
 alter vsigp dc = 0.01875
 alter vsign dc = 0.01875
+set peak_from = 1e6
+set peak_to = 40e6
 ac dec 40 100k 100meg
-let gain = vdb(outp,outn)
-meas ac dc_held_db find gain at=100k
-meas ac top_held_db max gain from=1meg to=40meg
-let peak_wide_held_db = top_held_db - dc_held_db
+.include peak.inc
+let peak_wide_held_db = $peak_db
 print peak_wide_held_db
 .endc
 .end

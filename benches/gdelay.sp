@@ -8,15 +8,15 @@
 
 * delay at 0 dB boost, both ranges
 alter vrg dc = 0
+set delay_at = 5e6
 ac lin 201 4meg 6meg
-let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
-meas ac delay0_wide find delay at=5meg
-set delay0_wide_s = $&delay0_wide
+.include delay.inc
+set delay0_wide_s = $delay_s
 alter vrg dc = $&vsup
+set delay_at = 1.25e6
 ac lin 201 1meg 1.5meg
-let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
-meas ac delay0_narrow find delay at=1.25meg
-set delay0_narrow_s = $&delay0_narrow
+.include delay.inc
+set delay0_narrow_s = $delay_s
 
 * set BOOST to 15
 * BOOST moves through its parameter and a reset, so that the nodesets
@@ -26,35 +26,35 @@ reset
 
 * delay at full boost, both ranges
 alter vrg dc = 0
+set delay_at = 5e6
 ac lin 201 4meg 6meg
-let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
-meas ac delay15_wide find delay at=5meg
-let change_wide_pct = 100*abs(delay15_wide/$delay0_wide_s - 1)
+.include delay.inc
+let change_wide_pct = 100*abs($delay_s/$delay0_wide_s - 1)
 print change_wide_pct
 set change_wide = $&change_wide_pct
 alter vrg dc = $&vsup
+set delay_at = 1.25e6
 ac lin 201 1meg 1.5meg
-let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
-meas ac delay15_narrow find delay at=1.25meg
-let change_narrow_pct = 100*abs(delay15_narrow/$delay0_narrow_s - 1)
+.include delay.inc
+let change_narrow_pct = 100*abs($delay_s/$delay0_narrow_s - 1)
 print change_narrow_pct
 
 * repeat the wide change with the bridge held at +37.5 mV
 alter vrg dc = 0
 alter vsigp dc = 0.01875
 alter vsign dc = 0.01875
+set delay_at = 5e6
 ac lin 201 4meg 6meg
-let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
-meas ac delay15_held find delay at=5meg
-set delay15_held_s = $&delay15_held
+.include delay.inc
+set delay15_held_s = $delay_s
 alterparam bst = 0
 reset
 alter vsigp dc = 0.01875
 alter vsign dc = 0.01875
+set delay_at = 5e6
 ac lin 201 4meg 6meg
-let delay = -deriv(cph(v(outp)-v(outn)))/(2*pi)
-meas ac delay0_held find delay at=5meg
-let change_wide_held_pct = 100*abs($delay15_held_s/delay0_held - 1)
+.include delay.inc
+let change_wide_held_pct = 100*abs($delay15_held_s/$delay_s - 1)
 print change_wide_held_pct
 .endc
 .end
