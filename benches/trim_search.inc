@@ -1,9 +1,9 @@
 * trim search
 * Sweeps TRIM over its eight codes in both ranges at 0 dB boost and keeps
 * the code whose worse corner error is least, then leaves it applied.
-* The pins are moved with alter, not alterparam and reset, so that each
-* operating point starts from the last one; results go into shell
-* variables, because each analysis opens a new plot.
+* The pins are moved with alter, not alterparam and reset, which saves a
+* parse for each code; results go into shell variables, because each
+* analysis opens a new plot.
 
 * stop at once on an operating point that does not converge
 * Gmin and source stepping are allowed at 3.3 V, where they take seconds;

@@ -8,7 +8,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **The channel's operating point converges only at tt.** At ss_hot, ss_cold and ff_cold, and at tt with the supply at 3.0 V, direct Newton iterations from the nodesets fail, and so do gmin and source stepping, except at ff_cold, where gmin stepping succeeds after about 7000 iterations (an hour for one bench). At tt the supply can be stepped down from 3.3 V to 3.10 V in 10 mV steps with every node moving smoothly, so no state is lost there, but 50 mV steps already fail. At ss_cold a 20 µs transient from power-on comes within 10 mV of the expected levels, and Newton still fails from that state. Each leaf converges on its own at ss_cold, and linear resistors in place of the kit's, a shunt of 10 MΩ to 10 GΩ on every node and the KLU solver made no difference. A further run narrowed it down. Each `op` in ngspice starts again from the nodesets, not from the last solution, so the nodesets decide everything. With nodesets written by `wrnodev` from a 40 µs power-on transient at ss_cold and code 4, the first operating point converges in 78 iterations. The other TRIM codes still fail from those nodesets, even with gmin stepping. Nodesets for every corner and code are the next step: a generator that settles the channel at each of the 32 combinations, and a trim search that sets the code by parameter and reset so that the nodesets follow it. A first try stopped at ss_hot, where the power-on transient itself failed with "timestep too small" on the RANGE node. Until this is done, the trim search stops a deck with an error when its first operating point fails in direct iterations, and ngspice's transient fallback is off, because its 10 µs run left VCMF and the idle banks unsettled and gave figures of a circuit that was not at rest (the narrow corner read 5.3 MHz at ss_hot). Every row at ss_hot, ss_cold and ff_cold is therefore unmeasured and stands in `signoff/pending`.
 
-**Switching BOOST from 0 to 15 in one step made the operating point fail.** The fully steered Gilbert quads are far from the balanced state. `benches/boost_full.inc` now steps BOOST one bit at a time with an operating point after each.
+**Switching BOOST from 0 to 15 made the operating point fail.** Every `op` in ngspice starts again from the nodesets, so after an `alter` of the BOOST pins Newton started from the balanced state, with VCN 0.6 V away. BOOST now moves through its parameter and a reset, and the VCN nodeset follows it (57 mV a code). An earlier version stepped BOOST one bit at a time with `alter`, which gained nothing for this reason.
 
 **With a 300 kΩ VCMF divider the filter latched with V2 at the rail.** Drain leakage of the 400 µm bank switches at 2.7 V across them pulled VCMF down, which lowered V1 and cut off gm3's NMOS pair. The divider was stiffened to 100 kΩ a side, and later to 30 kΩ so that the idle banks recharge within a few µs at start-up.
 
@@ -34,4 +34,4 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 ## Testbench control code
 
-**Trim search results vanished between analyses.** Each ngspice analysis opens a new plot, and vectors from `meas` belong to it. The search keeps its results in shell variables and moves the TRIM and RANGE pins with `alter`, so each operating point starts from the previous one.
+**Trim search results vanished between analyses.** Each ngspice analysis opens a new plot, and vectors from `meas` belong to it. The search keeps its results in shell variables and moves the TRIM and RANGE pins with `alter`, which saves a reset and a new parse for each code. Each operating point still starts from the nodesets, not from the previous solution.
