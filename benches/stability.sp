@@ -2,6 +2,7 @@
 * Each loop's return ratio follows from Blackman's formula at its node:
 * T = Zdead/Zloop - 1, where Zdead is the common-mode impedance with the
 * loop's control node held by a 1 F capacitor and Zloop the normal one.
+* The boost control has no loop: VCP and VCN come open loop from a replica.
 .include cells.inc
 .include channel.inc
 .option method=gear reltol=1e-4 itl1=400

@@ -10,8 +10,11 @@ set settle_worst = 0
 set watched = ( outp outn xdut.vinp xdut.vinn xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.vcmf xdut.vcp xdut.vcn xdut.vbp xdut.vbn xdut.xcore.ctn1 xdut.xcore.ctn2 xdut.xcore.ctn3 xdut.xcore.ctp3 xdut.xpreamp.cmo xdut.xpreamp.ret )
 
 foreach range 0 1
-  let range_volts = vsup*$range
-  alter vrg dc = $&range_volts
+  * set RANGE through its parameters, because a transient takes the
+  * source's pulse levels and would ignore an alter of its dc value
+  alterparam rng = $range
+  alterparam rng2 = $range
+  reset
 
   * operating point at the full supply
   op

@@ -46,7 +46,7 @@ The plan was reviewed before design work, and a second set of cases was worked t
      - The idle bank plate had no DC path in the wide range, so engaging the bank stepped every node's CM, and control gates saw 3.6 V.
      - Risks startup and every RANGE change
      - A series top-plate switch and a shunt that holds the idle bank at VCMF. Devices that see AVDD use L of at least 0.6 µm (NMOS) and 0.5 µm (PMOS).
-     - The startup row in both ranges: 13.1 µs at tt. ``benches/review/range_toggle.sp`` at tt: switching wide to narrow 10 µs after power-up moves V2's CM by 247 mV for 0.9 µs, from a settled start by 41 mV; the largest switch gate voltage is 3.32 V.
+     - The startup row: 13.1 µs in the wide range and 3.0 µs in the narrow one at tt. ``benches/review/range_toggle.sp`` at tt: switching wide to narrow 10 µs after power-up moves V2's CM by 247 mV for 0.9 µs, from a settled start by 41 mV; the largest switch gate voltage is 3.32 V.
    * - R8
      - At ff_cold the Gilbert input overdrive fell to 0.086 V, and at 0 dB boost the clipped current cancels only as well as the steering pairs match.
      - Risks im3

@@ -5,34 +5,15 @@ package require tcltest 2.5
 namespace eval ::delaytest {
 namespace import ::tcltest::*
 
-variable root [file dirname [file dirname [file normalize [info script]]]]
-variable runner [file join $root scripts deck.tcl]
-variable deck [file join $root tests cases delay_rc.sp]
-variable scratch [file join [expr {
-    [info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"
-}] delay-test-[pid]-[clock clicks]]
-file mkdir $scratch
-variable runs 0
+source [file join [file dirname [file normalize [info script]]] standin.tcl]
 
-# Run the stand-in deck and return its figures as a dict
+# Run the stand-in deck
 proc measure {args} {
-    variable runner
-    variable deck
-    variable scratch
-    variable runs
-    set folder [file join $scratch run[incr runs]]
-    set output [exec tclsh $runner $deck tt $folder {*}$args 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    ::standin::run delay_rc.sp {*}$args
 }
 
 proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+    ::standin::near $value $expected $tolerance
 }
 
 test delay-known {an RC gives tau/(1 + (w tau)^2) at both frequencies} -body {
@@ -51,7 +32,7 @@ test delay-outside {a frequency outside the sweep fails the run} -body {
     measure at_wide=9e6
 } -returnCodes error -match glob -result {*no group delay found*}
 
-file delete -force $scratch
+::standin::cleanup
 cleanupTests
 }
 namespace delete ::delaytest

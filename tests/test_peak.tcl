@@ -5,34 +5,15 @@ package require tcltest 2.5
 namespace eval ::peaktest {
 namespace import ::tcltest::*
 
-variable root [file dirname [file dirname [file normalize [info script]]]]
-variable runner [file join $root scripts deck.tcl]
-variable deck [file join $root tests cases peak_rlc.sp]
-variable scratch [file join [expr {
-    [info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"
-}] peak-test-[pid]-[clock clicks]]
-file mkdir $scratch
-variable runs 0
+source [file join [file dirname [file normalize [info script]]] standin.tcl]
 
-# Run the stand-in deck and return its figures as a dict
+# Run the stand-in deck
 proc measure {args} {
-    variable runner
-    variable deck
-    variable scratch
-    variable runs
-    set folder [file join $scratch run[incr runs]]
-    set output [exec tclsh $runner $deck tt $folder {*}$args 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    ::standin::run peak_rlc.sp {*}$args
 }
 
 proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+    ::standin::near $value $expected $tolerance
 }
 
 test peak-known {Q = 2 peaks 6.30 dB above a 0 dB DC gain} -body {
@@ -49,7 +30,7 @@ test peak-window {a window above the resonance reads the loss there, not the pea
     expr {[dict get [measure peak_from=20e6 peak_to=40e6] peak_found_db] < -10}
 } -result 1
 
-file delete -force $scratch
+::standin::cleanup
 cleanupTests
 }
 namespace delete ::peaktest

@@ -5,34 +5,15 @@ package require tcltest 2.5
 namespace eval ::trimtest {
 namespace import ::tcltest::*
 
-variable root [file dirname [file dirname [file normalize [info script]]]]
-variable runner [file join $root scripts deck.tcl]
-variable deck [file join $root tests cases trim_pick.sp]
-variable scratch [file join [expr {
-    [info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"
-}] trim-test-[pid]-[clock clicks]]
-file mkdir $scratch
-variable runs 0
+source [file join [file dirname [file normalize [info script]]] standin.tcl]
 
-# Run the stand-in deck and return its figures as a dict
+# Run the stand-in deck
 proc search {args} {
-    variable runner
-    variable deck
-    variable scratch
-    variable runs
-    set folder [file join $scratch run[incr runs]]
-    set output [exec tclsh $runner $deck tt $folder {*}$args 2>@1]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    ::standin::run trim_pick.sp {*}$args
 }
 
 proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+    ::standin::near $value $expected $tolerance
 }
 
 test trim-worse-of-two {the least worse error wins, wide best at 3 and narrow at 5} -body {
@@ -64,7 +45,7 @@ test trim-no-corner {a corner outside the sweep fails the run} -body {
     search fwide=1g
 } -returnCodes error -match glob -result {*no wide corner*}
 
-file delete -force $scratch
+::standin::cleanup
 cleanupTests
 }
 namespace delete ::trimtest

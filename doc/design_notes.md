@@ -34,4 +34,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 ## Testbench control code
 
+**The start-up bench ran the wide range twice.** It set RANGE with an `alter` of the source's dc value, but a transient takes the source's pulse levels, so the second run was wide as well and printed the same settling times node for node. It also started the ramp from a powered circuit, because a transient's operating point takes VDD's dc value. RANGE now moves through its parameters and a reset, and VDD's dc value is zero for the ramp. Benches that only run AC or noise are not affected, because their operating points take the dc values.
+
+
 **Trim search results vanished between analyses.** Each ngspice analysis opens a new plot, and vectors from `meas` belong to it. The search keeps its results in shell variables and moves the TRIM and RANGE pins with `alter`, which saves a reset and a new parse for each code. Each operating point still starts from the nodesets, not from the previous solution.
