@@ -32,6 +32,10 @@ build/cells/%.spice: cells/%.sch
 	    echo "$@: unresolved symbol" >&2; grep 'IS MISSING' $@ >&2; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; exit 1; }
 
+# the slices are drawn once and netlisted inside their parents
+build/cells/gmcell.spice: cells/gmslice.sch cells/gmslice.sym
+build/cells/gilbert.spice: cells/gilslice.sch cells/gilslice.sym
+
 sim: cells
 	$(if $(sim_range),,$(error RANGE must be wide or narrow, not "$(RANGE)"))
 	$(if $(sim_boost),,$(error BOOST must be max or 0 to 15, not "$(BOOST)"))

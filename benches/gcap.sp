@@ -1,35 +1,54 @@
 * gcap: Gilbert input and output capacitance at BOOST 0 and 15
 .include cells.inc
-.param code=4 bst=0
+.param code=4
+.param vcm={vdd > 3.45 ? 1.2 : (vdd < 3.15 ? 1.46 : 1.35)}
+.param itrim={10u*(1 + 0.2*(code - 2*floor(code/2)))}
 .csparam vsup={vdd}
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
-* supply and bias from the channel's own bias cells
+* set up the supply
 VDD AVDD 0 {vdd}
-IREF 0 IRIN 10u
-RIREF IRIN 0 100meg
-RIRS IRIN IREF 1k
-VT0 TRIM0 0 {vdd*(code-2*floor(code/2))}
-VT1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VT2 TRIM2 0 {vdd*floor(code/4)}
-RPRE IBPRE AVDD 100k
-XBIAS IREF TRIM0 TRIM1 TRIM2 T1 T1B T2 T2B VBP VBN VBPG IBPRE VCMF AVDD 0 biasgen
+
+* make the stand-in bias
+* biasgen and cmfb are left out on purpose: I_T into the biasgen diode size,
+* 12 uA when TRIM0 is set, the CMFB3 up-current into the cmfb diode size,
+* and VCM from a source.
+IT AVDD VBN {itrim}
+XDN VBN VBN 0 0 sg13_hv_nmos w=8.33u l=1u ng=1
+ICT CTP 0 4u
+XDP CTP CTP AVDD AVDD sg13_hv_pmos w=3u l=1u ng=1
+VCMS VCM 0 {vcm}
+
+* hold the trim and boost pins
+VT1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT1B T1B 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
+VT2 T2 0 {vdd*floor(code/4)}
+VT2B T2B 0 {vdd*(1-floor(code/4))}
 VB0 BOOST0 0 0
 VB1 BOOST1 0 0
 VB2 BOOST2 0 0
 VB3 BOOST3 0 0
-XCTL BOOST0 BOOST1 BOOST2 BOOST3 VCMF VBP VBN VCP VCN AVDD 0 boostctl
+XCTL BOOST0 BOOST1 BOOST2 BOOST3 VCM VBN VCP VCN AVDD 0 boostctl
 
-* Gilbert cell held at its filter levels
-VINP INP 0 dc {vdd/2} ac 0
-VINN INN 0 dc {vdd/2} ac 0
-VOUTP OUTP 0 dc {vdd/2} ac 0
-VOUTN OUTN 0 dc {vdd/2} ac 0
-VCTP CTP 0 {vdd-1.1}
-XG INP INN OUTP OUTN VCP VCN VBN VBPG CTP T1 T1B T2 T2B AVDD 0 gilbert
+* hold the Gilbert cell at its filter levels
+VINP INP 0 dc {vcm} ac 0
+VINN INN 0 dc {vcm} ac 0
+VOUTP OUTP 0 dc {vcm} ac 0
+VOUTN OUTN 0 dc {vcm} ac 0
+XG INP INN OUTP OUTN VCP VCN VBN CTP T1 T1B T2 T2B AVDD 0 gilbert
+
+* start the bias nodes near their levels
+.nodeset v(vbn)=0.8 v(ctp)={vdd-1.2} v(vcp)={vdd/2} v(vcn)={vdd/2}
 
 .control
+optran 1 1 0 0 0 0
+setplot const
 let omega = 2*pi*10e6
+let op_ok = 0
+let cin0_ff = 0
+let cin15_ff = 0
+let cout0_ff = 0
+let cout15_ff = 0
 foreach setting 0 15
 
   * set BOOST
@@ -40,27 +59,39 @@ foreach setting 0 15
     alter vb3 dc = $&vsup
   end
 
-  * input side
+  * drive the input side
   alter vinp acmag = 1
   alter voutp acmag = 0
+  let op_ok = 0
   ac lin 1 10meg 10meg
-  let cin = abs(imag(i(vinp)))/omega
-  set cin_$setting = $&cin
+  let op_ok = 0*real(i(vinp)) + 1
+  if op_ok = 0
+    echo Error: gcap operating point failed at boost $setting
+    quit
+  end
+  if $setting = 0
+    let cin0_ff = 1e15*abs(imag(i(vinp)))/omega
+  else
+    let cin15_ff = 1e15*abs(imag(i(vinp)))/omega
+  end
 
-  * output side
+  * drive the output side
   alter vinp acmag = 0
   alter voutp acmag = 1
   ac lin 1 10meg 10meg
-  let cout = abs(imag(i(voutp)))/omega
-  set cout_$setting = $&cout
+  if $setting = 0
+    let cout0_ff = 1e15*abs(imag(i(voutp)))/omega
+  else
+    let cout15_ff = 1e15*abs(imag(i(voutp)))/omega
+  end
 end
-let cin0_ff = 1e15*$cin_0
-let cin15_ff = 1e15*$cin_15
-let cout0_ff = 1e15*$cout_0
-let cout15_ff = 1e15*$cout_15
 let cin_change_pct = 100*abs(cin15_ff/cin0_ff - 1)
 let cout_change_pct = 100*abs(cout15_ff/cout0_ff - 1)
-print cin0_ff cin15_ff cin_change_pct
-print cout0_ff cout15_ff cout_change_pct
+echo cin0_ff = $&cin0_ff
+echo cin15_ff = $&cin15_ff
+echo cin_change_pct = $&cin_change_pct
+echo cout0_ff = $&cout0_ff
+echo cout15_ff = $&cout15_ff
+echo cout_change_pct = $&cout_change_pct
 .endc
 .end

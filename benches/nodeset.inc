@@ -1,14 +1,129 @@
-* operating-point guesses
-* The channel has eight loops and many switched slices, so Newton needs a start near the operating point.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.vcmf)={vdd/2} v(xdut.vinp)=1.1 v(xdut.vinn)=1.1
-.nodeset v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
-.nodeset v(xdut.xcore.ctn1)=0.77 v(xdut.xcore.ctn2)=0.77 v(xdut.xcore.ctn3)=0.77 v(xdut.xcore.ctp3)={vdd-1.1}
-.nodeset v(xdut.xcore.xcmfb1.sns)={vdd/2} v(xdut.xcore.xcmfb2.sns)={vdd/2} v(xdut.xcore.xcmfb3.sns)={vdd/2}
-.nodeset v(xdut.xcore.xcmfb1.ct)={vdd-0.7} v(xdut.xcore.xcmfb2.ct)={vdd-0.7} v(xdut.xcore.xcmfb3.ct)={vdd-0.7}
-.nodeset v(xdut.xcore.xcmfb1.xa)=0.75 v(xdut.xcore.xcmfb2.xa)=0.75 v(xdut.xcore.xcmfb3.xa)=0.75
-.nodeset v(xdut.xpreamp.cmo)=0.8 v(xdut.xpreamp.ret)=0.25 v(xdut.xpreamp.sns)=1.1 v(xdut.vcp)={vdd/2+0.27} v(xdut.vcn)={vdd/2+0.27-0.04*bst}
-.nodeset v(xdut.vbp)={vdd-0.86} v(xdut.vbn)=0.763 v(xdut.vbpg)=1.3825
-.nodeset v(xdut.xcore.xcap1.bp)={vdd/2} v(xdut.xcore.xcap1.bn)={vdd/2} v(xdut.xcore.xcap2.bp)={vdd/2} v(xdut.xcore.xcap2.bn)={vdd/2} v(xdut.xcore.xcap3.bp)={vdd/2} v(xdut.xcore.xcap3.bn)={vdd/2}
-.nodeset v(irin)=0.88 v(iref)=0.88
-.nodeset v(xdut.ibpre)={vdd-1} v(xdut.xpreamp.tail)={vdd-1.22} v(xdut.xpreamp.s1)=1.82 v(xdut.xpreamp.s2)=1.82 v(xdut.xpreamp.na)=0.8 v(xdut.xpreamp.ct)={vdd-0.93}
-.nodeset v(xdut.xpreamp.bld)=1.5 v(xdut.xpreamp.ref)=1.1 v(xdut.xpreamp.refd)=0.9 v(xdut.xboostctl.s)=0.79 v(xdut.xboostctl.s2)=1.0
+* generic operating-point guesses (written by scripts/nodeset.tcl)
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+.param boost0={bst-2*floor(bst/2)} boost1={floor(bst/2)-2*floor(bst/4)} boost2={floor(bst/4)-2*floor(bst/8)} boost3={floor(bst/8)}
+
+* filter nodes, reference and bias lines
+.nodeset v(outp)=1.35 v(outn)=1.35 v(xdut.vinp)=1.35 v(xdut.vinn)=1.35
+.nodeset v(xdut.vcm)=1.35 v(xdut.xcore.v1p)=1.35 v(xdut.xcore.v1n)=1.35 v(xdut.xcore.v2p)=1.35
+.nodeset v(xdut.xcore.v2n)=1.35 v(irin)=0.9 v(iref)=0.9 v(xdut.vbp)={vdd-0.96}
+.nodeset v(xdut.vbn)=0.86 v(xdut.vcp)=1.75 v(xdut.vcn)=1.75
+
+* trim and boost logic
+.nodeset v(xdut.t1)={vdd*bit1} v(xdut.t1b)={vdd*(1-bit1)} v(xdut.t2)={vdd*bit2} v(xdut.t2b)={vdd*(1-bit2)}
+.nodeset v(xdut.xbias.t0)={vdd*bit0} v(xdut.xbias.t0b)={vdd*(1-bit0)} v(xdut.xbias.tx)={vdd-0.85*bit0} v(xdut.xboostctl.b0)={vdd*boost0}
+.nodeset v(xdut.xboostctl.b0b)={vdd*(1-boost0)} v(xdut.xboostctl.b1)={vdd*boost1} v(xdut.xboostctl.b1b)={vdd*(1-boost1)} v(xdut.xboostctl.b2)={vdd*boost2}
+.nodeset v(xdut.xboostctl.b2b)={vdd*(1-boost2)} v(xdut.xboostctl.b3)={vdd*boost3} v(xdut.xboostctl.b3b)={vdd*(1-boost3)}
+
+* preamp
+.nodeset v(xdut.ibpre)={vdd-1.09} v(xdut.xpreamp.nb)=1.46 v(xdut.xpreamp.nbs)=0.49 v(xdut.xpreamp.cg)=1.77
+.nodeset v(xdut.xpreamp.cgs)=0.82 v(xdut.xpreamp.nt)=0.89 v(xdut.xpreamp.tail)=1.5 v(xdut.xpreamp.s1)=1.38
+.nodeset v(xdut.xpreamp.s2)=1.38 v(xdut.xpreamp.f1)=0.8 v(xdut.xpreamp.f2)=0.8 v(xdut.xpreamp.sn1)=0.49
+.nodeset v(xdut.xpreamp.sn2)=0.49 v(xdut.xpreamp.cms)=1.35 v(xdut.xpreamp.top)=1.58 v(xdut.xpreamp.cmo)={vdd-1.02}
+.nodeset v(xdut.xpreamp.db)={vdd-1.02} v(xdut.xpreamp.es)=0.42
+
+* bias generator and boost control
+.nodeset v(xdut.xbias.vgo)=2.45 v(xdut.xbias.vgi)=1.34 v(xdut.xbias.sf)=0.16 v(xdut.xbias.g1)=0.97
+.nodeset v(xdut.xbias.vo)=0.32 v(xdut.xboostctl.vbpd)={vdd-1.03} v(xdut.xboostctl.vnr)=0.83 v(xdut.xboostctl.vsteer)=1.75
+.nodeset v(xdut.xboostctl.rz)=0.5 v(xdut.xboostctl.str)=0.46 v(xdut.xboostctl.net1)={vdd-2.0}
+
+* common-mode loops and banks
+.nodeset v(xdut.xcore.ctn1)=0.86 v(xdut.xcore.ctp1)={vdd-1.05} v(xdut.xcore.xcmfb1.sns)=1.35 v(xdut.xcore.xcmfb1.xa)=0.86
+.nodeset v(xdut.xcore.xcmfb1.ct)=2.1 v(xdut.xcore.xcap1.bp)=1.35 v(xdut.xcore.xcap1.bn)=1.35 v(xdut.xcore.ctn2)=0.86
+.nodeset v(xdut.xcore.ctp2)={vdd-1.05} v(xdut.xcore.xcmfb2.sns)=1.35 v(xdut.xcore.xcmfb2.xa)=0.86 v(xdut.xcore.xcmfb2.ct)=2.1
+.nodeset v(xdut.xcore.xcap2.bp)=1.35 v(xdut.xcore.xcap2.bn)=1.35 v(xdut.xcore.ctn3)=0.86 v(xdut.xcore.ctp3)={vdd-1.05}
+.nodeset v(xdut.xcore.xcmfb3.sns)=1.35 v(xdut.xcore.xcmfb3.xa)=0.86 v(xdut.xcore.xcmfb3.ct)=2.1 v(xdut.xcore.xcap3.bp)=1.35
+.nodeset v(xdut.xcore.xcap3.bn)=1.35
+
+* gmcell slices
+.nodeset v(xdut.xcore.xgm1.x0.gp)={vdd-0.96*(1)} v(xdut.xcore.xgm1.x0.gm)={vdd-0.96*(1)} v(xdut.xcore.xgm1.x0.sp)={1.35+0.95*(1)} v(xdut.xcore.xgm1.x0.sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm1.x0.net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm1.x0.net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm1.x0.gn)={0.86*(1)} v(xdut.xcore.xgm1.x0.gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm1.xa.gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm1.xa.gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm1.xa.sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm1.xa.sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm1.xa.net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm1.xa.net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm1.xa.gn)={0.86*(bit1)} v(xdut.xcore.xgm1.xa.gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm1.xb.gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm1.xb.gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm1.xb.sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm1.xb.sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm1.xb.net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm1.xb.net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm1.xb.gn)={0.86*(bit2)} v(xdut.xcore.xgm1.xb.gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm1.xc.gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm1.xc.gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm1.xc.sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm1.xc.sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm1.xc.net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm1.xc.net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm1.xc.gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm1.xc.gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgmq.x0.gp)={vdd-0.96*(1)} v(xdut.xcore.xgmq.x0.gm)={vdd-0.96*(1)} v(xdut.xcore.xgmq.x0.sp)={1.35+0.95*(1)} v(xdut.xcore.xgmq.x0.sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgmq.x0.net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgmq.x0.net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgmq.x0.gn)={0.86*(1)} v(xdut.xcore.xgmq.x0.gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgmq.xa.gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgmq.xa.gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgmq.xa.sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgmq.xa.sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgmq.xa.net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgmq.xa.net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgmq.xa.gn)={0.86*(bit1)} v(xdut.xcore.xgmq.xa.gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgmq.xb.gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgmq.xb.gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgmq.xb.sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgmq.xb.sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgmq.xb.net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgmq.xb.net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgmq.xb.gn)={0.86*(bit2)} v(xdut.xcore.xgmq.xb.gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgmq.xc.gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgmq.xc.gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgmq.xc.sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgmq.xc.sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgmq.xc.net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgmq.xc.net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgmq.xc.gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgmq.xc.gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm2.x0.gp)={vdd-0.96*(1)} v(xdut.xcore.xgm2.x0.gm)={vdd-0.96*(1)} v(xdut.xcore.xgm2.x0.sp)={1.35+0.95*(1)} v(xdut.xcore.xgm2.x0.sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm2.x0.net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm2.x0.net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm2.x0.gn)={0.86*(1)} v(xdut.xcore.xgm2.x0.gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm2.xa.gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm2.xa.gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm2.xa.sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm2.xa.sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm2.xa.net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm2.xa.net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm2.xa.gn)={0.86*(bit1)} v(xdut.xcore.xgm2.xa.gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm2.xb.gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm2.xb.gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm2.xb.sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm2.xb.sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm2.xb.net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm2.xb.net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm2.xb.gn)={0.86*(bit2)} v(xdut.xcore.xgm2.xb.gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm2.xc.gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm2.xc.gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm2.xc.sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm2.xc.sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm2.xc.net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm2.xc.net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm2.xc.gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm2.xc.gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm3.x0.gp)={vdd-0.96*(1)} v(xdut.xcore.xgm3.x0.gm)={vdd-0.96*(1)} v(xdut.xcore.xgm3.x0.sp)={1.35+0.95*(1)} v(xdut.xcore.xgm3.x0.sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm3.x0.net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm3.x0.net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm3.x0.gn)={0.86*(1)} v(xdut.xcore.xgm3.x0.gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm3.xa.gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm3.xa.gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm3.xa.sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm3.xa.sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm3.xa.net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm3.xa.net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm3.xa.gn)={0.86*(bit1)} v(xdut.xcore.xgm3.xa.gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm3.xb.gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm3.xb.gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm3.xb.sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm3.xb.sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm3.xb.net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm3.xb.net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm3.xb.gn)={0.86*(bit2)} v(xdut.xcore.xgm3.xb.gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm3.xc.gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm3.xc.gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm3.xc.sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm3.xc.sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm3.xc.net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm3.xc.net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm3.xc.gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm3.xc.gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm4.x0.gp)={vdd-0.96*(1)} v(xdut.xcore.xgm4.x0.gm)={vdd-0.96*(1)} v(xdut.xcore.xgm4.x0.sp)={1.35+0.95*(1)} v(xdut.xcore.xgm4.x0.sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm4.x0.net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm4.x0.net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm4.x0.gn)={0.86*(1)} v(xdut.xcore.xgm4.x0.gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm4.xa.gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm4.xa.gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm4.xa.sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm4.xa.sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm4.xa.net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm4.xa.net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm4.xa.gn)={0.86*(bit1)} v(xdut.xcore.xgm4.xa.gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm4.xb.gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm4.xb.gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm4.xb.sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm4.xb.sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm4.xb.net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm4.xb.net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm4.xb.gn)={0.86*(bit2)} v(xdut.xcore.xgm4.xb.gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm4.xc.gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm4.xc.gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm4.xc.sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm4.xc.sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm4.xc.net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm4.xc.net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm4.xc.gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm4.xc.gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm5.x0.gp)={vdd-0.96*(1)} v(xdut.xcore.xgm5.x0.gm)={vdd-0.96*(1)} v(xdut.xcore.xgm5.x0.sp)={1.35+0.95*(1)} v(xdut.xcore.xgm5.x0.sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm5.x0.net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm5.x0.net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm5.x0.gn)={0.86*(1)} v(xdut.xcore.xgm5.x0.gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm5.xa.gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm5.xa.gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm5.xa.sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm5.xa.sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm5.xa.net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm5.xa.net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm5.xa.gn)={0.86*(bit1)} v(xdut.xcore.xgm5.xa.gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm5.xb.gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm5.xb.gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm5.xb.sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm5.xb.sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm5.xb.net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm5.xb.net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm5.xb.gn)={0.86*(bit2)} v(xdut.xcore.xgm5.xb.gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm5.xc.gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm5.xc.gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm5.xc.sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm5.xc.sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm5.xc.net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm5.xc.net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm5.xc.gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm5.xc.gnm)={0.86*(bit1*bit2)}
+
+* Gilbert cells and slices
+.nodeset v(xdut.xcore.xboost0.vbpl)={vdd-2.0} v(xdut.xcore.xboost0.net1)={vdd-0.04} v(xdut.xcore.xboost0.net2)={vdd-0.08} v(xdut.xcore.xboost0.net3)={vdd-0.55}
+.nodeset v(xdut.xcore.xboost0.net4)=0.47
+.nodeset v(xdut.xcore.xboost0.xbase.midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost0.xbase.q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost0.xbase.net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost0.xbase.net2)={(vdd-0.55)*(1)}
+.nodeset v(xdut.xcore.xboost0.xbase.da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0.xbase.db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0.xbase.st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost0.xbase.gn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost0.xbase.midn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost0.xtrim1.midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost0.xtrim1.q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost0.xtrim1.net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost0.xtrim1.net2)={(vdd-0.55)*(bit1)}
+.nodeset v(xdut.xcore.xboost0.xtrim1.da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0.xtrim1.db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0.xtrim1.st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost0.xtrim1.gn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost0.xtrim1.midn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost0.xtrim2.midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost0.xtrim2.q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost0.xtrim2.net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost0.xtrim2.net2)={(vdd-0.55)*(bit2)}
+.nodeset v(xdut.xcore.xboost0.xtrim2.da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0.xtrim2.db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0.xtrim2.st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost0.xtrim2.gn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost0.xtrim2.midn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost0.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.gn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0.xcross.midn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1.vbpl)={vdd-2.0} v(xdut.xcore.xboost1.net1)={vdd-0.04} v(xdut.xcore.xboost1.net2)={vdd-0.08} v(xdut.xcore.xboost1.net3)={vdd-0.55}
+.nodeset v(xdut.xcore.xboost1.net4)=0.47
+.nodeset v(xdut.xcore.xboost1.xbase.midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost1.xbase.q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost1.xbase.net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost1.xbase.net2)={(vdd-0.55)*(1)}
+.nodeset v(xdut.xcore.xboost1.xbase.da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1.xbase.db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1.xbase.st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost1.xbase.gn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost1.xbase.midn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost1.xtrim1.midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost1.xtrim1.q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost1.xtrim1.net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost1.xtrim1.net2)={(vdd-0.55)*(bit1)}
+.nodeset v(xdut.xcore.xboost1.xtrim1.da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1.xtrim1.db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1.xtrim1.st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost1.xtrim1.gn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost1.xtrim1.midn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost1.xtrim2.midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost1.xtrim2.q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost1.xtrim2.net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost1.xtrim2.net2)={(vdd-0.55)*(bit2)}
+.nodeset v(xdut.xcore.xboost1.xtrim2.da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1.xtrim2.db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1.xtrim2.st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost1.xtrim2.gn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost1.xtrim2.midn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost1.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.gn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1.xcross.midn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2.vbpl)={vdd-2.0} v(xdut.xcore.xboost2.net1)={vdd-0.04} v(xdut.xcore.xboost2.net2)={vdd-0.08} v(xdut.xcore.xboost2.net3)={vdd-0.55}
+.nodeset v(xdut.xcore.xboost2.net4)=0.47
+.nodeset v(xdut.xcore.xboost2.xbase.midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost2.xbase.q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost2.xbase.net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost2.xbase.net2)={(vdd-0.55)*(1)}
+.nodeset v(xdut.xcore.xboost2.xbase.da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2.xbase.db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2.xbase.st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost2.xbase.gn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost2.xbase.midn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost2.xtrim1.midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost2.xtrim1.q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost2.xtrim1.net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost2.xtrim1.net2)={(vdd-0.55)*(bit1)}
+.nodeset v(xdut.xcore.xboost2.xtrim1.da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2.xtrim1.db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2.xtrim1.st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost2.xtrim1.gn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost2.xtrim1.midn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost2.xtrim2.midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost2.xtrim2.q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost2.xtrim2.net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost2.xtrim2.net2)={(vdd-0.55)*(bit2)}
+.nodeset v(xdut.xcore.xboost2.xtrim2.da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2.xtrim2.db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2.xtrim2.st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost2.xtrim2.gn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost2.xtrim2.midn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost2.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.gn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2.xcross.midn)={0.86*(bit1*bit2)}

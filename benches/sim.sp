@@ -3,41 +3,33 @@
 .include channel.inc
 .csparam sim_range={rng}
 .csparam sim_boost={bst}
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
 .control
 set wr_singlescale
 
-* trim at 0 dB boost
-* rng and bst already drive the fixture, so the boost bits are cleared
-* first: the search expects 0 dB boost.
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
+* trim at 0 dB boost in the wide range
+* The search moves the code through its parameter and a reset, and the
+* boost and range come back through theirs afterwards.
+alterparam bst = 0
+alterparam rng = 0
+alterparam rng2 = 0
+reset
 .include trim_search.inc
 echo trim_code = $trim_best
 
 * apply the range and boost
-let sim_volts = vsup*sim_range
-alter vrg dc = $&sim_volts
-let sim_bit = sim_boost - 2*floor(sim_boost/2)
-let sim_volts = vsup*sim_bit
-alter vb0 dc = $&sim_volts
-let sim_bit = floor(sim_boost/2) - 2*floor(sim_boost/4)
-let sim_volts = vsup*sim_bit
-alter vb1 dc = $&sim_volts
-let sim_bit = floor(sim_boost/4) - 2*floor(sim_boost/8)
-let sim_volts = vsup*sim_bit
-alter vb2 dc = $&sim_volts
-let sim_bit = floor(sim_boost/8)
-let sim_volts = vsup*sim_bit
-alter vb3 dc = $&sim_volts
+alterparam bst = $&sim_boost
+alterparam rng = $&sim_range
+alterparam rng2 = $&sim_range
+reset
 
 * sweep gain and group delay
 * The field roll-off multiplies the response here, since the fixture's
 * bridge sources are independent sources; the differential input is 1 V.
+destroy all
 ac dec 50 100k 100meg
+.include plot_check.inc
 let sim_channel = v(outp) - v(outn)
 let sim_response = sim_channel/(1 + j(frequency/2e6))
 let sim_gain = db(sim_response)
@@ -74,7 +66,9 @@ print field1_mvpp field2_mvpp
 * roll-off, so the roll-off does not enter it. The spectrum plot is the
 * one before the integrated plot that noise leaves current, and its point
 * 60 is 1 MHz; sim_noise_at prints that frequency as a check.
+destroy all
 noise v(outp,outn) vsigp dec 20 1k 20meg
+.include plot_check.inc
 let vout_uv = 1e6*onoise_total
 print vout_uv
 setplot previous
@@ -84,9 +78,7 @@ print vn_in_nv sim_noise_at
 wrdata noise.txt onoise_spectrum
 
 * set the tones and reload
-* alter settings are lost on reset: the trim code comes back from .param
-* code, which the trim search sets, and rng and bst from the deck's own
-* parameters.
+* The trim code, range and boost come back from their parameters.
 alterparam amp1 = $sim_amp1
 alterparam amp2 = $sim_amp2
 alterparam f1 = 5e6
@@ -101,7 +93,9 @@ if abs(reset_code - $trim_best) > 0.5
 end
 
 * run the two-tone transient
+destroy all
 tran 1n 5u
+.include plot_check.inc
 let sim_vout = v(outp) - v(outn)
 wrdata im3.txt sim_vout
 .endc

@@ -5,7 +5,7 @@
 * The boost control has no loop: VCP and VCN come open loop from a replica.
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
 * common-mode current injection, off until a loop is measured
 IV1P 0 xdut.xcore.v1p dc 0 ac 0
@@ -18,8 +18,12 @@ IPAP 0 xdut.vinp dc 0 ac 0
 IPAN 0 xdut.vinn dc 0 ac 0
 
 * loop holders, open until a loop is measured
+* Each CMFB acts through CTN on the NMOS tails and through CTP on its
+* up-currents, so both are held to open its loop.
 CHOLD1 xdut.xcore.ctn1 0 1e-18
+CHOLD1P xdut.xcore.ctp1 0 1e-18
 CHOLD2 xdut.xcore.ctn2 0 1e-18
+CHOLD2P xdut.xcore.ctp2 0 1e-18
 CHOLD3 xdut.xcore.ctn3 0 1e-18
 CHOLD4 xdut.xcore.ctp3 0 1e-18
 CHOLD5 xdut.xpreamp.cmo 0 1e-18
@@ -39,13 +43,13 @@ foreach range 0 1
     * pick the injection and the holder: CMFB at V1, V2, V3, then the preamp
     if $loop = 1
       set inject = ( iv1p iv1n )
-      set holders = ( chold1 )
+      set holders = ( chold1 chold1p )
       set node_p = xdut.xcore.v1p
       set node_n = xdut.xcore.v1n
     end
     if $loop = 2
       set inject = ( iv2p iv2n )
-      set holders = ( chold2 )
+      set holders = ( chold2 chold2p )
       set node_p = xdut.xcore.v2p
       set node_n = xdut.xcore.v2n
     end
@@ -66,7 +70,9 @@ foreach range 0 1
     end
 
     * impedance with the loop working
+    destroy all
     ac dec 20 10k 1g
+    .include plot_check.inc
     let zloop = (v($node_p) + v($node_n))/4
     set plot_loop = $curplot
 
@@ -75,6 +81,11 @@ foreach range 0 1
       alter $holder = 1
     end
     ac dec 20 10k 1g
+    strcmp check_dead $curplot $plot_loop
+    if $check_dead = 0
+      echo Error: the held-loop analysis found no operating point
+      quit
+    end
     let zdead = (v($node_p) + v($node_n))/4
     let ratio = zdead/{$plot_loop}.zloop - 1
     let ratio_mag = mag(ratio)

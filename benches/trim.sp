@@ -1,10 +1,10 @@
 * trim: -3 dB corner after trim, both ranges
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
 .control
-.include trim_search.inc
+.include trim_sweep.inc
 
 * report the chosen code and its errors
 echo trim_code = $trim_best

@@ -1,102 +1,68 @@
-* trim search
-* Sweeps TRIM over its eight codes in both ranges at 0 dB boost and keeps
-* the code whose worse corner error is least, then leaves it applied.
-* The pins are moved with alter, not alterparam and reset, which saves a
-* parse for each code; results go into shell variables, because each
-* analysis opens a new plot.
-
-* stop at once on an operating point that does not converge
-* Gmin and source stepping are allowed at 3.3 V, where they take seconds;
-* at 3.6 V gmin stepping takes a minute for each of a bench's twenty
-* operating points, so there a failed direct solution stops the deck. The
-* transient fallback stays off, because it leaves the idle banks and VCMF
-* unsettled.
-optran 1 0 0 0 0 0
-if vsup > 3.25
-  if vsup < 3.35
-    optran 1 1 1 0 0 0
-  end
-end
-set op_level = 0
-op
-let op_probe = v(outp)
-set op_level = $&op_probe
-if $op_level = 0
-  echo Error: the operating point of the channel does not converge at this corner
-  quit
-end
-
-* keep the loop counter in the const plot, which every plot can see
+* trim search by bisection
+* The wide corner rises with the code, so three operating points find the
+* first code at or above 10 MHz. That code and its two neighbours are then
+* measured in both ranges, and the one whose worse error is least is kept
+* and left applied. Only the trim bench sweeps all eight codes.
+* operating points: Newton from the generic guesses, then gmin stepping
+* Source stepping fails on this channel and the transient fallback would
+* give figures of a circuit not at rest, so both are off, and a failed
+* operating point stops the deck.
+optran 1 1 0 0 0 0
 setplot const
 set trim_best = 0
 set trim_least = 1e9
-let trim_code = 0
-while trim_code < 8
-
-  * apply the code
-  let trim_bit = trim_code - 2*floor(trim_code/2)
-  let trim_volts = vsup*trim_bit
-  alter vt0 dc = $&trim_volts
-  let trim_bit = floor(trim_code/2) - 2*floor(trim_code/4)
-  let trim_volts = vsup*trim_bit
-  alter vt1 dc = $&trim_volts
-  let trim_bit = floor(trim_code/4)
-  let trim_volts = vsup*trim_bit
-  alter vt2 dc = $&trim_volts
-
-  * measure the wide corner
-  alter vrg dc = 0
-  ac dec 30 100k 100meg
-  let trim_gain = vdb(outp,outn)
-  meas ac trim_low find trim_gain at=200k
-  let trim_level = trim_low - 3
-  let trim_wide = 0
-  meas ac trim_wide when trim_gain=$&trim_level fall=1
-  if trim_wide = 0
-    echo Error: trim search found no wide corner at code $&trim_code
+let trim_wide_at = vector(8)*0
+let trim_narrow_at = vector(8)*0
+let trim_from = 0
+let trim_to = 7
+while trim_from < trim_to
+  let trim_code = floor((trim_from + trim_to)/2)
+  .include trim_apply.inc
+  set trim_range = 0
+  .include trim_corner.inc
+  let trim_wide_at[$&trim_code] = $trim_found_hz
+  echo trim code $&trim_code wide $trim_found_hz
+  if $trim_found_hz < 10e6
+    let trim_from = trim_code + 1
+  else
+    let trim_to = trim_code
   end
-  set trim_wide_hz = $&trim_wide
-
-  * measure the narrow corner
-  alter vrg dc = $&vsup
-  ac dec 30 100k 100meg
-  let trim_gain = vdb(outp,outn)
-  meas ac trim_low find trim_gain at=100k
-  let trim_level = trim_low - 3
-  let trim_narrow = 0
-  meas ac trim_narrow when trim_gain=$&trim_level fall=1
-  if trim_narrow = 0
-    echo Error: trim search found no narrow corner at code $&trim_code
-  end
-
-  * keep the best code
-  let trim_error_wide = 100*($trim_wide_hz/10e6 - 1)
-  let trim_error_narrow = 100*(trim_narrow/2.5e6 - 1)
-  let trim_worse = abs(trim_error_wide)
-  if abs(trim_error_narrow) > trim_worse
-    let trim_worse = abs(trim_error_narrow)
-  end
-  echo trim code $&trim_code wide $trim_wide_hz narrow $&trim_narrow
-  if trim_worse < $trim_least
-    set trim_least = $&trim_worse
-    set trim_best = $&trim_code
-    set trim_best_wide = $&trim_error_wide
-    set trim_best_narrow = $&trim_error_narrow
-  end
-  let trim_code = trim_code + 1
 end
 
-* apply the chosen code in the wide range
-let trim_code = $trim_best
-let trim_bit = trim_code - 2*floor(trim_code/2)
-let trim_volts = vsup*trim_bit
-alter vt0 dc = $&trim_volts
-let trim_bit = floor(trim_code/2) - 2*floor(trim_code/4)
-let trim_volts = vsup*trim_bit
-alter vt1 dc = $&trim_volts
-let trim_bit = floor(trim_code/4)
-let trim_volts = vsup*trim_bit
-alter vt2 dc = $&trim_volts
-alter vrg dc = 0
-alterparam code = $trim_best
-echo trim chosen code $trim_best
+* judge the code and its neighbours in both ranges
+* The worse of the two errors falls and then rises with the code, so the
+* walk goes on outward while the best code sits at the edge of those judged.
+let trim_first = trim_from - 1
+if trim_first < 0
+  let trim_first = 0
+end
+let trim_last = trim_from + 1
+if trim_last > 7
+  let trim_last = 7
+end
+let trim_code = trim_first
+while trim_code <= trim_last
+  .include trim_both.inc
+  let trim_code = trim_code + 1
+end
+let trim_walking = 1
+while trim_walking > 0
+  let trim_walking = 0
+  if $trim_best = trim_first
+    if trim_first > 0
+      let trim_first = trim_first - 1
+      let trim_code = trim_first
+      .include trim_both.inc
+      let trim_walking = 1
+    end
+  end
+  if $trim_best = trim_last
+    if trim_last < 7
+      let trim_last = trim_last + 1
+      let trim_code = trim_last
+      .include trim_both.inc
+      let trim_walking = 1
+    end
+  end
+end
+.include trim_keep.inc

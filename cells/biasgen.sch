@@ -4,544 +4,490 @@ K {}
 V {}
 S {}
 E {}
-T {biasgen} 0 -120 0 0 0.6 0.6 {}
-C {devices/iopin.sym} 0 0 0 0 {name=p1
-lab=IREF
-sim_pinnumber=1}
-C {devices/iopin.sym} 0 40 0 0 {name=p2
-lab=TRIM0
-sim_pinnumber=2}
-C {devices/iopin.sym} 0 80 0 0 {name=p3
-lab=TRIM1
-sim_pinnumber=3}
-C {devices/iopin.sym} 0 120 0 0 {name=p4
-lab=TRIM2
-sim_pinnumber=4}
-C {devices/iopin.sym} 0 160 0 0 {name=p5
-lab=T1
-sim_pinnumber=5}
-C {devices/iopin.sym} 0 200 0 0 {name=p6
-lab=T1B
-sim_pinnumber=6}
-C {devices/iopin.sym} 0 240 0 0 {name=p7
-lab=T2
-sim_pinnumber=7}
-C {devices/iopin.sym} 0 280 0 0 {name=p8
-lab=T2B
-sim_pinnumber=8}
-C {devices/iopin.sym} 0 320 0 0 {name=p9
-lab=VBP
-sim_pinnumber=9}
-C {devices/iopin.sym} 0 360 0 0 {name=p10
-lab=VBN
-sim_pinnumber=10}
-C {devices/iopin.sym} 0 400 0 0 {name=p11
-lab=VBPG
-sim_pinnumber=11}
-C {devices/iopin.sym} 0 440 0 0 {name=p12
-lab=IBPRE
-sim_pinnumber=12}
-C {devices/iopin.sym} 0 480 0 0 {name=p13
-lab=VCMF
-sim_pinnumber=13}
-C {devices/iopin.sym} 0 520 0 0 {name=p14
-lab=AVDD
-sim_pinnumber=14}
-C {devices/iopin.sym} 0 560 0 0 {name=p15
-lab=AVSS
-sim_pinnumber=15}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 40 0 0 {name=MPF
+T {biasgen} 100 -820 0 0 0.6 0.6 {}
+N 100 -700 1500 -700 {lab=AVDD}
+N 100 400 1620 400 {lab=AVSS}
+N 100 240 220 240 {lab=IREF}
+N 220 240 220 270 {lab=IREF}
+N 160 240 160 360 {lab=IREF}
+N 160 360 860 360 {lab=IREF}
+N 180 300 180 360 {lab=IREF}
+N 220 330 220 400 {lab=AVSS}
+N 220 300 250 300 {lab=AVSS}
+N 380 300 380 360 {lab=IREF}
+N 420 330 420 400 {lab=AVSS}
+N 420 300 450 300 {lab=AVSS}
+N 540 300 540 360 {lab=IREF}
+N 580 330 580 400 {lab=AVSS}
+N 580 300 610 300 {lab=AVSS}
+N 860 300 860 360 {lab=IREF}
+N 900 330 900 400 {lab=AVSS}
+N 900 300 930 300 {lab=AVSS}
+N 900 270 900 200 {lab=IBPRE}
+N 100 -520 1280 -520 {lab=VBP}
+N 420 -630 420 -700 {lab=AVDD}
+N 420 -600 450 -600 {lab=AVDD}
+N 450 -600 450 -700 {lab=AVDD}
+N 420 -570 420 -520 {lab=VBP}
+N 380 -600 360 -600 {lab=VBP}
+N 360 -600 360 -520 {lab=VBP}
+N 420 -520 420 270 {lab=VBP}
+N 580 -430 580 -700 {lab=AVDD}
+N 580 -400 610 -400 {lab=AVDD}
+N 580 -370 580 270 {lab=TX}
+N 480 -130 420 -130 {lab=VBP}
+N 480 -70 580 -70 {lab=TX}
+N 480 -100 450 -100 {lab=AVDD}
+N 720 -630 720 -700 {lab=AVDD}
+N 720 -600 750 -600 {lab=AVDD}
+N 750 -600 750 -700 {lab=AVDD}
+N 680 -600 680 -520 {lab=VBP}
+N 720 -570 720 70 {lab=VBN}
+N 680 100 680 40 {lab=VBN}
+N 680 40 720 40 {lab=VBN}
+N 720 130 720 400 {lab=AVSS}
+N 720 100 750 100 {lab=AVSS}
+N 720 0 790 0 {lab=VBN}
+N 1020 -630 1020 -700 {lab=AVDD}
+N 1020 -600 1050 -600 {lab=AVDD}
+N 1050 -600 1050 -700 {lab=AVDD}
+N 980 -600 980 -520 {lab=VBP}
+N 1020 -570 1020 -480 {lab=VGO}
+N 980 -450 960 -450 {lab=VGO}
+N 960 -450 960 -500 {lab=VGO}
+N 960 -500 1020 -500 {lab=VGO}
+N 1020 -450 1050 -450 {lab=AVSS}
+N 1020 -420 1020 -360 {lab=VGI}
+N 980 -330 960 -330 {lab=VGI}
+N 960 -330 960 -390 {lab=VGI}
+N 960 -390 1020 -390 {lab=VGI}
+N 1020 -330 1050 -330 {lab=AVSS}
+N 1020 -300 1020 -285 {lab=VR}
+N 1020 -285 1020 -270 {lab=VR}
+N 1020 -285 1060 -285 {lab=VR}
+N 1020 -210 1020 -190 {lab=VO}
+N 1020 -190 1020 -170 {lab=VO}
+N 1020 -190 1060 -190 {lab=VO}
+N 1020 -110 1020 -60 {lab=SF}
+N 1020 -60 1100 -60 {lab=SF}
+N 1100 -60 1200 -60 {lab=SF}
+N 1020 -60 1020 -10 {lab=SF}
+N 1020 50 1020 400 {lab=AVSS}
+N 1200 -150 1200 -700 {lab=AVDD}
+N 1200 -90 1200 -60 {lab=SF}
+N 1200 -120 1230 -120 {lab=AVSS}
+N 1320 -400 1140 -400 {lab=G1}
+N 1140 -400 1140 -120 {lab=G1}
+N 1140 -120 1160 -120 {lab=G1}
+N 1320 -630 1320 -700 {lab=AVDD}
+N 1320 -600 1350 -600 {lab=AVDD}
+N 1350 -600 1350 -700 {lab=AVDD}
+N 1280 -600 1280 -520 {lab=VBP}
+N 1320 -570 1320 -330 {lab=G1}
+N 1280 -300 1260 -300 {lab=G1}
+N 1260 -300 1260 -360 {lab=G1}
+N 1260 -360 1320 -360 {lab=G1}
+N 1320 -270 1320 400 {lab=AVSS}
+N 1320 -300 1350 -300 {lab=AVSS}
+N 1020 -540 1440 -540 {lab=VGO}
+N 1440 -540 1440 -300 {lab=VGO}
+N 1440 -300 1460 -300 {lab=VGO}
+N 1500 -330 1500 -700 {lab=AVDD}
+N 1500 -300 1530 -300 {lab=AVSS}
+N 1500 -270 1500 -150 {lab=VCM}
+N 1500 -150 1500 -90 {lab=VCM}
+N 1500 -30 1500 400 {lab=AVSS}
+N 1500 -60 1530 -60 {lab=AVSS}
+N 1500 -150 1620 -150 {lab=VCM}
+N 1620 -150 1620 -110 {lab=VCM}
+N 1620 -50 1620 400 {lab=AVSS}
+N 1620 -150 1720 -150 {lab=VCM}
+N 1920 -220 1920 -190 {lab=T0B}
+N 1920 -190 1920 -160 {lab=T0B}
+N 1880 -250 1860 -250 {lab=TRIM0}
+N 1860 -250 1860 -130 {lab=TRIM0}
+N 1860 -130 1880 -130 {lab=TRIM0}
+N 1800 -190 1860 -190 {lab=TRIM0}
+N 1920 -280 1920 -310 {lab=AVDD}
+N 1920 -100 1920 -70 {lab=AVSS}
+N 1920 -250 1950 -250 {lab=AVDD}
+N 1950 -250 1950 -310 {lab=AVDD}
+N 1920 -130 1950 -130 {lab=AVSS}
+N 1950 -130 1950 -70 {lab=AVSS}
+N 1920 -190 2080 -190 {lab=T0B}
+N 2000 -190 2000 -150 {lab=T0B}
+N 2100 -250 2080 -250 {lab=T0B}
+N 2080 -250 2080 -130 {lab=T0B}
+N 2080 -130 2100 -130 {lab=T0B}
+N 2140 -220 2140 -190 {lab=T0}
+N 2140 -190 2140 -160 {lab=T0}
+N 2140 -190 2240 -190 {lab=T0}
+N 2140 -280 2140 -310 {lab=AVDD}
+N 2140 -100 2140 -70 {lab=AVSS}
+N 2140 -250 2170 -250 {lab=AVDD}
+N 2170 -250 2170 -310 {lab=AVDD}
+N 2140 -130 2170 -130 {lab=AVSS}
+N 2170 -130 2170 -70 {lab=AVSS}
+N 1880 -310 2170 -310 {lab=AVDD}
+N 1880 -70 2170 -70 {lab=AVSS}
+N 1920 140 1920 170 {lab=T1B}
+N 1920 170 1920 200 {lab=T1B}
+N 1880 110 1860 110 {lab=TRIM1}
+N 1860 110 1860 230 {lab=TRIM1}
+N 1860 230 1880 230 {lab=TRIM1}
+N 1800 170 1860 170 {lab=TRIM1}
+N 1920 80 1920 50 {lab=AVDD}
+N 1920 260 1920 290 {lab=AVSS}
+N 1920 110 1950 110 {lab=AVDD}
+N 1950 110 1950 50 {lab=AVDD}
+N 1920 230 1950 230 {lab=AVSS}
+N 1950 230 1950 290 {lab=AVSS}
+N 1920 170 2080 170 {lab=T1B}
+N 2000 170 2000 210 {lab=T1B}
+N 2100 110 2080 110 {lab=T1B}
+N 2080 110 2080 230 {lab=T1B}
+N 2080 230 2100 230 {lab=T1B}
+N 2140 140 2140 170 {lab=T1}
+N 2140 170 2140 200 {lab=T1}
+N 2140 170 2240 170 {lab=T1}
+N 2140 80 2140 50 {lab=AVDD}
+N 2140 260 2140 290 {lab=AVSS}
+N 2140 110 2170 110 {lab=AVDD}
+N 2170 110 2170 50 {lab=AVDD}
+N 2140 230 2170 230 {lab=AVSS}
+N 2170 230 2170 290 {lab=AVSS}
+N 1880 50 2170 50 {lab=AVDD}
+N 1880 290 2170 290 {lab=AVSS}
+N 1920 500 1920 530 {lab=T2B}
+N 1920 530 1920 560 {lab=T2B}
+N 1880 470 1860 470 {lab=TRIM2}
+N 1860 470 1860 590 {lab=TRIM2}
+N 1860 590 1880 590 {lab=TRIM2}
+N 1800 530 1860 530 {lab=TRIM2}
+N 1920 440 1920 410 {lab=AVDD}
+N 1920 620 1920 650 {lab=AVSS}
+N 1920 470 1950 470 {lab=AVDD}
+N 1950 470 1950 410 {lab=AVDD}
+N 1920 590 1950 590 {lab=AVSS}
+N 1950 590 1950 650 {lab=AVSS}
+N 1920 530 2080 530 {lab=T2B}
+N 2000 530 2000 570 {lab=T2B}
+N 2100 470 2080 470 {lab=T2B}
+N 2080 470 2080 590 {lab=T2B}
+N 2080 590 2100 590 {lab=T2B}
+N 2140 500 2140 530 {lab=T2}
+N 2140 530 2140 560 {lab=T2}
+N 2140 530 2240 530 {lab=T2}
+N 2140 440 2140 410 {lab=AVDD}
+N 2140 620 2140 650 {lab=AVSS}
+N 2140 470 2170 470 {lab=AVDD}
+N 2170 470 2170 410 {lab=AVDD}
+N 2140 590 2170 590 {lab=AVSS}
+N 2170 590 2170 650 {lab=AVSS}
+N 1880 410 2170 410 {lab=AVDD}
+N 1880 650 2170 650 {lab=AVSS}
+C {devices/iopin.sym} 100 240 0 1 {name=p1 lab=IREF sim_pinnumber=1}
+C {devices/iopin.sym} 1800 -190 0 1 {name=p2 lab=TRIM0 sim_pinnumber=2}
+C {devices/iopin.sym} 1800 170 0 1 {name=p3 lab=TRIM1 sim_pinnumber=3}
+C {devices/iopin.sym} 1800 530 0 1 {name=p4 lab=TRIM2 sim_pinnumber=4}
+C {devices/iopin.sym} 2240 170 0 0 {name=p5 lab=T1 sim_pinnumber=5}
+C {devices/iopin.sym} 2000 210 0 0 {name=p6 lab=T1B sim_pinnumber=6}
+C {devices/iopin.sym} 2240 530 0 0 {name=p7 lab=T2 sim_pinnumber=7}
+C {devices/iopin.sym} 2000 570 0 0 {name=p8 lab=T2B sim_pinnumber=8}
+C {devices/iopin.sym} 100 -520 0 1 {name=p9 lab=VBP sim_pinnumber=9}
+C {devices/iopin.sym} 790 0 0 0 {name=p10 lab=VBN sim_pinnumber=10}
+C {devices/iopin.sym} 900 200 0 0 {name=p11 lab=IBPRE sim_pinnumber=11}
+C {devices/iopin.sym} 1720 -150 0 0 {name=p12 lab=VCM sim_pinnumber=12}
+C {devices/iopin.sym} 100 -700 0 1 {name=p13 lab=AVDD sim_pinnumber=13}
+C {devices/iopin.sym} 100 400 0 1 {name=p14 lab=AVSS sim_pinnumber=14}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MR
+w=8u
+l=4u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 250 300 0 1 {name=l1 sig_type=std_logic lab=AVSS}
+T {IREF diode, L 4 um for mirror accuracy} 120 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MT
+w=8u
+l=4u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 450 300 0 1 {name=l2 sig_type=std_logic lab=AVSS}
+T {I_T = 10 uA} 360 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 300 0 0 {name=MTX
+w=1.84u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 610 300 0 1 {name=l3 sig_type=std_logic lab=AVSS}
+T {0.23 of MT: s0 = 1.23
+steps the gmcell Gm by 1.106} 520 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MPRE
+w=16u
+l=4u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 930 300 0 1 {name=l4 sig_type=std_logic lab=AVSS}
+T {20 uA for the preamp, untrimmed} 820 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MBP
 w=13.2u
 l=1u
 ng=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 440 70 0 0 {name=l1
-sig_type=std_logic
-lab=VBP}
-C {devices/lab_pin.sym} 400 40 0 0 {name=l2
-sig_type=std_logic
-lab=VBP}
-C {devices/lab_pin.sym} 440 10 0 1 {name=l3
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 440 40 0 1 {name=l4
-sig_type=std_logic
-lab=AVDD}
-T {diode at the gmcell PMOS tail density} 400 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 40 0 0 {name=MPG
+T {VBP diode of the bias interface} 200 -670 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -400 0 0 {name=MSD
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 -400 0 0 {name=l5 sig_type=std_logic lab=T0}
+C {devices/lab_pin.sym} 610 -400 0 1 {name=l6 sig_type=std_logic lab=AVDD}
+T {TRIM0 low: the leg runs to AVDD,
+so TX never floats} 620 -450 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 1 {name=MST
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=l7 sig_type=std_logic lab=T0B}
+C {devices/lab_pin.sym} 450 -100 0 0 {name=l8 sig_type=std_logic lab=AVDD}
+T {TRIM0 high: into VBP, by a PMOS
+because VBP is above AVDD - 1.4 V} 600 -130 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -600 0 0 {name=MPN
 w=13.2u
 l=1u
 ng=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 740 70 0 0 {name=l5
-sig_type=std_logic
-lab=VBN}
-C {devices/lab_pin.sym} 700 40 0 0 {name=l6
-sig_type=std_logic
-lab=VBP}
-C {devices/lab_pin.sym} 740 10 0 1 {name=l7
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 740 40 0 1 {name=l8
-sig_type=std_logic
-lab=AVDD}
-T {copies the trimmed current} 700 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 40 0 0 {name=MPH
-w=5.6u
-l=1u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1040 70 0 0 {name=l9
-sig_type=std_logic
-lab=VBPG}
-C {devices/lab_pin.sym} 1000 40 0 0 {name=l10
-sig_type=std_logic
-lab=VBPG}
-C {devices/lab_pin.sym} 1040 10 0 1 {name=l11
-sig_type=std_logic
-lab=PHS}
-C {devices/lab_pin.sym} 1040 40 0 1 {name=l12
-sig_type=std_logic
-lab=AVDD}
-T {diode at 95 % of the Gilbert load
-density} 1000 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 40 0 0 {name=I0P
-w=2u
-l=0.5u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1340 70 0 0 {name=l13
-sig_type=std_logic
-lab=T0B}
-C {devices/lab_pin.sym} 1300 40 0 0 {name=l14
-sig_type=std_logic
-lab=TRIM0}
-C {devices/lab_pin.sym} 1340 10 0 1 {name=l15
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 1340 40 0 1 {name=l16
-sig_type=std_logic
-lab=AVDD}
-T {trim buffer} 1300 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 40 0 0 {name=J0P
-w=2u
-l=0.5u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1640 70 0 0 {name=l17
-sig_type=std_logic
-lab=T0}
-C {devices/lab_pin.sym} 1600 40 0 0 {name=l18
-sig_type=std_logic
-lab=T0B}
-C {devices/lab_pin.sym} 1640 10 0 1 {name=l19
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 1640 40 0 1 {name=l20
-sig_type=std_logic
-lab=AVDD}
-T {trim buffer} 1600 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 40 0 0 {name=I1P
-w=2u
-l=0.5u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1940 70 0 0 {name=l21
-sig_type=std_logic
-lab=T1B}
-C {devices/lab_pin.sym} 1900 40 0 0 {name=l22
-sig_type=std_logic
-lab=TRIM1}
-C {devices/lab_pin.sym} 1940 10 0 1 {name=l23
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 1940 40 0 1 {name=l24
-sig_type=std_logic
-lab=AVDD}
-T {trim buffer} 1900 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=J1P
-w=4u
-l=0.5u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 440 230 0 0 {name=l25
-sig_type=std_logic
-lab=T1}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l26
-sig_type=std_logic
-lab=T1B}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l27
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 440 200 0 1 {name=l28
-sig_type=std_logic
-lab=AVDD}
-T {drives 24 switch gates} 400 250 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=I2P
-w=4u
-l=0.5u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 230 0 0 {name=l29
-sig_type=std_logic
-lab=T2B}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l30
-sig_type=std_logic
-lab=TRIM2}
-C {devices/lab_pin.sym} 740 170 0 1 {name=l31
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l32
-sig_type=std_logic
-lab=AVDD}
-T {trim buffer} 700 250 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 200 0 0 {name=J2P
-w=4u
-l=0.5u
-ng=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1040 230 0 0 {name=l33
-sig_type=std_logic
-lab=T2}
-C {devices/lab_pin.sym} 1000 200 0 0 {name=l34
-sig_type=std_logic
-lab=T2B}
-C {devices/lab_pin.sym} 1040 170 0 1 {name=l35
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 1040 200 0 1 {name=l36
-sig_type=std_logic
-lab=AVDD}
-T {drives 24 switch gates} 1000 250 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 340 0 0 {name=MR
-w=5u
-l=2u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 440 310 0 1 {name=l37
-sig_type=std_logic
-lab=IREF}
-C {devices/lab_pin.sym} 400 340 0 0 {name=l38
-sig_type=std_logic
-lab=IREF}
-C {devices/lab_pin.sym} 440 370 0 0 {name=l39
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 440 340 0 1 {name=l40
-sig_type=std_logic
-lab=AVSS}
-T {IREF diode, 10 uA, long for matching} 400 390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 0 {name=MT0
-w=5u
-l=2u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 310 0 1 {name=l41
-sig_type=std_logic
-lab=VBP}
-C {devices/lab_pin.sym} 700 340 0 0 {name=l42
-sig_type=std_logic
-lab=IREF}
-C {devices/lab_pin.sym} 740 370 0 0 {name=l43
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 740 340 0 1 {name=l44
-sig_type=std_logic
-lab=AVSS}
-T {trimmed current, unit} 700 390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 340 0 0 {name=MT0X
-w=1.12u
-l=2u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1040 310 0 1 {name=l45
-sig_type=std_logic
-lab=TX}
-C {devices/lab_pin.sym} 1000 340 0 0 {name=l46
-sig_type=std_logic
-lab=IREF}
-C {devices/lab_pin.sym} 1040 370 0 0 {name=l47
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 1040 340 0 1 {name=l48
-sig_type=std_logic
-lab=AVSS}
-T {0.223 extra leg for TRIM[0]} 1000 390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 340 0 0 {name=MS0
-w=2u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1340 310 0 1 {name=l49
-sig_type=std_logic
-lab=VBP}
-C {devices/lab_pin.sym} 1300 340 0 0 {name=l50
-sig_type=std_logic
-lab=T0}
-C {devices/lab_pin.sym} 1340 370 0 0 {name=l51
-sig_type=std_logic
-lab=TX}
-C {devices/lab_pin.sym} 1340 340 0 1 {name=l52
-sig_type=std_logic
-lab=AVSS}
-T {TRIM[0] switch} 1300 390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 340 0 0 {name=MS0B
-w=2u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1640 310 0 1 {name=l53
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 1600 340 0 0 {name=l54
-sig_type=std_logic
-lab=T0B}
-C {devices/lab_pin.sym} 1640 370 0 0 {name=l55
-sig_type=std_logic
-lab=TX}
-C {devices/lab_pin.sym} 1640 340 0 1 {name=l56
-sig_type=std_logic
-lab=AVSS}
-T {dumps the idle leg to AVDD, so TX never
-floats} 1600 390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 340 0 0 {name=MNG
+T {I_T into VBN} 760 -650 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MBN
 w=8.33u
 l=1u
 ng=1
+m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 310 0 1 {name=l57
-sig_type=std_logic
-lab=VBN}
-C {devices/lab_pin.sym} 1900 340 0 0 {name=l58
-sig_type=std_logic
-lab=VBN}
-C {devices/lab_pin.sym} 1940 370 0 0 {name=l59
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 1940 340 0 1 {name=l60
-sig_type=std_logic
-lab=AVSS}
-T {diode at the Gilbert tail density} 1900 390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 500 0 0 {name=MNH
-w=8.33u
+C {devices/lab_pin.sym} 750 100 0 1 {name=l9 sig_type=std_logic lab=AVSS}
+T {VBN diode of the bias interface} 760 130 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MPR
+w=13.2u
 l=1u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 440 470 0 1 {name=l61
-sig_type=std_logic
-lab=VBPG}
-C {devices/lab_pin.sym} 400 500 0 0 {name=l62
-sig_type=std_logic
-lab=VBN}
-C {devices/lab_pin.sym} 440 530 0 0 {name=l63
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 440 500 0 1 {name=l64
-sig_type=std_logic
-lab=AVSS}
-T {trimmed current for the load diode} 400 550 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 500 0 0 {name=MPP
-w=10u
-l=2u
 ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+T {I_T into the replica} 860 -660 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -450 0 0 {name=MOD
+w=20u
+l=1u
+ng=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 740 470 0 1 {name=l65
-sig_type=std_logic
-lab=IBPRE}
-C {devices/lab_pin.sym} 700 500 0 0 {name=l66
-sig_type=std_logic
-lab=IREF}
-C {devices/lab_pin.sym} 740 530 0 0 {name=l67
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 740 500 0 1 {name=l68
-sig_type=std_logic
-lab=AVSS}
-T {20 uA untrimmed preamp bias} 700 550 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 500 0 0 {name=I0N
-w=1u
-l=0.6u
+C {devices/lab_pin.sym} 1050 -450 0 1 {name=l10 sig_type=std_logic lab=AVSS}
+T {copy of MO, so VCM = VGI} 820 -480 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -330 0 0 {name=MVI
+w=5.56u
+l=1.25u
 ng=1
+m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 470 0 1 {name=l69
-sig_type=std_logic
-lab=T0B}
-C {devices/lab_pin.sym} 1000 500 0 0 {name=l70
-sig_type=std_logic
-lab=TRIM0}
-C {devices/lab_pin.sym} 1040 530 0 0 {name=l71
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 1040 500 0 1 {name=l72
-sig_type=std_logic
-lab=AVSS}
-T {trim buffer} 1000 550 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 500 0 0 {name=J0N
-w=1u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1340 470 0 1 {name=l73
-sig_type=std_logic
-lab=T0}
-C {devices/lab_pin.sym} 1300 500 0 0 {name=l74
-sig_type=std_logic
-lab=T0B}
-C {devices/lab_pin.sym} 1340 530 0 0 {name=l75
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 1340 500 0 1 {name=l76
-sig_type=std_logic
-lab=AVSS}
-T {trim buffer} 1300 550 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 500 0 0 {name=I1N
-w=1u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1640 470 0 1 {name=l77
-sig_type=std_logic
-lab=T1B}
-C {devices/lab_pin.sym} 1600 500 0 0 {name=l78
-sig_type=std_logic
-lab=TRIM1}
-C {devices/lab_pin.sym} 1640 530 0 0 {name=l79
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 1640 500 0 1 {name=l80
-sig_type=std_logic
-lab=AVSS}
-T {trim buffer} 1600 550 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 500 0 0 {name=J1N
-w=2u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1940 470 0 1 {name=l81
-sig_type=std_logic
-lab=T1}
-C {devices/lab_pin.sym} 1900 500 0 0 {name=l82
-sig_type=std_logic
-lab=T1B}
-C {devices/lab_pin.sym} 1940 530 0 0 {name=l83
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 1940 500 0 1 {name=l84
-sig_type=std_logic
-lab=AVSS}
-T {drives 24 switch gates} 1900 550 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 640 0 0 {name=I2N
-w=2u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 440 610 0 1 {name=l85
-sig_type=std_logic
-lab=T2B}
-C {devices/lab_pin.sym} 400 640 0 0 {name=l86
-sig_type=std_logic
-lab=TRIM2}
-C {devices/lab_pin.sym} 440 670 0 0 {name=l87
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 440 640 0 1 {name=l88
-sig_type=std_logic
-lab=AVSS}
-T {trim buffer} 400 690 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 640 0 0 {name=J2N
-w=2u
-l=0.6u
-ng=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 610 0 1 {name=l89
-sig_type=std_logic
-lab=T2}
-C {devices/lab_pin.sym} 700 640 0 0 {name=l90
-sig_type=std_logic
-lab=T2B}
-C {devices/lab_pin.sym} 740 670 0 0 {name=l91
-sig_type=std_logic
-lab=AVSS}
-C {devices/lab_pin.sym} 740 640 0 1 {name=l92
-sig_type=std_logic
-lab=AVSS}
-T {drives 24 switch gates} 700 690 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 420 780 0 0 {name=RPH
-w=2u
-l=443u
+C {devices/lab_pin.sym} 1050 -330 0 1 {name=l11 sig_type=std_logic lab=AVSS}
+T {gmcell input device at its density} 800 -360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 1020 -240 0 0 {name=RR
+w=1.74u
+l=20u
+model=rppd
+body=VO
+spiceprefix=X
 b=0
+m=1}
+T {RN1 at the same density} 840 -250 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1060 -190 0 1 {name=l12 sig_type=std_logic lab=VO}
+C {sg13g2_pr/rppd.sym} 1020 -140 0 0 {name=RO
+w=1u
+l=57.4u
+model=rppd
+body=SF
+spiceprefix=X
+b=0
+m=1}
+T {15 kohm: the 0.15 V margin} 840 -150 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1100 -60 0 0 {name=l13 sig_type=std_logic lab=SF}
+C {sg13g2_pr/rppd.sym} 1020 20 0 0 {name=RK
+w=1u
+l=38u
 model=rppd
 body=AVSS
-spiceprefix=X}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l93
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 420 810 0 0 {name=l94
-sig_type=std_logic
-lab=PHS}
-T {60 kohm, same 0.6 V drop as the load
-degeneration} 400 830 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rhigh.sym} 420 940 0 0 {name=RV1
-w=1u
-l=22u
+spiceprefix=X
 b=0
-model=rhigh
-body=AVSS
+m=1}
+T {biases MF near I_T} 860 30 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -120 0 0 {name=MF
+w=8.34u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 910 0 0 {name=l95
-sig_type=std_logic
-lab=AVDD}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l96
-sig_type=std_logic
-lab=VCMF}
-T {30 kohm divider, recharges the idle
-banks in a few us at start-up} 400 990 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1160 940 0 0 {name=RV2
-w=1u
-l=22u
-b=0
-model=rhigh
-body=AVSS
+C {devices/lab_pin.sym} 1230 -120 0 1 {name=l14 sig_type=std_logic lab=AVSS}
+T {gmcell tail density: SF = G1 - Vgs
+tracks the tail Vdsat} 1240 -20 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=MPD
+w=13.2u
+l=1u
+ng=2
+m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 910 0 0 {name=l97
-sig_type=std_logic
-lab=VCMF}
-C {devices/lab_pin.sym} 1160 970 0 0 {name=l98
-sig_type=std_logic
-lab=AVSS}
-T {matches XRV1} 1140 990 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=CV
-w=26u
-l=26u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -300 0 0 {name=MD1
+w=2.08u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1350 -300 0 1 {name=l15 sig_type=std_logic lab=AVSS}
+T {quarter tail density:
+G1 = Vth + 2 Vov} 1360 -260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -300 0 0 {name=MO
+w=20u
+l=1u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1530 -300 0 1 {name=l16 sig_type=std_logic lab=AVSS}
+T {follower: sources mA into the
+idle banks at start-up} 1540 -360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -60 0 0 {name=MOK
+w=8.33u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -60 0 0 {name=l17 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1530 -60 0 1 {name=l18 sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/cap_cmim.sym} 1620 -80 0 0 {name=CV
 model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1070 0 0 {name=l99
-sig_type=std_logic
-lab=VCMF}
-C {devices/lab_pin.sym} 420 1130 0 0 {name=l100
-sig_type=std_logic
-lab=AVSS}
-T {1 pF decoupling} 400 1150 0 0 0.2 0.2 {layer=8}
+T {1.35 pF against bank switching kicks} 1640 -40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -250 0 0 {name=MI0P
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -130 0 0 {name=MI0N
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -250 0 0 {name=MJ0P
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -130 0 0 {name=MJ0N
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -150 0 0 {name=l19 sig_type=std_logic lab=T0B}
+C {devices/lab_pin.sym} 2240 -190 0 1 {name=l20 sig_type=std_logic lab=T0}
+C {devices/lab_pin.sym} 1880 -310 0 0 {name=l21 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1880 -70 0 0 {name=l22 sig_type=std_logic lab=AVSS}
+T {static inverters on AVDD, L 0.5/0.6 um
+because the gates see all of AVDD} 1800 -400 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 110 0 0 {name=MI1P
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 230 0 0 {name=MI1N
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 110 0 0 {name=MJ1P
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 230 0 0 {name=MJ1N
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1880 50 0 0 {name=l23 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1880 290 0 0 {name=l24 sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 470 0 0 {name=MI2P
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 590 0 0 {name=MI2N
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 470 0 0 {name=MJ2P
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 590 0 0 {name=MJ2N
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1880 410 0 0 {name=l25 sig_type=std_logic lab=AVDD}
+C {devices/lab_pin.sym} 1880 650 0 0 {name=l26 sig_type=std_logic lab=AVSS}
+C {devices/lab_pin.sym} 1440 -540 0 1 {name=l27 sig_type=std_logic lab=VGO}
+C {devices/lab_pin.sym} 1140 -400 0 0 {name=l28 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 580 -70 0 1 {name=l29 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 960 -390 0 0 {name=l30 sig_type=std_logic lab=VGI}
+C {devices/lab_pin.sym} 1060 -285 0 1 {name=l31 sig_type=std_logic lab=VR}

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was worked through it later. This table keeps each finding that held, with the fix that went into the plan or the first cut and the run that covers it. Results are from schematic runs at tt unless a corner is named. A run marked "not run yet" is written but has not been run at that corner. The decks and their full results are in ``doc/review_runs.md``, and each leaf's own testbench is in ``doc/block_runs.md``.
+The plan was reviewed before design work, a second set of cases was worked through the first cut, and the revised plan was read once more. This table keeps each finding that held, with the fix that went into the design and the run that covers it. Results are from schematic runs of ``signoff run signoff/cumgm.toml`` and of the leaf decks in ``doc/block_runs.md`` on the second cut. A run marked "not built yet" does not exist, and a run marked "not rerun" was run on the first cut only. The review decks are described in ``doc/review_runs.md``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 10 25 25
+   :widths: 6 30 10 27 27
 
    * - Id
      - Failing case
@@ -15,60 +15,145 @@ The plan was reviewed before design work, and a second set of cases was worked t
    * - R1
      - A trim that moves only current moves each cell's overdrive as C/β, from 0.56× of tt at ff_cold to 1.83× at ss_hot. No single overdrive then meets IM3 at ff_cold and headroom at ss_hot.
      - Blocks im3 and the corner at ss_hot
-     - TRIM[2:1] switch parallel slices in width and TRIM[0] scales current, so overdrive moves only as 1/√β.
-     - ``benches/review/gm_twotone.sp``: one gmcell at TRIM 0, 86 mV a tone, gives −40.1 dBc at tt. ``benches/review/levels.sp`` prints each cell's overdrive. The im3 row gives −38.0 dBc at tt and is not measured at the other corners, where the channel's operating point does not converge.
+     - TRIM[2:1] switch parallel slices of width and current, and TRIM[0] scales the current, so overdrive moves only as 1/√β. The NMOS pairs carry source degeneration for linearity.
+     - The im3 row: −42.6 dBc at tt, −43.6 dBc at ss_hot, −41.4 dBc at ss_cold, −37.5 dBc at ff_cold. ``benches/review/gm_twotone.sp``, one cell at code 0 and 86 mV a tone: −42.6, −46.0, −41.4 and −40.1 dBc.
    * - R2
-     - Headroom binds at ss_hot with TRIM 7. A stacked Gilbert cell loses its input device's saturation when the steering overdrive at full steer is too large, and a replica on untrimmed current sets VSTEER low.
+     - Headroom binds at ss_hot with TRIM 7. A stacked Gilbert cell loses its input device's saturation at full steer, and a replica on untrimmed current sets VSTEER low.
      - Risks boost, gdelay and the corner at ss_hot
-     - Steering overdrive at most 0.22 V at tt; the boostctl replica runs from the trimmed Gilbert tail line at the Gilbert's density, biased at VCMF.
-     - ``benches/review/levels.sp`` at BOOST 0 and 15 prints Vds − Vdsat of every tail, input and steering device. At tt the V1 Gilbert input pair keeps only 26 to 37 mV above Vdsat and gm1's NMOS tail sits at Vdsat, so the case is not closed. Corners not run yet.
+     - VSTEER comes from a replica of a Gilbert input and steering half at VCM on the trimmed VBN line (H11).
+     - Gilbert block deck at full steer: least margin 155, 154, 178 and 184 mV at tt, ss_hot, ss_cold and ff_cold with the inputs together, 90 to 121 mV with them 0.2 V apart. The channel levels deck (``benches/review/levels.sp``) is written, but it cannot yet name each device and stands in ``signoff/pending``.
    * - R3
      - Input noise budgeted at 27 °C misses 12 nV/√Hz at ss_hot once kT, rppd, the Gilbert current sources and the NMOS 1/f noise are counted.
      - Blocks noise_in
-     - Budget at ss_hot, Gilbert DC current returned through degenerated loads, NMOS gate area at least 20 µm² in each gmcell at mid code.
-     - The noise row (11.18 nV/√Hz at tt, not measured at the other corners) and ``benches/review/noise_split.sp``: the preamp gives 58 % of the output noise power, the Gilbert devices 22 %, the gmcells 17 %, and 1/f 10 %. A run at ss_hot that used ngspice's transient fallback read 13.9 nV/√Hz, so the row is expected to miss there.
+     - Budget at ss_hot, split by block (H4).
+     - The noise_in row: the noise_in row with the final preamp load gives 9.98, 11.84, 8.30 and 8.72 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 128, 146, 114 and 111 µVrms. The split at ss_hot is under H4.
    * - R4
      - The filter's DC loss was not budgeted, and node losses put the channel near 11 dB at tt and below it at ss_hot.
      - Blocks function and function_tt
-     - Sense resistors of 1 MΩ a side, steering devices lengthened for output resistance, all gmcells equal, and the loss made up in the preamp gain (S3).
-     - ``benches/review/nodeloss.sp`` at tt: G2/Gm 4.1 % and G3/Gm 8.5 %, so the filter loses 1.06 dB at DC, against a budget of 2 % a node. The function_tt row is met at 11.67 dB. Node losses are still over budget.
+     - Sense resistors of 1 MΩ a side, gmcell output conductance 0.6 % of Gm, all gmcells equal, and the loss made up in the preamp gain, which sits 0.4 dB above 12 dB.
+     - The function rows: 11.58, 11.20, 12.24 and 11.72 dB at tt, ss_hot, ss_cold and ff_cold. The Gilbert cells still load V3 with 8 to 13 µS each at BOOST 0, against a budget of 3 % of Gm for the node, and take 0.7 dB at 1 MHz at ss_hot.
    * - R5
      - Excess phase of the cells and of the bank switch moves the two ranges' corners apart, and the trim span missed the corners' spread.
      - Blocks f3db_wide and f3db_narrow
-     - Complementary cells with no inner node on the signal path, a 12 Ω bank switch, and a trim step of 10.6 % (span 2.03).
-     - The trim bench prints f3db at all eight codes in both ranges: at tt code 4 gives +2.3 % and +2.1 %. ``benches/review/excess_phase.sp`` at tt: gmcell −0.52° at TRIM 0 and −0.41° at TRIM 7 at 10 MHz, bank switch −0.28° at 2.5 MHz, both just over their budgets.
+     - Cross-coupled 51 fF MIMs cancel the gmcell lag, the bank switch is a 1200 µm NMOS, and the trim step is 1.106 with a span of 2.03.
+     - The trim rows at the chosen code, wide and narrow: +3.1 and +1.4 % at tt (code 3), +4.1 and +2.3 % at ss_hot (code 6), +2.3 and +0.6 % at ss_cold (code 3), −2.6 and −4.2 % at ff_cold (code 0). gmcell excess phase at most 0.20° at 10 MHz, bank switch at most 0.19° at 2.5 MHz.
    * - R6
      - With the preamp load current from a fixed IREF, its output CM spans 1.24 to 1.52 V, so gm1's NMOS tail or the PMOS pair leaves saturation at a crossing.
      - Blocks function at a crossing
-     - A CM loop on the load return holds the output CM at gm1's NMOS Vgs + 0.2 V. The loop is in the stability row.
-     - The stability row: the preamp CM loop has 84° at tt after a 2 pF Miller capacitor was added. ``benches/review/levels.sp`` prints the pair's margin. The full-scale transient at the crossings is not run yet.
+     - The preamp is folded and a CM loop holds its output at VCM (P2, H3).
+     - Preamp block deck: CM error −6.6 to −1.0 mV at the four corners, loop phase margin 54 to 56°. The stability row covers the loop in the channel. At the crossings (ss and ff at 125 °C and 3.0 V) the preamp gain falls to 10.8 to 11.4 dB and the pair loses its margin, which is open (see ``doc/design_notes.md``).
    * - R7
      - The idle bank plate had no DC path in the wide range, so engaging the bank stepped every node's CM, and control gates saw 3.6 V.
      - Risks startup and every RANGE change
-     - A series top-plate switch and a shunt that holds the idle bank at VCMF. Devices that see AVDD use L of at least 0.6 µm (NMOS) and 0.5 µm (PMOS).
-     - The startup row: 13.1 µs in the wide range and 3.0 µs in the narrow one at tt. ``benches/review/range_toggle.sp`` at tt: switching wide to narrow 10 µs after power-up moves V2's CM by 247 mV for 0.9 µs, from a settled start by 41 mV; the largest switch gate voltage is 3.32 V.
+     - A series top-plate switch and a transmission gate that holds the idle bank at VCM. Devices that see AVDD use L of at least 0.6 µm (NMOS) and 0.5 µm (PMOS).
+     - The startup row in both ranges. ``benches/review/range_toggle.sp`` is not rerun on this cut.
    * - R8
      - At ff_cold the Gilbert input overdrive fell to 0.086 V, and at 0 dB boost the clipped current cancels only as well as the steering pairs match.
      - Risks im3
-     - The slice trim keeps the input overdrive at 0.12 V or more.
-     - A fixed-seed mismatch run of the im3 bench at ff_cold, outside CI: not run yet.
+     - The slice trim keeps the input overdrive nearly constant.
+     - A fixed-seed mismatch run of the im3 bench at ff_cold, outside CI: not built yet (``make mc``).
    * - S1
-     - A full-scale DC bridge signal (+37.5 mV) with BOOST 15 leaves the Vin and V2 Gilbert cells with less gm than the V1 cell, so the highpass no longer cancels and the peak and delay move.
-     - Risks boost and gdelay
-     - None yet. The boost and gdelay benches also print the peak and the delay change with the bridge held at +37.5 mV, against the same limits.
-     - ``peak_wide_held_db`` in the boost bench and ``change_wide_held_pct`` in the gdelay bench, at every corner in ``signoff run``.
+     - A full-scale DC bridge signal (+37.5 mV) with BOOST 15 leaves the Vin and V2 Gilbert cells with less gm than the V1 cell, so the highpass no longer cancels.
+     - Blocks boost and gdelay at full scale
+     - The Vin and V2 cells are cross-wired, VINP against V2P and V2N against VINN (P1).
+     - boost_wide_held: 10.38, 10.12, 10.77 and 9.67 dB at tt, ss_hot, ss_cold and ff_cold. gdelay_wide_held: 1.9, 2.4, 1.4 and 1.5 %.
    * - S2
-     - The corner, peak and delay rows must hold on the extracted core, but only schematics are judged, so a wiring load or a swapped Gilbert output in the drawn core would pass.
+     - The corner, peak and delay rows are judged on schematics only, so a drawn core with extra wiring load or a swapped Gilbert output would pass.
      - Blocks a release
-     - A configuration of kind analog for the filter, with DRC, LVS and these rows on the channel with the extracted core, comes with the layout. It stands in ``signoff/pending`` until then.
-     - Not built yet.
+     - A configuration of kind analog for the drawn filter, and ``filter`` with its layout in ``cumgm.toml``.
+     - Not built yet: the core is not drawn, and ``core_layout`` and ``filter_analog`` stand in ``signoff/pending``.
    * - S3
-     - Enlarging gm1 to recover DC loss makes the DC gain depend on BOOST, because the Gilbert cells weight Vin, V1 and V2 equally.
+     - A gm1 larger than gm2 makes the DC gain depend on BOOST.
      - Risks function and boost
-     - All six gmcells are equal, and the loss is made up in the preamp gain.
-     - ``dc_shift_db`` in the boost bench: the DC gain falls by 2.16 dB from BOOST 0 to 15 at tt. The case holds in another form: the Vin Gilbert cell works at the preamp's 1.11 V common mode and the V1 and V2 cells at VCMF, so their weights differ, and the V2 node loss leaves a highpass residue at DC. Still open.
+     - All gmcells equal, and one VCM for the preamp output and every filter node (H3).
+     - boost_dc_shift: +0.45, +0.46, +0.43 and +0.43 dB at tt, ss_hot, ss_cold and ff_cold, inside ±0.5 dB with little margin.
    * - S4
-     - With 1/gm at 10 % of the degeneration a gain of 4 needs load drops beyond the supply, and the noise target needs a gm the current cannot give.
+     - 1/gm at 10 % of the preamp degeneration cannot fit the output level or the noise.
      - Blocks function at hot corners
-     - The 10 % rule was dropped: 1/gm is 40 % of the degeneration, 60 % of each branch current goes to degenerated bleed sinks, so the 5.2 kΩ loads drop 0.83 V. A bias with constant gm·R_deg over temperature is not built yet.
-     - The function row at all corners in ``signoff run``.
+     - The rule is dropped. The folded preamp holds 1/gm near a third of the degeneration, for 11.95 to 12.90 dB over the corners.
+     - The function rows (R4) and the noise split at ss_hot (H4).
+   * - H1
+     - The Gilbert load-slice enables were PMOS passing VBPG at 0.74 to 1.11 V, so they never turned on, and the operating point failed at every corner but tt.
+     - Blocks every corner
+     - The load gates stay on VBPL and each slice enables its loads by PMOS switches at the top of its degeneration resistors, passing AVDD. Every enable follows the switch rule.
+     - Every bench reaches its operating point by direct Newton at all four corners in ``signoff run``; none used gmin stepping except the start-up transients from zero supply.
+   * - H2
+     - Series-switch midpoints, idle-slice sources and the DA, DB and ST nodes of idle Gilbert slices were held only by leakage.
+     - Blocks every corner
+     - Every idle gate and midpoint is clamped to its rail, an idle gmcell slice's source is held at an output and its SN pulled up, and an idle Gilbert slice's DA, DB and ST are pulled to AVDD.
+     - The trim bench sweeps all eight codes in both ranges at the four corners and in ten mismatch samples, each by direct Newton.
+   * - H3
+     - The preamp output CM sat only 0.16 V above Vgs,n, so gm1's NMOS tail was in triode and the Vin Gilbert cell's gm differed from the V1 cell's.
+     - Blocks boost_dc_shift
+     - One VCM from a replica of a gmcell NMOS half, for the preamp output and every filter node: 1.195 V at ff_cold to 1.451 V at ss_hot code 6.
+     - boost_dc_shift at every corner (S3); written, but it cannot yet name each device and stands in ``signoff/pending``.
+   * - H4
+     - Input noise at ss_hot extrapolated to 12.9 to 13.3 nV/√Hz from 11.18 at tt.
+     - Blocks noise_in
+     - Preamp at most 8.0 and filter at most 8.0 nV/√Hz at ss_hot.
+     - ``benches/review/noise_split.sp`` at ss_hot, code 6, with the first preamp load: 12.18 nV/√Hz, of which preamp 7.67 (40 %), gmcells 6.32 (27 %), Gilbert quads 6.82 (31 %), Gilbert loads 1.48, CMFB 0.90 and 1/f 3.51 (8 %). The filter part, 9.46, is over its 8.0. the noise_in row with the final preamp load gives 9.98, 11.84, 8.30 and 8.72 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 128, 146, 114 and 111 µVrms.
+   * - H5
+     - Tying the preamp pair's well to its source lowers its drain limit below VCM.
+     - Risks function and im3
+     - Superseded by P2.
+     - The preamp block deck: least margin 117 to 168 mV at the four corners.
+   * - H6
+     - IM3 at ff_cold TRIM 0 extrapolated to about −34 dBc from −38.0 at tt.
+     - Blocks im3
+     - NMOS source degeneration in every gmcell slice.
+     - The im3 row (R1).
+   * - H7
+     - The Gilbert input pair's overdrive gave no range for a held bridge signal.
+     - Blocks boost and gdelay at full scale
+     - Superseded by P1.
+     - boost_wide_held and gdelay_wide_held (S1).
+   * - H8
+     - The trim steps alternated +12.1 and +7.7 %, because the TRIM[0] current step gave Gm ×1.129.
+     - Risks f3db
+     - The TRIM[0] current step is 1.23, set for the degenerated cell's Gm ∝ I^0.49.
+     - The trim bench prints f3db at every code: worst step 0.58, 0.60, 0.36 and 0.74 % from 1.106 at tt, ss_hot, ss_cold and ff_cold, and at most 1.2 % over the ten mismatch samples.
+   * - H9
+     - With CMFB on the NMOS tails only, source stepping stalled at AVDD 1.89 V with V2 at 0.04 V.
+     - Risks startup on a slow ramp
+     - Each CMFB also drives PMOS up-currents into both sides of its node.
+     - The startup row, 1 µs and 100 µs ramps in both ranges: after a 1 µs ramp the last node enters its 10 mV band 1.43, 2.55, 1.57 and 0.91 µs after the ramp in the wide range at tt, ss_hot, ss_cold and ff_cold (0.63 to 1.09 µs narrow); after a 100 µs ramp every node is inside its band by the end of the ramp.
+   * - H10
+     - The capbank switch reached about 23 Ω at ss_cold and 3.0 V.
+     - Risks f3db_narrow
+     - A 1200 µm NMOS with a 40 µm PMOS.
+     - Capbank block deck: R_on at most 3.3, 8.6, 5.2 and 1.7 Ω at tt, ss_hot, ss_cold and ff_cold.
+   * - H11
+     - VCP sat only 0.16 to 0.21 V above VCMF at ff_cold, so the V1 and V2 Gilbert input pairs were in triode.
+     - Risks boost at ff_cold
+     - VSTEER from a replica of a Gilbert half at VCM, at 2.5 times the full-steer density.
+     - The boost rows at every corner; Gilbert block deck margins (R2).
+   * - H12
+     - The shared nodesets carried tt values and would have hidden H1 and H2.
+     - Blocks every corner
+     - No corner-specific guess: every inner node has a guess by class, at the slow end, scaled by its slice's enable bits (``scripts/nodeset.tcl``), and a failed operating point stops the deck.
+     - Every bench at every corner, as H1.
+   * - P1
+     - Widening the Gilbert input range for the held bridge costs 10.7 mW and the noise budget.
+     - Blocks power, noise_in or the held rows
+     - The Vin and V2 cells are cross-wired.
+     - boost_wide_held, gdelay_wide_held and boost_dc_shift (S1, S3).
+   * - P2
+     - A plain PMOS preamp cannot put its output at VCM with its pair saturated at ss_hot.
+     - Blocks function and im3 at full scale
+     - The preamp is folded: pair drains near 0.8 V on degenerated sinks, NMOS cascodes, rppd loads at VCM.
+     - The preamp block deck at the four corners with input CM 0.55 and 0.65 V and full-scale input (H5).
+   * - P3
+     - Every bench sweeping sixteen operating points at about 38 s each would take 43 min of CI.
+     - Risks the 30 min target
+     - Only the trim bench sweeps all codes; the others bisect on the wide corner and walk to the best code. Direct Newton from the class guesses takes a few seconds an operating point.
+     - ``.ci/run`` prints its time: the sign-off run of this cut took 25.6 min on 8 cores.
+   * - P4
+     - The first cut's 400 µm switches gave 13.7 to 14.7 Ω at ss_cold and 3.0 V.
+     - Risks f3db_narrow
+     - As H10.
+     - As H10, and the trim rows.
+   * - P5
+     - The IM3 terms added in phase left nothing for the Gilbert residue and the CMFB.
+     - Risks im3 at ff_cold
+     - gmcells degenerated, preamp at −72 dBc or better.
+     - The im3 row (R1). The split by block at ff_cold is not built yet.

@@ -1,32 +1,35 @@
-* channel bias cells
-.param code=4 bst=0
+* channel bias cell
+.param code=4
 .csparam vsup={vdd}
 
 * set up the supplies
-* The loads share AVDD, and each bias cell has a source of its own so that
-* a deck can read its current.
+* The bias cell has a source of its own so that a deck can read its current.
 VDD AVDD 0 {vdd}
 VBIAS BVDD 0 {vdd}
-VBOOST CVDD 0 {vdd}
 
 * feed the reference through 1 kohm
 IREF 0 IRIN 10u
 RIREF IRIN 0 100meg
 RIRS IRIN IREF 1k
 
-* hold the trim and boost codes
+* hold the trim code
 VT0 TRIM0 0 {vdd*(code-2*floor(code/2))}
 VT1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 TRIM2 0 {vdd*floor(code/4)}
-VB0 BOOST0 0 {vdd*(bst-2*floor(bst/2))}
-VB1 BOOST1 0 {vdd*(floor(bst/2)-2*floor(bst/4))}
-VB2 BOOST2 0 {vdd*(floor(bst/4)-2*floor(bst/8))}
-VB3 BOOST3 0 {vdd*floor(bst/8)}
 
-* place the bias generator and boost DAC
-XBIAS IREF TRIM0 TRIM1 TRIM2 T1 T1B T2 T2B VBP VBN VBPG IBPRE VCMF BVDD 0 biasgen
-XCTL BOOST0 BOOST1 BOOST2 BOOST3 VCMF VBP VBN VCP VCN CVDD 0 boostctl
+* stand in for the preamp's bias diode
+* RPRE drops about the diode's 1 V at 20 uA. It hangs on a supply of its
+* own, so that the 20 uA shows in neither the bias cell nor the load.
+VPRE PVDD 0 {vdd}
+RPRE IBPRE PVDD 50k
+
+* place the bias generator
+XBIAS IREF TRIM0 TRIM1 TRIM2 T1 T1B T2 T2B VBP VBN IBPRE VCM BVDD 0 biasgen
 
 * start the bias nodes near their levels
-.nodeset v(irin)=0.88 v(iref)=0.88 v(vbp)={vdd-0.86} v(vbn)=0.763 v(vbpg)=1.3825 v(vcmf)={vdd/2}
-.nodeset v(vcp)={vdd/2+0.27} v(vcn)={vdd/2+0.27} v(xctl.s)=0.79 v(xctl.s2)=1.0
+* The 100 Mohm reference path would start Newton near 1000 V without the
+* IREF guess. The TRIM logic outputs get no guess: a mid-supply guess
+* there stalls Newton at several codes.
+.nodeset v(irin)=0.9 v(iref)=0.9 v(vbp)={vdd-0.9} v(vbn)=0.76 v(vcm)=1.25
+.nodeset v(xbias.tx)={vdd-0.9} v(xbias.vgo)=2.05 v(xbias.vgi)=1.25 v(xbias.sf)=0.17 v(xbias.g1)=0.9
+.nodeset v(xbias.vr)=0.45 v(xbias.vo)=0.35

@@ -1,68 +1,129 @@
 * gmcell block
 .include ../../build/cells/biasgen.spice
-.include ../../build/cells/boostctl.spice
 .include ../../build/cells/gmcell.spice
-.include ../../build/cells/cmfb.spice
-.include ../../build/cells/capbank.spice
 .include bias.inc
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
-* stand in for the preamp's bias diode
-* RPRE drops about the diode's 1 V at 20 uA.
-RPRE IBPRE AVDD 50k
-
-* drive the input from VCMF through 1 kohm a side
-RSP VCMF INPS 1k
-RSN VCMF INNS 1k
-VSIGP INP INPS dc 0 ac 0.5
-VSIGN INNS INN dc 0 ac 0.5
+* hold the cell's pins at VCM
+* A copy of VCM drives the inputs and outputs, so the output current never
+* loads the bias cell. With the outputs held, CTN comes from a bias search
+* that nulls the output CM current, as the node's CMFB would.
+ECM CM 0 VCM 0 1
+VINP INP CM dc 0 ac 0.5
+EINN INN CM INP CM -1
+VOUTP OUTP CM 0
+VOUTN OUTN CM 0
+VCTN CTN 0 0.8
 
 * place the gmcell on its own supply
 VGM GVDD 0 {vdd}
 XGM INP INN OUTP OUTN VBP CTN T1 T1B T2 T2B GVDD 0 gmcell
 
-* load it with a wide-range capbank and its CMFB
-VRANGE RANGE 0 0
-XCAP OUTP OUTN OUTP OUTN VCMF RANGE AVDD 0 capbank
-XCMFB OUTP OUTN VCMF CTN CTP VBP AVDD 0 cmfb
-
-* add a test current into the node, off for now
-IOUTP 0 OUTP dc 0 ac 0
-IOUTN 0 OUTN dc 0 ac 0
-
-* start near the operating point
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ctn)=0.77 v(xcmfb.sns)={vdd/2} v(xcmfb.ct)={vdd-0.7} v(xcmfb.xa)=0.75
+* start every slice near its enabled levels
+* GP and GM start between VBP and AVDD, where both an enabled and an
+* idle slice can reach their levels. Without these guesses Newton fails
+* at the cold corners.
+.nodeset v(xgm.x0.gp)={vdd-0.6} v(xgm.x0.gm)={vdd-0.6} v(xgm.x0.sp)=2.2
+.nodeset v(xgm.x0.gn)=0.8 v(xgm.x0.gnm)=0.8 v(xgm.x0.sn)=0.3
+.nodeset v(xgm.xa.gp)={vdd-0.6} v(xgm.xa.gm)={vdd-0.6} v(xgm.xa.sp)=2.2
+.nodeset v(xgm.xa.gn)=0.8 v(xgm.xa.gnm)=0.8 v(xgm.xa.sn)=0.3
+.nodeset v(xgm.xb.gp)={vdd-0.6} v(xgm.xb.gm)={vdd-0.6} v(xgm.xb.sp)=2.2
+.nodeset v(xgm.xb.gn)=0.8 v(xgm.xb.gnm)=0.8 v(xgm.xb.sn)=0.3
+.nodeset v(xgm.xc.gp)={vdd-0.6} v(xgm.xc.gm)={vdd-0.6} v(xgm.xc.sp)=2.2
+.nodeset v(xgm.xc.gn)=0.8 v(xgm.xc.gnm)=0.8 v(xgm.xc.sn)=0.3
 
 .control
+* stop on an operating point that does not converge directly
+optran 1 0 0 0 0 0
 
-* drive the input
-ac dec 1 100k 10meg
-let gain = v(outp) - v(outn)
-let input = v(inp) - v(inn)
-set plot_input = $curplot
+* find the CTN level with no output CM current
+* Each sweep starts at 0.8 V, where Newton converges at every corner, and
+* runs away from it. The null lies below 0.8 V at most corners.
+let ctn_null = 0
+dc vctn 0.8 0.55 -2m
+let common_current = i(voutp) + i(voutn)
+if vecmin(common_current) < 0
+  if vecmax(common_current) > 0
+    meas dc ctn_null when common_current=0
+  end
+end
+if ctn_null = 0
+  dc vctn 0.8 1.2 2m
+  let common_current = i(voutp) + i(voutn)
+  let ctn_null = 0
+  if vecmin(common_current) < 0
+    if vecmax(common_current) > 0
+      meas dc ctn_null when common_current=0
+    end
+  end
+end
+if ctn_null = 0
+  echo Error: no CTN level nulls the output CM current
+  quit
+end
+set ctn_volts = $&ctn_null
+alter vctn dc = $ctn_volts
 
-* drive the node with the input at rest
-* Dividing the gain by this node impedance leaves the cell's
-* transconductance with its own phase and none of the load's.
-alter vsigp acmag = 0
-alter vsign acmag = 0
-alter ioutp acmag = 0.5
-alter ioutn acmag = 0.5
-alter ioutn acphase = 180
-ac dec 1 100k 10meg
-let impedance = v(outp) - v(outn)
-let transconductance = {$plot_input}.gain/({$plot_input}.input*impedance)
-let gm_ms = 1e3*real(transconductance[0])
-let phase_excess_deg = 180/pi*ph(transconductance[2]/transconductance[0])
-let node_pf = 1e12*imag(1/impedance[1])/(2*pi*1e6)
-echo gmcell node_pf $&node_pf
-print gm_ms phase_excess_deg
-
-* read the supply current and the output CM
+* read the operating point
+set op_level = 0
 op
+let op_probe = v(outp)
+set op_level = $&op_probe
+if $op_level = 0
+  echo Error: the operating point does not converge
+  quit
+end
 let supply_ua = -1e6*i(vgm)
-print supply_ua
-let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcmf))
-echo gmcell cm_error_mv $&cm_error_mv ctn_v $&v(ctn)
+let vcm_v = v(vcm)
+let ctn_v = v(ctn)
+print supply_ua vcm_v ctn_v
+
+* check the headroom of every conducting pair and tail device
+* The margin is Vds - Vdsat less the 100 mV kept for swing, so it must not
+* be negative. Idle slices carry no current and are skipped.
+let margin_least = 10
+foreach slice x0 xa xb xc
+  foreach device xmp1 xmp2 xmpt
+    let current = @n.xgm.{$slice}.{$device}.nsg13_hv_pmos[ids]
+    if abs(current) > 1e-6
+      let margin = abs(@n.xgm.{$slice}.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xgm.{$slice}.{$device}.nsg13_hv_pmos[vdss])
+      echo gmcell headroom $slice $device $&margin
+      if margin < margin_least
+        let margin_least = margin
+      end
+    end
+  end
+  foreach device xmn1 xmn2 xmnt
+    let current = @n.xgm.{$slice}.{$device}.nsg13_hv_nmos[ids]
+    if abs(current) > 1e-6
+      let margin = abs(@n.xgm.{$slice}.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xgm.{$slice}.{$device}.nsg13_hv_nmos[vdss])
+      echo gmcell headroom $slice $device $&margin
+      if margin < margin_least
+        let margin_least = margin
+      end
+    end
+  end
+end
+let margin_min_mv = 1000*margin_least - 100
+print margin_min_mv
+
+* compare the transconductance at 10 MHz with its low-frequency value
+ac dec 1 1k 10meg
+let transconductance = (i(voutp) - i(voutn))/(v(inp) - v(inn))
+let gm_ms = 1e3*real(transconductance[0])
+let phase_excess_deg = 180/pi*ph(transconductance[4]/transconductance[0])
+print gm_ms phase_excess_deg
+set gm_value = $&gm_ms
+
+* drive the outputs with the inputs at rest
+* The conductance seen at the held outputs is what the cell adds to a node.
+alter vinp acmag = 0
+alter voutp acmag = 0.5
+alter voutn acmag = 0.5
+alter voutn acphase = 180
+ac lin 1 1k 1k
+let output_conductance = -(i(voutp) - i(voutn))/(v(outp) - v(outn))
+let gout_pct = 100*real(output_conductance)/($gm_value*1e-3)
+print gout_pct
 .endc
 .end

@@ -1,67 +1,211 @@
 * preamp block
-.include ../../build/cells/biasgen.spice
-.include ../../build/cells/boostctl.spice
 .include ../../build/cells/preamp.spice
 .include ../../build/cells/gmcell.spice
-.include ../../build/cells/gilbert.spice
-.include bias.inc
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
+.param vcm=1.35 incm=0.6 code=4
 
-* drive the bridge: four 2 kohm arms from 1.2 V, signal as series sources
+* supplies: the preamp alone on VDD
+VDD AVDD 0 {vdd}
+VDDB BVDD 0 {vdd}
+
+* bridge: four 2 kohm arms from 1.2 V, signal as series sources
+* The arms are noiseless, so that the noise figure leaves the bridge out.
 VEX EXC 0 1.2
-RA1 EXC BP 2k
-RA2 BP 0 2k
-RA3 EXC BN 2k
-RA4 BN 0 2k
-VSIGP INP BP dc 0 ac 0.5
-VSIGN BN INN dc 0 ac 0.5
+RA1 EXC BP 2k noisy=0
+RA2 BP 0 2k noisy=0
+RA3 EXC BN 2k noisy=0
+RA4 BN 0 2k noisy=0
+VSIGP INP IPX dc {incm-0.6} ac 0.5 sin(0 0 5meg)
+VSIGQ IPX BP dc 0 sin(0 0 5.5meg)
+VSIGN BN INX dc {0.6-incm} ac 0.5 sin(0 0 5meg)
+VSIGM INX INN dc 0 sin(0 0 5.5meg)
 
-* place the preamp on its own supply
-VPRE PVDD 0 {vdd}
-XPRE INP INN VINP VINN IBPRE PVDD 0 preamp
+* IBIAS sink: 10 uA into a 1:2 NMOS mirror
+IREF BVDD NREF 10u
+XMR1 NREF NREF 0 0 sg13_hv_nmos w=5u l=2u ng=1
+XMR2 IBIAS NREF 0 0 sg13_hv_nmos w=10u l=2u ng=2
 
-* load it with gm1 and the first Gilbert cell
-* Sources hold the load cells' outputs at AVDD/2, and CTN and CTP at the
-* levels their CMFB loops set in the channel.
-VHOLD CM 0 {vdd/2}
-VG1P G1P CM 0
-VG1N G1N CM 0
-VB0P B0P CM 0
-VB0N B0N CM 0
-VCTN CTN 0 0.77
-VCTP CTP 0 {vdd-1.1}
-XGM1 VINP VINN G1P G1N VBP CTN T1 T1B T2 T2B AVDD 0 gmcell
-XBOOST0 VINN VINP B0P B0N VCP VCN VBN VBPG CTP T1 T1B T2 T2B AVDD 0 gilbert
+* common-mode reference
+VVCM VCM 0 {vcm}
 
-* add the channel's wire estimates
-XWINP VINP 0 cparasitic c=80f
-XWINN VINN 0 cparasitic c=80f
+XPRE INP INN OUTP OUTN IBIAS VCM AVDD 0 preamp
 
-* start near the operating point
-.nodeset v(vinp)=1.1 v(vinn)=1.1 v(ibpre)={vdd-1} v(xpre.tail)={vdd-1.22} v(xpre.s1)=1.82 v(xpre.s2)=1.82
-.nodeset v(xpre.cmo)=0.8 v(xpre.ret)=0.25 v(xpre.sns)=1.1 v(xpre.na)=0.8 v(xpre.ct)={vdd-0.93}
-.nodeset v(xpre.bld)=1.5 v(xpre.ref)=1.1 v(xpre.refd)=0.9
+* gm1 input with its outputs and controls held
+* VBP comes from a copy of the biasgen diode carrying 10 uA, and CTN sits
+* where the node's CMFB puts it.
+VHOLD HOLD 0 {vcm}
+IVBP VBP 0 10u
+XMVBP VBP VBP BVDD BVDD sg13_hv_pmos w=13.2u l=1u ng=2
+VCTN CTN 0 0.8
+VT1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT1B T1B 0 {vdd-vdd*(floor(code/2)-2*floor(code/4))}
+VT2 T2 0 {vdd*floor(code/4)}
+VT2B T2B 0 {vdd-vdd*floor(code/4)}
+XGM1 OUTP OUTN HOLD HOLD VBP CTN T1 T1B T2 T2B BVDD 0 gmcell
+
+* Vin Gilbert input halves and wire estimate
+CGP1 OUTP 0 150f
+CGP2 OUTP 0 150f
+CGN1 OUTN 0 150f
+CGN2 OUTN 0 150f
+CWP OUTP 0 80f
+CWN OUTN 0 80f
+
+* common-mode injection, off until the loop is measured
+IINJP 0 OUTP dc 0 ac 0
+IINJN 0 OUTN dc 0 ac 0
+
+* CMO holder, open until the loop is measured
+CHOLD XPRE.CMO 0 1e-18
+
+* generic starting levels
+* The guesses sit at the slow, cold end. A device that starts below its
+* threshold throws Newton off at -40 C, so every device starts a little on.
+.nodeset v(nref)=0.96 v(ibias)={vdd-1.1} v(vbp)={vdd-0.95}
+.nodeset v(xpre.nb)=1.47 v(xpre.nbs)=0.45 v(xpre.cg)=1.79 v(xpre.cgs)=0.75 v(xpre.nt)=0.89
+.nodeset v(xpre.tail)=1.57 v(xpre.s1)=1.43 v(xpre.s2)=1.43 v(xpre.f1)=0.75 v(xpre.f2)=0.75
+.nodeset v(xpre.sn1)=0.45 v(xpre.sn2)=0.45
+.nodeset v(outp)={vcm} v(outn)={vcm} v(xpre.cms)={vcm} v(xpre.top)={vcm+0.23}
+.nodeset v(xpre.cmo)={vdd-1.05} v(xpre.db)={vdd-1.05} v(xpre.es)=0.40
 
 .control
+set pmos_list = ( xmpd xmpt xm1 xm2 xmpb1 xmpb2 xmpb3 xmpl xmda xmdb )
+set nmos_list = ( xmnb xmn1 xmn2 xmcb xmc1 xmc2 xma xmb xmet xmnt )
+
+* solve the operating point by Newton alone, stop if it fails
+optran 1 0 0 0 0 0
+set op_level = 0
+op
+let op_probe = v(outp)
+set op_level = $&op_probe
+if $op_level = 0
+  echo Error: the preamp operating point does not converge
+  quit
+end
+
+* read levels and supply current
+let out_cm_err_mv = 1e3*((v(outp) + v(outn))/2 - vcm)
+let supply_ma = -1e3*i(vdd)
+let tail_ua = 1e6*@n.xpre.xmpt.nsg13_hv_pmos[ids]
+let sink_ua = 1e6*@n.xpre.xmn1.nsg13_hv_nmos[ids]
+let cascode_ua = 1e6*@n.xpre.xmc1.nsg13_hv_nmos[ids]
+let fold_v = v(xpre.f1)
+let top_v = v(xpre.top)
+let cmo_v = v(xpre.cmo)
+print out_cm_err_mv supply_ma
+print tail_ua sink_ua cascode_ua fold_v top_v cmo_v
 
 * sweep the gain
-ac dec 20 10k 10g
-let gain = vdb(vinp, vinn)
-meas ac gain_db find gain at=1meg > /dev/null
+ac dec 20 100k 2g
+let gain = vdb(outp, outn)
+meas ac gain_db find gain at=1meg
 let gain_corner = gain_db - 3
-meas ac corner_hz when gain=$&gain_corner fall=1 > /dev/null
+meas ac corner_hz when gain=$&gain_corner fall=1
 let bandwidth_mhz = corner_hz/1e6
 print gain_db bandwidth_mhz
+let gain_lin = 10^(gain_db/20)
+set gain_lin = $&gain_lin
 
-* read the levels and the supply current
-op
-let out_cm_v = (v(vinp) + v(vinn))/2
-let supply_ma = -1e3*i(vpre)
-print out_cm_v supply_ma
+* refer the 1 MHz output noise to the bridge
+noise v(outp, outn) vsigp lin 1 1meg 1meg
+setplot noise1
+let vn_in_nv = 1e9*onoise_spectrum/$gain_lin
+print vn_in_nv
+setplot const
 
-* compare the output CM with gm1's NMOS gate-source voltage
-let cm_target_v = @n.xgm1.xmn1.nsg13_hv_nmos[vgs] + 0.2
-let input_cm_v = (v(inp) + v(inn))/2
-echo preamp out_cm_target_v $&cm_target_v input_cm_v $&input_cm_v
+* measure the CM loop's return ratio
+* Blackman at the outputs: T = Zdead/Zloop - 1, where Zdead is the
+* common-mode impedance with CMO held by 1 F.
+alter vsigp acmag = 0
+alter vsign acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 10k 2g
+let zloop = (v(outp) + v(outn))/4
+set plot_loop = $curplot
+alter chold = 1
+ac dec 20 10k 2g
+let zdead = (v(outp) + v(outn))/4
+let ratio = zdead/{$plot_loop}.zloop - 1
+let ratio_mag = mag(ratio)
+let ratio_phase = 180/pi*cph(ratio)
+meas ac cm_ugf_hz when ratio_mag=1 fall=last
+meas ac phase_at_ugf find ratio_phase at=cm_ugf_hz
+let pm_deg = 180 + phase_at_ugf
+while pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+let cm_loop_db = db(ratio_mag[0])
+print pm_deg cm_ugf_hz cm_loop_db
+alter chold = 1e-18
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+
+* run two tones of 150 mVpp each at the output
+let tone_amp = 0.15/(4*$gain_lin)
+alter @vsigp[sin] = [ 0 $&tone_amp 5meg ]
+alter @vsign[sin] = [ 0 $&tone_amp 5meg ]
+alter @vsigq[sin] = [ 0 $&tone_amp 5.5meg ]
+alter @vsigm[sin] = [ 0 $&tone_amp 5.5meg ]
+tran 0.25n 6u 2u 0.25n
+
+* take single DFT bins over 4 us
+* The window holds a whole number of periods of every tone and product,
+* so no spectral window is needed.
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+let w_lo = 2*pi*4.5meg
+let w_f1 = 2*pi*5meg
+let w_f2 = 2*pi*5.5meg
+let w_hi = 2*pi*6meg
+let a_lo = 2*sqrt(mean(vout*cos(w_lo*time))^2 + mean(vout*sin(w_lo*time))^2)
+let a_f1 = 2*sqrt(mean(vout*cos(w_f1*time))^2 + mean(vout*sin(w_f1*time))^2)
+let a_f2 = 2*sqrt(mean(vout*cos(w_f2*time))^2 + mean(vout*sin(w_f2*time))^2)
+let a_hi = 2*sqrt(mean(vout*cos(w_hi*time))^2 + mean(vout*sin(w_hi*time))^2)
+let tone_mvpp = 1e3*(a_f1 + a_f2)
+let im3_dbc = db(max(a_lo, a_hi)/((a_f1 + a_f2)/2))
+print tone_mvpp im3_dbc
+alter @vsigp[sin] = [ 0 0 5meg ]
+alter @vsign[sin] = [ 0 0 5meg ]
+alter @vsigq[sin] = [ 0 0 5.5meg ]
+alter @vsigm[sin] = [ 0 0 5.5meg ]
+setplot const
+
+* find the least Vds - Vdsat
+* Input CM 0.55 and 0.65 V, each with +-37.5 mV held at the input.
+set margin_least = 1e3
+set margin_device = none
+foreach cm 0.55 0.65
+  foreach dm -0.0375 0.0375
+    let dcp = $cm - 0.6 + $dm/2
+    let dcn = 0.6 - $cm + $dm/2
+    alter vsigp dc = $&dcp
+    alter vsign dc = $&dcn
+    set op_level = 0
+    op
+    let op_probe = v(outp)
+    set op_level = $&op_probe
+    if $op_level = 0
+      echo Error: the preamp operating point does not converge at input CM $cm
+      quit
+    end
+    foreach dev $pmos_list
+      let margin = 1e3*(@n.xpre.{$dev}.nsg13_hv_pmos[vds] - @n.xpre.{$dev}.nsg13_hv_pmos[vdss])
+      if margin < $margin_least
+        set margin_least = $&margin
+        set margin_device = $dev
+      end
+    end
+    foreach dev $nmos_list
+      let margin = 1e3*(@n.xpre.{$dev}.nsg13_hv_nmos[vds] - @n.xpre.{$dev}.nsg13_hv_nmos[vdss])
+      if margin < $margin_least
+        set margin_least = $&margin
+        set margin_device = $dev
+      end
+    end
+    echo input cm $cm dm $dm least margin $margin_least mV at $margin_device
+  end
+end
+echo margin_min_mv = $margin_least at $margin_device
 .endc
 .end

@@ -1,41 +1,79 @@
 * gm two-tone: one gmcell at TRIM 0, 86 mV per tone
-.include ../cells.inc
+.include ../../build/cells/biasgen.spice
+.include ../../build/cells/gmcell.spice
+.include ../../build/cells/capbank.spice
+.include ../blocks/bias.inc
 .param code=0
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
-* supply and bias from the channel's own bias cell
-VDD AVDD 0 {vdd}
-IREF 0 IRIN 10u
-RIREF IRIN 0 100meg
-RIRS IRIN IREF 1k
-VT0 TRIM0 0 {vdd*(code-2*floor(code/2))}
-VT1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VT2 TRIM2 0 {vdd*floor(code/4)}
-* RPRE feeds the preamp bias branch in place of the preamp's PMOS diode.
-RPRE IBPRE AVDD 100k
-XBIAS IREF TRIM0 TRIM1 TRIM2 T1 T1B T2 T2B VBP VBN VBPG IBPRE VCMF AVDD 0 biasgen
-
-* two tones of 86 mV peak differential each, around VCMF
-* The input sources hold the cell's inputs at VCMF, where a filter node sits.
-* The tones are cosines switched on just after the operating point, so
+* two tones of 86 mV peak differential each, around VCM
+* The tones are cosines ramped in over 1 ns after the operating point, so
 * that the integrating load carries no differential offset.
-BP INP VCMF v = 43m*(cos(2*pi*5meg*time) + cos(2*pi*5.5meg*time))*(time > 0)
-BN INN VCMF v = -43m*(cos(2*pi*5meg*time) + cos(2*pi*5.5meg*time))*(time > 0)
+BP INP VCM v = 43m*(cos(2*pi*5meg*time) + cos(2*pi*5.5meg*time))*min(1, time/1n)
+BN INN VCM v = -43m*(cos(2*pi*5meg*time) + cos(2*pi*5.5meg*time))*min(1, time/1n)
 
-* cell into a wide-range bank, its CM held by a cmfb
+* cell into a wide-range bank
 XGM INP INN OUTP OUTN VBP CTN T1 T1B T2 T2B AVDD 0 gmcell
-XCMFB OUTP OUTN VCMF CTN CTP VBP AVDD 0 cmfb
 VRANGE RANGE 0 0
-XCAP OUTP OUTN OUTP OUTN VCMF RANGE AVDD 0 capbank
+XCAP OUTP OUTN OUTP OUTN VCM RANGE AVDD 0 capbank
+
+* hold the outputs' DC level
+* The inductors hold the outputs at VCM at DC and are open at the tones.
+* CTN comes from a bias search that nulls their CM current, in place of a
+* CMFB loop.
+ECM CM 0 VCM 0 1
+LHP OUTP CM 1e4
+LHN OUTN CM 1e4
+VCTN CTN 0 0.8
+
+* start every slice as if it were on
+.nodeset v(xgm.x0.gp)={vdd-0.6} v(xgm.x0.gm)={vdd-0.6} v(xgm.x0.sp)=2.2 v(xgm.x0.gn)=0.8 v(xgm.x0.gnm)=0.8 v(xgm.x0.sn)=0.3
+.nodeset v(xgm.xa.gp)={vdd-0.6} v(xgm.xa.gm)={vdd-0.6} v(xgm.xa.sp)=2.2 v(xgm.xa.gn)=0.8 v(xgm.xa.gnm)=0.8 v(xgm.xa.sn)=0.3
+.nodeset v(xgm.xb.gp)={vdd-0.6} v(xgm.xb.gm)={vdd-0.6} v(xgm.xb.sp)=2.2 v(xgm.xb.gn)=0.8 v(xgm.xb.gnm)=0.8 v(xgm.xb.sn)=0.3
+.nodeset v(xgm.xc.gp)={vdd-0.6} v(xgm.xc.gm)={vdd-0.6} v(xgm.xc.sp)=2.2 v(xgm.xc.gn)=0.8 v(xgm.xc.gnm)=0.8 v(xgm.xc.sn)=0.3
 
 .control
+* stop on an operating point that does not converge directly
+optran 1 0 0 0 0 0
+
+* find the CTN level with no CM current in the holding inductors
+let ctn_null = 0
+dc vctn 0.8 0.55 -2m
+let common_current = i(lhp) + i(lhn)
+if vecmin(common_current) < 0
+  if vecmax(common_current) > 0
+    meas dc ctn_null when common_current=0
+  end
+end
+if ctn_null = 0
+  dc vctn 0.8 1.2 2m
+  let common_current = i(lhp) + i(lhn)
+  let ctn_null = 0
+  if vecmin(common_current) < 0
+    if vecmax(common_current) > 0
+      meas dc ctn_null when common_current=0
+    end
+  end
+end
+if ctn_null = 0
+  echo Error: no CTN level nulls the output CM current
+  quit
+end
+alter vctn dc = $&ctn_null
 
 * check the bias of the base input pair
+set op_level = 0
 op
-let vov_nmos_mv = 1000*@n.xgm.xmn1.nsg13_hv_nmos[vgt]
-let vov_pmos_mv = 1000*@n.xgm.xmp1.nsg13_hv_pmos[vgt]
-let out_cm_error_mv = 1000*((v(outp)+v(outn))/2 - v(vcmf))
-print vov_nmos_mv vov_pmos_mv out_cm_error_mv
+let op_probe = v(outp)
+set op_level = $&op_probe
+if $op_level = 0
+  echo Error: the operating point does not converge
+  quit
+end
+let vov_nmos_mv = 1000*@n.xgm.x0.xmn1.nsg13_hv_nmos[vgt]
+let vov_pmos_mv = 1000*@n.xgm.x0.xmp1.nsg13_hv_pmos[vgt]
+let vcm_v = v(vcm)
+print vov_nmos_mv vov_pmos_mv vcm_v
 
 * run 3 us to settle and 2 us to analyse
 tran 0.25n 5u 0 0.25n

@@ -4,29 +4,24 @@
 .param search=1
 .csparam trim_searched={search}
 .csparam trim_given={code}
-.option method=gear reltol=1e-4 itl1=400
+.option method=gear reltol=1e-4 itl1=100
 
 .control
 
 * find the trim code, or take the one given with search=0
-* At ss_hot some narrow points of the search converge only through the
-* transient fallback, which the search turns off and which would take VRG's
-* pulse value, the wide range, in place of the altered dc value.
 if trim_searched > 0
 .include ../trim_search.inc
 else
+  optran 1 1 0 0 0 0
   set trim_best = $&trim_given
   echo trim given code $trim_best
 end
 
-* lengthen ngspice's transient fallback
-* Where Newton fails, as at full boost, the default fallback stops before the
-* idle banks have charged through VCMF; 100 us settles them. The trim search
-* sets its own, so this one follows it.
-optran 0 0 0 10n 100u 0
 
 * take the gain from the bridge's differential input at 1 MHz
+destroy all
 ac lin 1 1meg 1meg
+.include ../plot_check.inc
 let gain = mag(v(outp) - v(outn))/mag(v(inp) - v(inn))
 let preamp_gain = mag(v(xdut.vinp) - v(xdut.vinn))/mag(v(inp) - v(inn))
 set channel_gain = $&gain

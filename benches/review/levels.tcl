@@ -1,0 +1,123 @@
+# Saturation margins from the levels deck
+
+package require Tcl 8.6
+
+proc fail {message} {
+    puts stderr "levels.tcl: $message"
+    exit 1
+}
+
+# Devices that may sit below Vdsat, with the reason
+# A pattern is matched against the device path without the model suffix.
+set exempt {
+    {*.xmcp* *.xmsp[0-9] *.xmcn* *.xmsn* *.xmhp* *.xmhn* *.xmhs*} "gmcell slice switch or clamp, in triode by design"
+    {*.xmk* *.xmca* *.xmcb* *.xmcs* *.xmsw* *.xmbs*} "Gilbert slice switch or clamp, in triode by design"
+    {xdut.xbias.xmi* xdut.xbias.xmj* xdut.xboostctl.xma* xdut.xboostctl.xmb* xdut.xcore.xcap*.xmi*} "logic inverter"
+    {xdut.xbias.xmsd xdut.xbias.xmst} "TRIM0 leg steering switch"
+    {xdut.xcore.xcap*.xms* xdut.xcore.xcap*.xmh*} "bank switch or idle-bank hold"
+}
+
+# Read the run log
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
+if {$folder eq ""} {
+    fail "usage: tclsh levels.tcl RUNFOLDER (or set SIGNOFF_DIR)"
+}
+set logPath [file join $folder run.log]
+if {[catch {open $logPath r} channel]} {
+    fail "cannot read $logPath"
+}
+set lines [split [read $channel] \n]
+close $channel
+
+# Collect the show tables of each setting
+set tables {}
+set setting ""
+foreach line $lines {
+    if {[regexp {^levels table boost (\d+) begin} $line -> value]} {
+        set setting $value
+        set rows {}
+        continue
+    }
+    if {[regexp {^levels table boost (\d+) end} $line]} {
+        dict set tables $setting $rows
+        set setting ""
+        continue
+    }
+    if {$setting eq ""} {
+        continue
+    }
+    set fields [regexp -inline -all {\S+} $line]
+    set key [lindex $fields 0]
+    if {$key in {device vds vdss ids}} {
+        dict lappend rows $key {*}[lrange $fields 1 end]
+    }
+}
+if {[dict size $tables] == 0} {
+    fail "no levels table in $logPath"
+}
+
+# Judge each conducting device
+# A device under 0.2 uA is a switched-off slice or a fully steered-off side.
+proc exemptReason {device} {
+    foreach {patterns reason} $::exempt {
+        foreach pattern $patterns {
+            if {[string match $pattern $device]} {
+                return $reason
+            }
+        }
+    }
+    return ""
+}
+
+set worst 1e9
+set worstAt ""
+foreach setting [lsort -integer [dict keys $tables]] {
+    set rows [dict get $tables $setting]
+    foreach key {device vds vdss ids} {
+        if {![dict exists $rows $key]} {
+            fail "BOOST $setting: no $key row in the show table"
+        }
+    }
+    set devices [dict get $rows device]
+    set count [llength $devices]
+    foreach key {vds vdss ids} {
+        if {[llength [dict get $rows $key]] != $count} {
+            fail "BOOST $setting: $key has [llength [dict get $rows $key]] values for $count devices"
+        }
+    }
+    set judged 0
+    set low {}
+    foreach device $devices vds [dict get $rows vds] vdss [dict get $rows vdss] ids [dict get $rows ids] {
+        if {![regexp {^n\.(.*)\.nsg13_hv_[np]mos$} $device -> path]} {
+            continue
+        }
+        if {![string is double -strict $vds] || ![string is double -strict $vdss] || ![string is double -strict $ids]} {
+            fail "BOOST $setting: unreadable values for $device"
+        }
+        if {abs($ids) < 0.2e-6} {
+            continue
+        }
+        set margin [expr {1000.0*($vds - $vdss)}]
+        set reason [exemptReason $path]
+        if {$reason ne ""} {
+            continue
+        }
+        incr judged
+        if {$margin < 100} {
+            lappend low [format "%-44s %7.1f mV  %8.2f uA" $path $margin [expr {1e6*abs($ids)}]]
+        }
+        if {$margin < $worst} {
+            set worst $margin
+            set worstAt "$path at BOOST $setting"
+        }
+    }
+    puts "levels.tcl: BOOST $setting, $judged conducting devices judged, [llength $low] under 100 mV"
+    foreach entry $low {
+        puts "  $entry"
+    }
+}
+if {$worstAt eq ""} {
+    fail "no conducting device could be judged in $logPath"
+}
+puts [format "margin_min_mv = %.1f" $worst]
+puts "levels.tcl: least margin at $worstAt"

@@ -1,6 +1,6 @@
 # cumgm
 
-cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built from sg13_hv MOS devices on a 3.0 V to 3.6 V supply from −40 °C to 125 °C. A source-degenerated PMOS preamp with 12 dB of gain drives a third-order Gm-C lowpass, Butterworth at 0 dB boost. The lowpass's biquad adds a pair of symmetric real zeros at ±ω0/√k through three Gilbert-cell transconductors, so the high-frequency boost restores the sensor's field roll-off without moving the group delay. RANGE switches the corner between 10 MHz and 2.5 MHz, BOOST[3:0] sets k, and TRIM[2:0] centres the corner at each process corner.
+cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built from sg13_hv MOS devices on a 3.0 V to 3.6 V supply from −40 °C to 125 °C. A folded, source-degenerated PMOS preamp with 12 dB of gain drives a third-order Gm-C lowpass, Butterworth at 0 dB boost. The lowpass's biquad adds a pair of symmetric real zeros at ±ω0/√k through three Gilbert-cell transconductors, so the high-frequency boost restores the sensor's field roll-off without moving the group delay. RANGE switches the corner between 10 MHz and 2.5 MHz, BOOST[3:0] sets k, and TRIM[2:0] centres the corner at each process corner.
 
 ```
                  VINP/VINN                 V1            V2            V3 = OUTP/OUTN
@@ -8,38 +8,44 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
   (bridge)  12 dB   │          ▲  gmQ ◀───┤             │           ▲  gm5 ◀─┤
                     │          └── gm2 ◀──┼─────────────┘           │        │
                     │                     │                         │        │
-                    └──── Gilbert ×3: −k·Vin + k·V1 + k·V2 ─────────┘        │
+                    └──── Gilbert ×3: k·(V2 − Vin) + k·V1 ──────────┘        │
                                                                              │
- IREF, TRIM[2:0] ─▶ biasgen ─▶ trimmed slice bias, VCMF      CMFB at V1, V2, V3
+ IREF, TRIM[2:0] ─▶ biasgen ─▶ trimmed slice bias, VCM       CMFB at V1, V2, V3
  BOOST[3:0] ─────▶ boostctl ─▶ VCP, VCN (Gilbert steering)   capbank ×3 ◀── RANGE
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/cumgm.toml` on the schematic, with estimated wire loads and junction areas. Nothing here comes from extracted layout or from the model yet. The run's own table is `build/signoff/cumgm/spec/table.md`.
+The figures below come from `signoff run signoff/cumgm.toml` on the schematic, with estimated wire loads and junction areas, at the four locked corners. Nothing here comes from extracted layout or from the model yet. The function and noise rows are from `signoff sim signoff/cumgm.toml function` and `noise` after the preamp load was raised by 4.7 %. Every other row is from the full run just before that change, which moved the preamp's output pole from 80 to 75 MHz at tt; those rows were not rerun for it. The run's own table is `build/signoff/cumgm/spec/table.md`.
 
-| row | limit | result (schematic, tt) | other corners |
-|---|---|---|---|
-| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.67 dB, code 4 | not measured |
-| input noise at 1 MHz | at most 12 nV/√Hz | 11.18 nV/√Hz | not measured |
-| output noise, 1 kHz to 20 MHz | at most 350 µVrms | 143 µVrms | not measured |
-| IM3, 150 mVpp a tone at the output | at most −36 dBc | −38.0 dBc | not measured |
-| −3 dB corner after trim, wide / narrow | within ±8 % | +2.3 % / +2.1 % | not measured |
-| −3 dB corner over 10 mismatch samples | within ±8 % | −0.3 % to +3.8 % in 9 samples, 1 without an operating point | |
-| peak above DC gain at BOOST 15, wide / narrow | at least 9 dB | 12.4 dB / 12.5 dB | not measured |
-| group delay change, 0 against full boost, wide / narrow | at most 15 % | 1.0 % / 0.8 % | not measured |
-| power | at most 10 mW | 8.18 mW | tt only |
-| least phase margin of the loops | at least 45° | 64° | not measured |
-| start-up settling | at most 50 µs | 13.1 µs | not measured |
-| model against transistors | at most 0.5 dB | model not built | |
-| Gilbert input / output capacitance change, BOOST 0 against 15 (own stretch rows) | at most 5 % | 3.0 % / 0.9 % | worst 3.5 % / 1.5 % |
-| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 4.7 dB, missed | not measured |
-| delay change with the bridge held at +37.5 mV (own row) | at most 15 % | 16.2 %, missed | not measured |
-| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | −2.2 dB, missed | not measured |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| trim code chosen | | 3 | 6 | 3 | 0 |
+| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.58 | 11.20 | 12.24 | 11.72 |
+| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.98 | 11.84 | 8.30 | 8.72 |
+| output noise, 1 kHz to 20 MHz (noise_out) | at most 350 µVrms | 128 | 146 | 114 | 111 |
+| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −42.6 | −43.6 | −41.4 | −37.5 |
+| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | +3.1 | +4.1 | +2.3 | −2.6 |
+| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +1.4 | +2.3 | +0.6 | −4.2 |
+| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | +2.2 to +4.0 | | | |
+| peak above DC gain at BOOST 15, wide (boost_wide) | at least 9 dB | 10.29 | 10.07 | 10.68 | 9.55 |
+| the same, narrow (boost_narrow) | at least 9 dB | 9.95 | 9.62 | 10.23 | 9.31 |
+| group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 1.8 | 2.2 | 1.5 | 1.6 |
+| the same, narrow (gdelay_narrow) | at most 15 % | 1.5 | 1.8 | 1.3 | 1.2 |
+| power (power) | at most 10 mW | 8.37 | | | |
+| least phase margin of the loops (stability) | at least 45° | 52.2 | 52.2 | 53.1 | 52.8 |
+| start-up settling after the ramp (startup) | at most 50 µs | 1.43 | 2.55 | 1.57 | 0.91 |
+| model against transistors (model) | at most 0.5 dB | not built | | | |
+| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 10.38 | 10.12 | 10.77 | 9.67 |
+| delay change with the bridge held (own row) | at most 15 % | 1.9 | 2.4 | 1.4 | 1.5 |
+| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.45 | +0.46 | +0.43 | +0.43 |
+| peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes |
+| Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
+| Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
 
-At ss_hot, ss_cold and ff_cold the channel's operating point does not converge yet, so those corners give no figures; `doc/design_notes.md` says what was tried. The Gilbert capacitance rows are taken on the cell alone, which converges at every corner.
+The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply, which use gmin stepping.
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not met or not built yet are in `signoff/pending`, which CI prints.
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -58,7 +64,7 @@ The project needs these tools, which must be on the PATH:
 | ngspice 45 | every bench |
 | xschem | netlists the leaf cells at build |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models and symbols |
-| tclsh 8.6 with tcllib, gnuplot | scripts, tests and plots |
+| tclsh 8.6 (with its tcltest), gnuplot | scripts, tests and plots |
 
 ## Ports
 
@@ -66,7 +72,7 @@ The project needs these tools, which must be on the PATH:
 |---|---|---|
 | AVDD, AVSS | supply | 3.0 V to 3.6 V |
 | INP, INN | input | bridge outputs, CM 0.6 ± 0.05 V, at most 75 mVpp differential |
-| OUTP, OUTN | output | CM at AVDD/2, at most 300 mVpp differential, 2 pF to AVSS each |
+| OUTP, OUTN | output | CM at VCM (1.2 V to 1.45 V over corners and codes), at most 300 mVpp differential, 2 pF to AVSS each |
 | IREF | input | 10 µA into the pin |
 | TRIM0, TRIM1, TRIM2 | input | static, 0 or AVDD; code 0 gives the lowest corner |
 | RANGE | input | 0 for 10 MHz, 1 for 2.5 MHz |
@@ -74,7 +80,9 @@ The project needs these tools, which must be on the PATH:
 
 ## Trim
 
-Every bench finds its own code. It sweeps TRIM over the eight codes in both ranges at 0 dB boost and keeps the code whose worse error against 10 MHz and 2.5 MHz is least. Each code step scales every gmcell and Gilbert cell by 1.106: TRIM[0] raises the slice current by 1.223, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.496 of the base width, with a third slice of 0.110 behind two series switches for the cross term.
+Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code step scales every cell by 1.106: TRIM[0] raises every slice current by 1.23, which gives 1.106 in Gm because the degenerated gmcell's Gm goes as I^0.49, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.496 of the base width and current, with a third slice of 0.110 behind two series switches for the cross term. Code 0 gives the lowest corner.
+
+To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 
 ## Files
 
@@ -84,6 +92,6 @@ Every bench finds its own code. It sweeps TRIM over the eight codes in both rang
 | `benches/` | the ngspice testbenches, their fixture and the IM3 script |
 | `benches/review/` | the decks that cover the design review's findings |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `scripts/` | the deck runner for `make sim` |
+| `scripts/` | the deck runner for `make sim` and the writer of the benches' operating-point guesses |
 | `tests/` | the measurement tests, their cases and fixtures |
-| `doc/` | design notes, the design review table and plots |
+| `doc/` | design notes, block runs and the design review table |

@@ -1,33 +1,75 @@
 # Block runs
 
-Each leaf has a plain deck in `benches/blocks/` that runs it with its next stage as load. Where a leaf takes bias, it gets it from the channel's own `biasgen` and `boostctl` (10 µA IREF through 1 kΩ, TRIM 4, BOOST 0 unless stated), set up in `benches/blocks/bias.inc`. Sources hold the pins of neighbouring nodes at their levels, and each deck says which. `make blocks` runs every deck at tt and stops at the first failure. Each run leaves `run.sp`, `run.log` and `figures.txt` in its folder.
+Each leaf has a plain deck in `benches/blocks/` that runs it with its next stage as load. The decks hold the pins of neighbouring blocks at their levels with bench sources, and feed bias as the channel does: `bias.inc` places the channel's own `biasgen` (10 µA IREF through 1 kΩ), and the Gilbert, boost control and preamp decks make VBN or IBIAS from a bench current into a kit diode of the contract size. VCM is held at 1.2, 1.35 or 1.46 V where a deck has no `biasgen`. Every operating point below converged by direct Newton, with gmin stepping, source stepping and the transient fallback off.
 
-The figures below are from the schematic at tt (3.3 V, 27 °C). Every operating point converged without ngspice's transient fallback; half of those in `gilbert.sp` needed source stepping.
+You run one deck at one corner with
 
-| deck | figures at tt | target | run folder |
-|---|---|---|---|
-| `preamp.sp` | gain_db 12.73, bandwidth_mhz 35.2, out_cm_v 1.112, supply_ma 0.898 | 12.0 ± 0.3 dB, ≥ 100 MHz, 1.131 ± 0.05 V, ≤ 0.85 mA | `build/blocks/preamp` |
-| `gmcell.sp` | gm_ms 0.548, phase_excess_deg −0.497, supply_ua 82.5 | ≈ 0.5 mS, ≤ 0.5°, ≤ 85 µA | `build/blocks/gmcell` |
-| `gilbert.sp` | gm0_ms 0.000, gm15_ms 1.921, k_ratio 3.50, supply_ua 289 | 0, ≈ 1.8 mS, 3.6, ≤ 270 µA | `build/blocks/gilbert` |
-| `cmfb.sp` | cm_error_mv 10.9, overshoot_pct 82.9, settle_us 0.27, supply_ua 31.4 | ≤ 30 mV, none, none, ≤ 40 µA | `build/blocks/cmfb` |
-| `capbank.sp` | c_wide_pf 8.53, c_narrow_pf 34.73, ratio 4.071, switch_phase_deg −0.281 | 8, 32, 4.00 ± 1 %, ≤ 0.2° | `build/blocks/capbank` |
-| `biasgen.sp` | span 2.095, step_error_pct 3.48, vcmf_v 1.650, supply_ua 85.3 | 2.03, ≤ 1 %, 1.65 V, ≤ 100 µA | `build/blocks/biasgen` |
-| `boostctl.sp` | vc_full_mv 860, vc_lsb_mv 83.7, vsteer_v 1.561, supply_ua 39.3 | full steer, 57.3 (full/15), none, ≤ 50 µA | `build/blocks/boostctl` |
+    tclsh scripts/deck.tcl benches/blocks/gmcell.sp ss_hot build/blocks/gmcell_ss_hot code=6
 
-## How the figures are taken
+and `make blocks` runs every deck at tt. The figures are from the schematic, in the run folders `build/blocks/NAME_CORNER` (with `_cN` for a code other than 4).
 
-- The preamp's gain is taken against the bridge's differential signal. The bandwidth is the −3 dB point below the gain at 1 MHz. The CM target is gm1's NMOS Vgs in the same deck plus 0.2 V.
-- Transconductances come from two AC runs on the loaded node. One drives the input, and the other drives a differential test current into the node. Dividing the first by the second leaves the cell's own Gm with its phase, whatever the node's capacitance and conductance. The Gilbert cell sits on a V3-like node with gm4, gm5, a capbank, the CMFB and the 2 pF ADC load. gm4 on the same node gives the Gm in k_ratio.
-- `cmfb.sp` steps the current into each side of V1 by 5 µA in the wide range. The overshoot is the peak above the final level as a fraction of the final shift. The settling time is to 1 % of that shift.
-- `capbank.sp` builds the whole of node V1, with the outputs of gm1, gmQ and gm2, the inputs of gmQ, gm3 and the second Gilbert cell, the CMFB and the wire estimate. It takes C at 10 MHz in the wide range and at 2.5 MHz in the narrow one.
-- `biasgen.sp` nulls a gmcell's output CM current at each of the eight codes and reads its Gm. span is the Gm ratio of code 7 to code 0, because that is the ratio the 2.03 target is set for. The tail current ratio is 2.30 and is in the log.
+## preamp
 
-## What looks wrong
+| figure | tt | ss_hot | ss_cold | ff_cold | target |
+|---|---|---|---|---|---|
+| gain from the bridge (dB) | 12.33 | 11.95 | 12.90 | 12.45 | 11.3 to 12.7 |
+| bandwidth (MHz) | 75.1 | 67.8 | 70.7 | 82.1 | 100 |
+| output CM error (mV) | −1.7 | −1.4 | −6.6 | −1.0 | ±30 |
+| supply (mA) | 0.942 | 0.929 | 0.929 | 0.958 | 1.0 |
+| input noise at 1 MHz (nV/√Hz) | 6.11 | 7.63 | 5.43 | 5.07 | 8.0 at ss_hot |
+| IM3, 150 mVpp a tone at the output (dBc) | −74.8 | −72.3 | −78.6 | −74.5 | −56 |
+| least Vds − Vdsat (mV) | 127 | 117 | 168 | 125 | 100 |
+| CM loop phase margin (°) | 54.7 | 55.1 | 56.0 | 54.2 | 45 |
 
-- **Preamp bandwidth.** 35 MHz against ≥ 100 MHz, as `design_notes.md` already records. The preamp also draws 0.898 mA, 6 % over its 0.85 mA. Its gain of 12.73 dB is above the Blocks table's 12.0 ± 0.3 dB, but `design_notes.md` raises it on purpose to make up the filter's 1.06 dB DC loss, so one of the two documents needs to change.
-- **gmcell excess phase.** −0.497° at code 4 leaves no margin to the 0.5° limit. `benches/review/excess_phase.sp` reads −0.52° at code 0.
-- **Gilbert current.** 289 µA is 7 % over the 270 µA budget. k is 3.50 against the designed 3.6, which uses 2.7 % of the 15 % allowance. gm0 is zero only because the deck has no mismatch.
-- **CMFB step.** The 83 % overshoot is not ringing. The CM rises at the node's slew rate for 50 ns, peaks 13.6 mV above its start, and then falls back monotonically to a shift of 7.4 mV. The large figure comes from the low DC loop transconductance: 5 µA moves the CM by 7.4 mV, about 0.67 mS a side. The loop's phase margin is for `benches/stability.sp` to judge. Only the wide range is run here.
-- **Capbank.** The wide/narrow ratio of 4.071 is 1.8 % off 4.00, outside its ±1 %, and both capacitances are high (8.53 pF and 34.73 pF against 8 and 32). The switch phase of −0.28° at 2.5 MHz is over the 0.2° limit, as the review deck also found.
-- **Trim steps.** span is 2.095 against 2.03, and the worst code is 3.5 % off the geometric step against ±1 %. The width steps (TRIM[1], TRIM[2]) land within 1 %. The TRIM[0] current step is 1.237 instead of 1.223, and Gm rises as about I^0.57, so that step gives ×1.129 instead of ×1.106.
-- **Boost DAC.** VC is not monotonic: it falls from 450 mV at code 7 to 440 mV at code 8, and code 4 is only 14 mV above code 3. At full code the bit sinks carry 1.62, 2.75, 4.69 and 8.88 µA instead of 1:2:4:8. The narrow bits carry more than their share of width, so building each bit from repeated unit devices should fix this. VSTEER also falls from 1.93 V at BOOST 0 to 1.56 V at 15. At full steer, the input pair of a Gilbert cell with its inputs at VCMF keeps only 40 mV of Vds above Vdsat, against the 100 mV the architecture asks for.
+The loads are 4.7 % above four times the degeneration, so the gain sits 0.4 dB above the allocation of 12.0 dB. That covers the filter's loss at ss_hot, where the Gilbert cells' output conductance at BOOST 0 takes 0.7 dB at 1 MHz, and it puts ss_cold 0.2 dB over the preamp's own window while the channel stays within 11 to 13 dB. The bandwidth misses 100 MHz. The output pole is RL against about 550 fF of load, and RL is four times Rs + 1/gm, which the gain window fixes, so 100 MHz needs about 15 % more pair current than the 1.0 mA budget.
+
+## gmcell and biasgen
+
+| figure | tt | ss_hot | ss_cold | ff_cold | target |
+|---|---|---|---|---|---|
+| Gm at codes 0 to 7 (mS) | 0.362 to 0.733 | 0.295 to 0.597 | 0.389 to 0.786 | 0.422 to 0.856 | |
+| span, worst step against 1.106 (%) | 2.028, 0.14 | 2.028, 0.19 | 2.023, 0.41 | 2.029, 0.13 | ±1 % |
+| VCM, TRIM0 low and high (V) | 1.264, 1.370 | 1.329, 1.451 | 1.344, 1.450 | 1.195, 1.288 | 1.2 to 1.46 |
+| gmcell supply at code 4 (µA) | 87.8 | 87.0 | 86.7 | 88.9 | 90 at tt |
+| least pair and tail margin, less 100 mV (mV) | 49.8 | 53.7 | 71.8 | 41.7 | ≥ 0 |
+| excess phase at 10 MHz, worst code (°) | −0.17 | −0.14 | −0.13 | −0.20 | 0.5 |
+| IM3, one cell, code 0, 86 mV a tone (dBc) | −42.6 | −46.0 | −41.4 | −40.1 | −39 at ff_cold |
+| biasgen supply, worst code (µA) | 70.7 | 71.0 | 68.0 | 71.2 | 120 |
+
+## capbank
+
+| figure | tt | ss_hot | ss_cold | ff_cold | target |
+|---|---|---|---|---|---|
+| wide and narrow C at the centring code (pF) | 8.00, 31.99 | 8.63, 34.42 | 8.69, 34.50 | 7.33, 29.44 | 8, 32 |
+| wide/narrow ratio, centring code ±1 | 3.995 to 4.002 | 3.964 to 3.989 | 3.971 to 3.978 | 4.016 to 4.030 | 4.00 ± 1 % |
+| switch R_on, worst code (Ω) | 3.25 | 8.56 | 5.20 | 1.66 | 12 |
+| switch phase at 2.5 MHz (°) | −0.065 | −0.186 | −0.113 | −0.030 | 0.2 |
+
+An idle gmcell slice has its well on its common source, which is held at an output, so it loads the node with about 0.27 pF per unit of scale. Node V1 therefore loses 1.5 % of its capacitance from code 0 to code 7, and the wide/narrow ratio stays within ±1 % only within one code of each corner's trim code.
+
+## cmfb
+
+The deck builds node V1 from gm1, gmQ and gm2, a wide capbank and the wire estimate, biased by the channel's `biasgen` at code 4, and steps the current into both sides by 5 µA.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | target |
+|---|---|---|---|---|---|
+| CM error before the step (mV) | 2.7 | −1.9 | 5.4 | 5.3 | ±30 |
+| settling to 1 % of the shift (µs) | 0.28 | 0.30 | 0.46 | 0.22 | |
+| supply (µA) | 35.1 | 33.9 | 34.5 | 36.7 | 40 |
+
+## gilbert and boostctl
+
+| figure | tt, code 4 | ss_hot, code 7 | ss_cold, code 4 | ff_cold, code 0 | target |
+|---|---|---|---|---|---|
+| full-steer gm (mS) | 1.787 | 1.993 | 2.015 | 1.343 | k_max Gm |
+| k against 0.503 mS × 1.106^(code−4) | 3.55 | 2.93 | 4.01 | 4.00 | 3.6 |
+| k monotonic over the 16 codes | yes | yes | yes | yes | yes |
+| output conductance, BOOST 0 and 15 (µS) | 10.3, 0.78 | 13.2, 1.63 | 10.2, 0.76 | 8.2, 0.58 | 5 |
+| Cin and Cout change, BOOST 0 against 15 (%) | 0.97, 2.15 | 0.70, 7.72 | 0.97, 0.89 | 0.98, 1.92 | 5 |
+| internal pole (MHz) | 262 | 252 | 280 | 274 | 200 |
+| least margin, inputs together and 0.2 V apart (mV) | 155, 98 | 154, 90 | 178, 121 | 184, 104 | 100 |
+| Gilbert supply (µA) | 268.5 | 391.9 | 265.0 | 182.2 | 300 at tt |
+| VC at full code (mV), VSTEER (V) | 542, 1.685 | 643, 1.797 | 596, 1.759 | 543, 1.551 | |
+| boostctl supply (µA) | 38.1 | 36.7 | 38.1 | 39.9 | 50 |
+
+Three figures miss. The output conductance at BOOST 0 is twice the steering devices' gds at about 0.4 V Vds, and L = 2 µm is the longest that keeps the internal pole above 200 MHz. The output capacitance changes by 7.7 % at code 7, because VC at full code grows with the TRIM0 current as I·R while the steering overdrive grows only as its square root. The least margin with the inputs 0.2 V apart is 90 to 98 mV, against 114 mV or more at the 300 mVpp full scale.

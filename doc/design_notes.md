@@ -1,8 +1,50 @@
 # Design notes
 
-Each entry is a failure met while the first cut was brought up, with its cause and the fix that went in. Figures are from schematic runs at tt unless stated.
+Each entry is a failure met while the channel was brought up, with its cause and the fix that went in. The second cut, which rebuilt every leaf for the corners, comes first. Figures are from schematic runs at tt unless a corner is named.
 
-## Operating point
+## Second cut: operating point
+
+**Direct Newton went to NaN in the channel although every leaf converged alone.** The PSP model has no step limiting, so a device that starts well below its operating Vgs, or a node that starts far from its level, sends the first iterations to NaN. Gmin stepping then found the operating point at every corner, but took 1700 iterations of a 7600-equation circuit, about 20 s alone and 60 s with eight runs sharing the machine, and source stepping and a 50 µs transient operating point both failed. `benches/nodeset.inc`, written by `scripts/nodeset.tcl`, now guesses every inner node by class. Every gate guess sits where its device is slightly more on than at the slowest corner, and each slice's guesses are scaled by its enable bits, so an idle slice starts at the rails its clamps force. No guess depends on the corner. Newton then converges directly at every corner, trim code, boost code and range that was tried, and every deck keeps gmin stepping as the fallback and stops on a failed operating point.
+
+**Guesses at the typical levels broke the slow corners.** The first class guesses were rounded tt levels. At ss_cold and ss_hot (3.0 V), direct Newton failed, and at ss_cold code 3 gmin stepping failed as well. The Gilbert load bias VBPL spans 0.95 V at ss_hot to 2.07 V at ff_cold, and a 1.64 V guess started the loads 0.7 V less on than they run at ss_hot. The guesses were moved to the side where the devices are more on.
+
+**Each operating point starts again from the guesses.** ngspice keeps no earlier solution between analyses, so a guess that suits one code does not carry to the next. The trim code now moves through its parameter and a reset, and the slice guesses follow it, which costs one parse of about 4 s a code.
+
+**The start-up bench never set its ramp.** `$ramp_us.0e-6` is not expanded by ngspice, so the ramp parameter and the settling origin were empty. Both are now computed as vectors.
+
+## Second cut: leaves
+
+**The Gilbert load enables never turned on (H1).** The first cut passed VBPG, 0.74 to 1.11 V at 3.0 V, through PMOS switches with their well at AVDD. The load gates now stay on VBPL, made inside each Gilbert cell by a 1/18 replica of a half slice from VBN, and each slice enables its loads by two series PMOS switches at the top of its degeneration resistors, passing AVDD.
+
+**Idle-slice nodes were held only by leakage (H2).** An idle gmcell slice now has its tail gates clamped behind two series switches with a clamp on each midpoint, its common source SP held at an output by transmission gates, and its SN pulled to AVDD. An idle Gilbert slice has DA, DB and ST pulled to AVDD and its tail gate and midpoint to AVSS.
+
+**A plain mirror into the Gilbert load diode left the loads 10 % off the tails.** The mirror ran at 1.6 V Vds against 0.5 V for the tails. The replica of a half slice now sits at the tails' Vds.
+
+**Tying the Gilbert load wells to their sources broke convergence.** The wells stay at AVDD.
+
+**Gate-switched DAC units failed Newton in boostctl.** The units keep their gates on the references and hang their sources on the bit inverters, so an idle unit is cut off by its own source.
+
+**PMOS and NMOS DAC units did not match, so VSTEER moved 30 to 40 mV with the code.** The NMOS units copy the PMOS unit current through a four-unit diode, which leaves about 20 mV.
+
+**A VSTEER replica at the balanced steering density sat 0.1 V high at ff_cold (H11).** The steering replica runs at 2.5 times the full-steer density, so its overdrive follows the steering overdrive over corners.
+
+**A plain gmcell pair missed the IM3 budget at ff_cold code 0 (H6).** It read −39.0 dBc for one cell at 86 mV a tone. A 1.05 kΩ rppd in each NMOS source leg gives −40.1 dBc, and its body sits on the tail node so that Newton overshoot cannot drive the resistor model to NaN. Gm then goes as I^0.49, so the TRIM[0] current step is 1.23 for a Gm step of 1.106 (H8).
+
+**The gmcell pairs lagged about 0.5° at 10 MHz.** Two 51 fF MIMs from each input to the opposite-sign output cancel the lag, and the cell's excess phase is at most 0.20° at any corner and code.
+
+**A 200 µm PMOS in the bank switch moved the narrow capacitance by 0.23 pF with VCM.** The switch is now a 1200 µm NMOS with a 40 µm PMOS, which keeps R_on at 8.6 Ω at ss_hot, 3.0 V (H10, P4).
+
+**The preamp gain spread with temperature.** Its pair's 1/gm rises about 35 % from −40 to 125 °C. Holding 1/gm near a third of the degeneration keeps the spread to 0.95 dB, centred in 11.3 to 12.7 dB. A tail that held gm constant would need 1.9 times the current hot, which the sinks' headroom at ss_hot does not allow.
+
+**The folded preamp's pair ran out of headroom at ss_hot.** The sinks were widened to 369 µm and the folding level lowered to 0.77 V, so the pair and the sinks keep at least 113 mV. The cascodes were widened to 100 µm, because their Vgs moved the folding nodes by ±50 mV at full scale.
+
+**The preamp CM loop had a phase margin of −1°.** The CMO pole and the sense pole sat near 25 and 45 MHz. Shorter devices and 50 fF across each sense resistor give 54 to 57°.
+
+**The first CMFB acted on the NMOS tails alone, so a node that started low could stay there (H9).** Each CMFB now also drives PMOS up-currents into both sides of its node through CTP, and at V3 the Gilbert load share as well.
+
+## First cut
+
+### Operating point
 
 **The channel's operating point fell back to ngspice's transient solution.** Gmin and source stepping both failed, and the transient fallback left the idle capacitor banks still charging, so VCMF read 1.19 V instead of 1.65 V. Three causes were found. The TRIM[0] leg in `biasgen` left its drain floating when off, so the leg is now steered to AVDD instead. The 10 µA reference flows into 100 MΩ in the testbench, which starts Newton near 1000 V, so the IREF node has a nodeset. The default limit of 100 direct Newton iterations was just short of the 109 the channel needs, so every deck sets `itl1=400`. The nodesets live in `benches/nodeset.inc` and scale with the supply. Nodesets on the TRIM decoder outputs were taken out again, because a guess that fits one code pulls Newton away at the others.
 
@@ -12,13 +54,13 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **With a 300 kΩ VCMF divider the filter latched with V2 at the rail.** Drain leakage of the 400 µm bank switches at 2.7 V across them pulled VCMF down, which lowered V1 and cut off gm3's NMOS pair. The divider was stiffened to 100 kΩ a side, and later to 30 kΩ so that the idle banks recharge within a few µs at start-up.
 
-## Common-mode loops
+### Common-mode loops
 
 **The CMFB amplifiers ran their tails into triode.** The error pair was degenerated by 20 kΩ and sized at 10 µm, so its sources sat 0.25 V below AVDD at 3.3 V. The pair is now 40 µm wide with no degeneration. The V1 and V2 common-mode errors fell from 60 mV to 11 mV and 4 mV.
 
 **The V3 common mode sat 61 mV high.** The CMFB share of the Gilbert loads (MC1, MC2) was sized for 13 µA a side, but the fixed loads already return 97 % of the tail current, so the loop had to hold the share almost off. The share is now 4 µA, and the V3 error is 24 mV.
 
-## Node losses
+### Node losses
 
 **The Gilbert cells loaded V3 with 25 µS each at 0 dB boost.** With balanced steering, each output sees two steering drains whose sources are held by the other half of the quad, so the quad gives no cascode gain. The steering devices were lengthened from 0.5 µm to 1.5 µm, which brings the conductance to 7 µS a cell. The extra gate capacitance puts the steering pole lower, and the boost path has 1.5° of extra phase at 10 MHz.
 
@@ -26,13 +68,13 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **The DC gain falls by 2.2 dB at full boost.** With a converged operating point at BOOST 15, the boost bench reads 9.51 dB at 100 kHz against 11.67 dB at BOOST 0. At DC the highpass Vin − V1 − V2 should vanish, but the V2 node loses 4 % and the Vin Gilbert cell runs at the preamp's 1.11 V common mode while the V1 and V2 cells run at VCMF, so the three weights differ. The residue, times k of about 3.5, comes off the output. The peak figure is taken against the DC gain at the same setting, so it reads high by the same amount. Not fixed yet: the Vin cell needs the same input common mode as the others, or its own weight.
 
-## Preamp
+### Preamp
 
 **The preamp gave 9.8 dB instead of 12 dB.** The n-well of the input pair is at AVDD, so body effect raises |Vtp| by about 0.5 V and gm/I at 0.4 mA is only 5 /V. The rule of 1/gm at 10 % of the degeneration cannot be met within the headroom: 1/gm is now 40 % of the degeneration. The load was raised to 5.2 kΩ to reach 12.7 dB, and 60 % of each branch current is taken by degenerated NMOS bleed sinks, so the load drops 0.83 V and the return node stays at 0.25 V.
 
 **The preamp bandwidth is 36 MHz, not 100 MHz.** The 5.2 kΩ loads against the pair's drain capacitance and the filter's input set the pole. Trim centres the corner with this pole in place, and group delay does not depend on it. The shortfall is open.
 
-## Testbench control code
+### Testbench control code
 
 **The start-up bench ran the wide range twice.** It set RANGE with an `alter` of the source's dc value, but a transient takes the source's pulse levels, so the second run was wide as well and printed the same settling times node for node. It also started the ramp from a powered circuit, because a transient's operating point takes VDD's dc value. RANGE now moves through its parameters and a reset, and VDD's dc value is zero for the ramp. Benches that only run AC or noise are not affected, because their operating points take the dc values.
 
