@@ -57,6 +57,13 @@ mc core model datasheet:
 clean:
 	rm -rf build
 
+# print the saturation margin of every device at one corner
+.PHONY: levels
+levels: cells
+	tclsh scripts/devices.tcl build/levels_devices.inc $(NETLISTS) cells/filter.sp cells/cumgm.sp
+	tclsh scripts/deck.tcl benches/review/levels.sp $(CORNER) build/review/levels_$(CORNER)
+	tclsh benches/review/levels.tcl build/review/levels_$(CORNER)
+
 # run every block bench at tt, stopping at the first failure
 .PHONY: blocks
 blocks: cells

@@ -31,8 +31,11 @@ foreach ramp_us 1 100
     * A transient's operating point takes VDD's dc value, not the ramp's
     * start, so the dc value is zero for the ramp and restored afterwards.
     alter vdd dc = 0
+    * The largest step is 20 ns for the fast ramp and 100 ns for the slow
+    * one. A 50 ns step read the fast ramp's settling as 0.9 us short.
     let stop_time = ramp_s + 60e-6
-    tran 20n $&stop_time
+    let tran_max = 20e-9 + 80e-9*($ramp_us - 1)/99
+    tran 20n $&stop_time 0 $&tran_max
     alter vdd dc = $&vsup
     strcmp check_tran $curplot $plot_op
     if $check_tran = 0

@@ -21,7 +21,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Headroom binds at ss_hot with TRIM 7. A stacked Gilbert cell loses its input device's saturation at full steer, and a replica on untrimmed current sets VSTEER low.
      - Risks boost, gdelay and the corner at ss_hot
      - VSTEER comes from a replica of a Gilbert input and steering half at VCM on the trimmed VBN line (H11).
-     - Gilbert block deck at full steer: least margin 155, 154, 178 and 184 mV at tt, ss_hot, ss_cold and ff_cold with the inputs together, 90 to 121 mV with them 0.2 V apart. The channel levels deck (``benches/review/levels.sp``) is written, but it cannot yet name each device and stands in ``signoff/pending``.
+     - Gilbert block deck at full steer: least margin 155, 154, 178 and 184 mV at tt, ss_hot, ss_cold and ff_cold with the inputs together, 90 to 121 mV with them 0.2 V apart. The channel levels deck (``make levels``): at BOOST 15 every device keeps 100 mV at every corner. At BOOST 0 the Gilbert input devices keep only 94.9 mV at tt, 76.4 mV at ss_hot and 89.8 mV at ss_cold (107.9 mV at ff_cold), because VSTEER is set for full steer and the balanced steering devices leave DA lower. This exception is open.
    * - R3
      - Input noise budgeted at 27 °C misses 12 nV/√Hz at ss_hot once kT, rppd, the Gilbert current sources and the NMOS 1/f noise are counted.
      - Blocks noise_in
@@ -86,7 +86,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - The preamp output CM sat only 0.16 V above Vgs,n, so gm1's NMOS tail was in triode and the Vin Gilbert cell's gm differed from the V1 cell's.
      - Blocks boost_dc_shift
      - One VCM from a replica of a gmcell NMOS half, for the preamp output and every filter node: 1.195 V at ff_cold to 1.451 V at ss_hot code 6.
-     - boost_dc_shift at every corner (S3); written, but it cannot yet name each device and stands in ``signoff/pending``.
+     - boost_dc_shift at every corner (S3); ``make levels`` at every corner, as R2.
    * - H4
      - Input noise at ss_hot extrapolated to 12.9 to 13.3 nV/√Hz from 11.18 at tt.
      - Blocks noise_in
@@ -146,7 +146,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Every bench sweeping sixteen operating points at about 38 s each would take 43 min of CI.
      - Risks the 30 min target
      - Only the trim bench sweeps all codes; the others bisect on the wide corner and walk to the best code. Direct Newton from the class guesses takes a few seconds an operating point.
-     - ``.ci/run`` prints its time: the sign-off run of this cut took 25.6 min on 8 cores.
+     - ``.ci/run`` prints its time. The sign-off run of this cut took 25.6 min on 8 cores alone. A CI run that shared the machine with other simulations took 41.7 min, and its ff_cold start-up run passed signoff's 30 min limit, because every start-up transient was held to 20 ns steps; the 100 µs ramp now takes steps of up to 100 ns, while the 1 µs ramp keeps 20 ns.
    * - P4
      - The first cut's 400 µm switches gave 13.7 to 14.7 Ω at ss_cold and 3.0 V.
      - Risks f3db_narrow

@@ -5,7 +5,6 @@
 
 .control
 .include ../trim_search.inc
-set width = 100000
 
 foreach setting 0 15
   alterparam bst = $setting
@@ -25,9 +24,11 @@ foreach setting 0 15
   echo levels boost $setting code $trim_best vcm_mv $&vcm_mv vc_mv $&vc_mv vsteer_mv $&vsteer_mv
   echo levels boost $setting cm_error_mv preamp $&cm_pre_mv v1 $&cm_v1_mv v2 $&cm_v2_mv v3 $&cm_v3_mv
 
-  * dump every device for levels.tcl
+  * print every device for levels.tcl
+  * The list is written by scripts/devices.tcl (make levels), because show
+  * cuts device names to 21 characters.
   echo levels table boost $setting begin
-  show : vds vdss ids
+  .include ../../build/levels_devices.inc
   echo levels table boost $setting end
 end
 .endc

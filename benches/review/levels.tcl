@@ -29,7 +29,7 @@ if {[catch {open $logPath r} channel]} {
 set lines [split [read $channel] \n]
 close $channel
 
-# Collect the show tables of each setting
+# Collect the printed values of each setting
 set tables {}
 set setting ""
 foreach line $lines {
@@ -46,10 +46,8 @@ foreach line $lines {
     if {$setting eq ""} {
         continue
     }
-    set fields [regexp -inline -all {\S+} $line]
-    set key [lindex $fields 0]
-    if {$key in {device vds vdss ids}} {
-        dict lappend rows $key {*}[lrange $fields 1 end]
+    if {[regexp {^@(n\.\S+)\[(vds|vdss|ids)\]\s*=\s*(\S+)} $line -> device key value]} {
+        dict set rows $device $key $value
     }
 }
 if {[dict size $tables] == 0} {
@@ -73,38 +71,28 @@ set worst 1e9
 set worstAt ""
 foreach setting [lsort -integer [dict keys $tables]] {
     set rows [dict get $tables $setting]
-    foreach key {device vds vdss ids} {
-        if {![dict exists $rows $key]} {
-            fail "BOOST $setting: no $key row in the show table"
-        }
-    }
-    set devices [dict get $rows device]
-    set count [llength $devices]
-    foreach key {vds vdss ids} {
-        if {[llength [dict get $rows $key]] != $count} {
-            fail "BOOST $setting: $key has [llength [dict get $rows $key]] values for $count devices"
-        }
+    if {[dict size $rows] == 0} {
+        fail "BOOST $setting: no device values printed"
     }
     set judged 0
     set low {}
-    foreach device $devices vds [dict get $rows vds] vdss [dict get $rows vdss] ids [dict get $rows ids] {
+    dict for {device values} $rows {
+        foreach key {vds vdss ids} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                fail "BOOST $setting: no readable $key for $device"
+            }
+        }
         if {![regexp {^n\.(.*)\.nsg13_hv_[np]mos$} $device -> path]} {
+            fail "BOOST $setting: not a MOS device: $device"
+        }
+        set ids [dict get $values ids]
+        if {abs($ids) < 0.2e-6 || [exemptReason $path] ne ""} {
             continue
         }
-        if {![string is double -strict $vds] || ![string is double -strict $vdss] || ![string is double -strict $ids]} {
-            fail "BOOST $setting: unreadable values for $device"
-        }
-        if {abs($ids) < 0.2e-6} {
-            continue
-        }
-        set margin [expr {1000.0*($vds - $vdss)}]
-        set reason [exemptReason $path]
-        if {$reason ne ""} {
-            continue
-        }
+        set margin [expr {1000.0*([dict get $values vds] - [dict get $values vdss])}]
         incr judged
         if {$margin < 100} {
-            lappend low [format "%-44s %7.1f mV  %8.2f uA" $path $margin [expr {1e6*abs($ids)}]]
+            lappend low [format "%-48s %7.1f mV  %8.2f uA" $path $margin [expr {1e6*abs($ids)}]]
         }
         if {$margin < $worst} {
             set worst $margin
@@ -112,7 +100,7 @@ foreach setting [lsort -integer [dict keys $tables]] {
         }
     }
     puts "levels.tcl: BOOST $setting, $judged conducting devices judged, [llength $low] under 100 mV"
-    foreach entry $low {
+    foreach entry [lsort $low] {
         puts "  $entry"
     }
 }

@@ -43,7 +43,7 @@ The figures below come from `signoff run signoff/cumgm.toml` on the schematic, w
 | Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
 | Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
 
-The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply, which use gmin stepping.
+The Gilbert capacitance rows are taken on the cell alone at code 4, fed by the real boost DAC; at code 7 the output capacitance changes by up to 7.7 % at ss_hot (`doc/block_runs.md`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply, which use gmin stepping.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 
@@ -54,7 +54,7 @@ make sim
 make test
 ```
 
-`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests. `make blocks` runs each leaf's own testbench with its next stage as load (results in `doc/block_runs.md`), and `make signoff` runs the sign-off. The decks that cover the design review are described in `doc/review_runs.md`.
+`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests. `make blocks` runs each leaf's own testbench with its next stage as load (results in `doc/block_runs.md`), `make levels CORNER=tt` prints the saturation margin of every MOS device of the channel, and `make signoff` runs the sign-off. The decks that cover the design review are described in `doc/review_runs.md`.
 
 The project needs these tools, which must be on the PATH:
 
@@ -92,6 +92,6 @@ To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and ke
 | `benches/` | the ngspice testbenches, their fixture and the IM3 script |
 | `benches/review/` | the decks that cover the design review's findings |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `scripts/` | the deck runner for `make sim` and the writer of the benches' operating-point guesses |
-| `tests/` | the measurement tests, their cases and fixtures |
+| `scripts/` | the deck runner for `make sim`, the writer of the benches' operating-point guesses and the device lister for `make levels` |
+| `tests/` | the measurement tests, their cases and fixtures, and the planted faults |
 | `doc/` | design notes, block runs and the design review table |

@@ -10,6 +10,10 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **Each operating point starts again from the guesses.** ngspice keeps no earlier solution between analyses, so a guess that suits one code does not carry to the next. The trim code now moves through its parameter and a reset, and the slice guesses follow it, which costs one parse of about 4 s a code.
 
+**The levels deck could not name the devices.** ngspice's `show` cuts device names to 21 characters, so the margins could not be told apart. `scripts/devices.tcl` now lists every MOS device of the channel from the netlists, and the deck prints each one's Vds, Vdsat and current by its full name.
+
+**The ff_cold start-up run passed signoff's 30 min limit.** A transient's time step is also its largest step, so the 160 µs runs of the slow ramp took at least 8000 steps of 20 ns each, and with other simulations sharing the machine the ff_cold run did not finish. The slow ramp now takes steps of up to 100 ns. The fast ramp keeps 20 ns, because 50 ns steps read its settling at ff_cold as 0 µs where 20 ns steps read 0.91 µs, and the watch window stays 60 µs so that a node that never settles still reads over the 50 µs limit.
+
 **The start-up bench never set its ramp.** `$ramp_us.0e-6` is not expanded by ngspice, so the ramp parameter and the settling origin were empty. Both are now computed as vectors.
 
 ## Second cut: leaves
