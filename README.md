@@ -16,7 +16,7 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
 
 ## Results
 
-The figures below come from `signoff run signoff/cumgm.toml` on the schematic, with estimated wire loads and junction areas, at the four locked corners. Nothing here comes from extracted layout or from the model yet. The function and noise rows are from `signoff sim signoff/cumgm.toml function` and `noise` after the preamp load was raised by 4.7 %. Every other row is from the full run just before that change, which moved the preamp's output pole from 80 to 75 MHz at tt; those rows were not rerun for it. The run's own table is `build/signoff/cumgm/spec/table.md`.
+The figures below come from one run of `.ci/run` on a clean clone of this revision, which calls `signoff run signoff/cumgm.toml`, on the schematic with estimated wire loads and junction areas, at the four locked corners. Nothing here comes from extracted layout or from the model yet. The run's own table is `build/signoff/cumgm/spec/table.md`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -33,17 +33,17 @@ The figures below come from `signoff run signoff/cumgm.toml` on the schematic, w
 | group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 1.8 | 2.2 | 1.5 | 1.6 |
 | the same, narrow (gdelay_narrow) | at most 15 % | 1.5 | 1.8 | 1.3 | 1.2 |
 | power (power) | at most 10 mW | 8.37 | | | |
-| least phase margin of the loops (stability) | at least 45° | 52.2 | 52.2 | 53.1 | 52.8 |
+| least phase margin of the loops (stability) | at least 45° | 52.1 | 52.1 | 52.9 | 52.7 |
 | start-up settling after the ramp (startup) | at most 50 µs | 1.43 | 2.55 | 1.57 | 0.91 |
 | model against transistors (model) | at most 0.5 dB | not built | | | |
-| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 10.38 | 10.12 | 10.77 | 9.67 |
-| delay change with the bridge held (own row) | at most 15 % | 1.9 | 2.4 | 1.4 | 1.5 |
+| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 10.40 | 10.13 | 10.79 | 9.70 |
+| delay change with the bridge held (own row) | at most 15 % | 1.8 | 2.5 | 1.3 | 1.4 |
 | DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.45 | +0.46 | +0.43 | +0.43 |
 | peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes |
 | Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
 | Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
 
-The Gilbert capacitance rows are taken on the cell alone at code 4, fed by the real boost DAC; at code 7 the output capacitance changes by up to 7.7 % at ss_hot (`doc/block_runs.md`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply, which use gmin stepping.
+The Gilbert capacitance rows are taken on the cell alone at code 4, fed by the real boost DAC; at code 7 the output capacitance changes by up to 7.7 % at ss_hot (`doc/block_runs.md`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply, which use gmin stepping. The run took 38 min 35 s on 8 cores, over the 30 min aimed at: 31.5 min of benches and 7 min for the planted fault, which reruns the boost bench at every corner.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 
