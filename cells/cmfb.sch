@@ -231,3 +231,6 @@ lab=SNS}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l14
 sig_type=std_logic
 lab=XA}
+T {matches MIP} 390 -120 0 0 0.2 0.2 {layer=8}
+T {matches RS1} 410 90 0 0 0.2 0.2 {layer=8}
+T {matches MA} 790 -20 0 0 0.2 0.2 {layer=8}
