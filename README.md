@@ -43,7 +43,7 @@ The figures below come from one run of `.ci/run` on a clean clone of this revisi
 | Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
 | Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
 
-The Gilbert capacitance rows are taken on the cell alone at code 4, fed by the real boost DAC; at code 7 the output capacitance changes by up to 7.7 % at ss_hot (`doc/block_runs.md`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply, which use gmin stepping. The run took 38 min 35 s on 8 cores, over the 30 min aimed at: 31.5 min of benches and 7 min for the planted fault, which reruns the boost bench at every corner.
+The Gilbert capacitance rows are taken on the cell alone at code 4, fed by the real boost DAC; at code 7 the output capacitance changes by up to 7.7 % at ss_hot (`doc/block_runs.md`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply and those of the Gilbert capacitance bench on the cell alone, which fall back to gmin stepping. The run took 38 min 35 s on 8 cores, over the 30 min aimed at: 31.5 min of benches and 7 min for the planted fault, which reruns the boost bench at every corner.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 

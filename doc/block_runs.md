@@ -73,3 +73,5 @@ The deck builds node V1 from gm1, gmQ and gm2, a wide capbank and the wire estim
 | boostctl supply (µA) | 38.1 | 36.7 | 38.1 | 39.9 | 50 |
 
 Three figures miss. The output conductance at BOOST 0 is twice the steering devices' gds at about 0.4 V Vds, and L = 2 µm is the longest that keeps the internal pole above 200 MHz. The output capacitance changes by 7.7 % at code 7, because VC at full code grows with the TRIM0 current as I·R while the steering overdrive grows only as its square root. The least margin with the inputs 0.2 V apart is 90 to 98 mV, against 114 mV or more at the 300 mVpp full scale.
+
+The boost DAC's bit units are kit devices with `m=` 2, 4 and 8, and copies made with `m=` share one mismatch draw, so a mismatch run does not vary the units of one bit against each other. Repeating each unit as its own instance is open.
