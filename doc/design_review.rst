@@ -76,7 +76,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - The Gilbert load-slice enables were PMOS passing VBPG at 0.74 to 1.11 V, so they never turned on, and the operating point failed at every corner but tt.
      - Blocks every corner
      - The load gates stay on VBPL and each slice enables its loads by PMOS switches at the top of its degeneration resistors, passing AVDD. Every enable follows the switch rule.
-     - Every bench reaches its operating point by direct Newton at all four corners in ``signoff run``; none used gmin stepping except the start-up transients from zero supply.
+     - Every bench reaches its operating point by direct Newton at all four corners in ``signoff run``; none used gmin stepping except the start-up transients from zero supply and the Gilbert capacitance bench on the cell alone.
    * - H2
      - Series-switch midpoints, idle-slice sources and the DA, DB and ST nodes of idle Gilbert slices were held only by leakage.
      - Blocks every corner
