@@ -14,10 +14,10 @@ range_narrow := 1
 sim_range = $(range_$(RANGE))
 sim_boost = $(if $(filter max,$(BOOST)),15,$(filter $(BOOST),0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15))
 
-.PHONY: cells sim test signoff corners mc core model datasheet clean
+.PHONY: cells layout extract sim test signoff corners mc core model datasheet clean
 .DELETE_ON_ERROR:
 
-cells: $(NETLISTS)
+cells: $(NETLISTS) build/cells/filter.spice
 
 # netlist one leaf
 # xschem writes IS MISSING for an unresolved symbol and still exits 0,
@@ -36,6 +36,22 @@ build/cells/%.spice: cells/%.sch
 build/cells/gmcell.spice: cells/gmslice.sch cells/gmslice.sym
 build/cells/gilbert.spice: cells/gilslice.sch cells/gilslice.sym
 
+# the drawn core's schematic holds its children
+FILTER_PARTS := build/cells/gmcell.spice build/cells/gilbert.spice build/cells/cmfb.spice build/cells/capbank.spice
+build/cells/filter.spice: $(FILTER_PARTS) cells/filter.sp
+	@echo "collecting filter"
+	@{ echo "* filter with its children (written by make from the leaves and cells/filter.sp)"; \
+	    cat $(FILTER_PARTS) cells/filter.sp; } >$@
+
+# draw the filter core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/filter.gds
+build/layout/filter.gds: layout/filter.tcl
+	@rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/filter.tcl </dev/null >build/magic.log 2>&1 \
+	    || { tail -20 build/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "$@ was not written; see build/magic.log" >&2; exit 1; }
+
 sim: cells
 	$(if $(sim_range),,$(error RANGE must be wide or narrow, not "$(RANGE)"))
 	$(if $(sim_boost),,$(error BOOST must be max or 0 to 15, not "$(BOOST)"))
@@ -47,10 +63,34 @@ sim: cells
 test: cells
 	tclsh tests/all.tcl
 
-signoff corners: cells
+signoff: cells extract
+	signoff run signoff/filter.toml
 	signoff run signoff/cumgm.toml
 
-mc core model datasheet:
+# run each block's deck at the crossings of the corners (outside CI)
+corners: cells
+	tclsh scripts/runs.tcl corners build/corners 4
+	cp build/corners/corners.md doc/crossings.md
+
+# run fixed-seed mismatch samples on the extracted core (outside CI)
+mc: cells extract
+	tclsh scripts/runs.tcl mc build/mc 10 4
+	cp build/mc/mc.md doc/mismatch_runs.md
+
+# extract the drawn core and reduce it for simulation
+# Magic's extraction comes from signoff, with the project's own netlist
+# switched off; fingers are then merged and couplings under 10 fF grounded.
+extract: build/extracted/filter_reduced.spice
+build/extracted/filter_reduced.spice: build/layout/filter.gds build/cells/filter.spice scripts/reduce.tcl
+	signoff extract -D reduced= --out build/signoff/extract signoff/filter.toml filter
+	tclsh scripts/reduce.tcl build/extracted/filter.spice $@ 10e-15
+
+# sign off the drawn core: DRC, LVS, extraction and its own bench
+core: cells extract
+	signoff run signoff/filter.toml
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/filter.gds doc/filter_layout.png
+
+model datasheet:
 	@echo "$@: this part is not built yet" >&2
 	@exit 1
 

@@ -1,4 +1,5 @@
 * generic operating-point guesses (written by scripts/nodeset.tcl)
+.param tree=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 .param boost0={bst-2*floor(bst/2)} boost1={floor(bst/2)-2*floor(bst/4)} boost2={floor(bst/4)-2*floor(bst/8)} boost3={floor(bst/8)}
 
@@ -25,6 +26,9 @@
 .nodeset v(xdut.xbias.vgo)=2.45 v(xdut.xbias.vgi)=1.34 v(xdut.xbias.sf)=0.16 v(xdut.xbias.g1)=0.97
 .nodeset v(xdut.xbias.vo)=0.32 v(xdut.xboostctl.vbpd)={vdd-1.03} v(xdut.xboostctl.vnr)=0.83 v(xdut.xboostctl.vsteer)=1.75
 .nodeset v(xdut.xboostctl.rz)=0.5 v(xdut.xboostctl.str)=0.46 v(xdut.xboostctl.net1)={vdd-2.0}
+
+* the core: schematic names (tree=1) or the flat extraction's
+.if (tree == 1)
 
 * common-mode loops and banks
 .nodeset v(xdut.xcore.ctn1)=0.86 v(xdut.xcore.ctp1)={vdd-1.05} v(xdut.xcore.xcmfb1.sns)=1.35 v(xdut.xcore.xcmfb1.xa)=0.86
@@ -127,3 +131,107 @@
 .nodeset v(xdut.xcore.xboost2.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost2.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.gn)={0.86*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost2.xcross.midn)={0.86*(bit1*bit2)}
+.else
+
+* common-mode loops and banks
+.nodeset v(xdut.xcore.ctn1)=0.86 v(xdut.xcore.ctp1)={vdd-1.05} v(xdut.xcore.xcmfb1_sns)=1.35 v(xdut.xcore.xcmfb1_xa)=0.86
+.nodeset v(xdut.xcore.xcmfb1_ct)=2.1 v(xdut.xcore.xcap1_bp)=1.35 v(xdut.xcore.xcap1_bn)=1.35 v(xdut.xcore.ctn2)=0.86
+.nodeset v(xdut.xcore.ctp2)={vdd-1.05} v(xdut.xcore.xcmfb2_sns)=1.35 v(xdut.xcore.xcmfb2_xa)=0.86 v(xdut.xcore.xcmfb2_ct)=2.1
+.nodeset v(xdut.xcore.xcap2_bp)=1.35 v(xdut.xcore.xcap2_bn)=1.35 v(xdut.xcore.ctn3)=0.86 v(xdut.xcore.ctp3)={vdd-1.05}
+.nodeset v(xdut.xcore.xcmfb3_sns)=1.35 v(xdut.xcore.xcmfb3_xa)=0.86 v(xdut.xcore.xcmfb3_ct)=2.1 v(xdut.xcore.xcap3_bp)=1.35
+.nodeset v(xdut.xcore.xcap3_bn)=1.35
+
+* gmcell slices
+.nodeset v(xdut.xcore.xgm1_x0_gp)={vdd-0.96*(1)} v(xdut.xcore.xgm1_x0_gm)={vdd-0.96*(1)} v(xdut.xcore.xgm1_x0_sp)={1.35+0.95*(1)} v(xdut.xcore.xgm1_x0_sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm1_x0_net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm1_x0_net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm1_x0_gn)={0.86*(1)} v(xdut.xcore.xgm1_x0_gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm1_xa_gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm1_xa_gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm1_xa_sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm1_xa_sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm1_xa_net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm1_xa_net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm1_xa_gn)={0.86*(bit1)} v(xdut.xcore.xgm1_xa_gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm1_xb_gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm1_xb_gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm1_xb_sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm1_xb_sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm1_xb_net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm1_xb_net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm1_xb_gn)={0.86*(bit2)} v(xdut.xcore.xgm1_xb_gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm1_xc_gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm1_xc_gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm1_xc_sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm1_xc_sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm1_xc_net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm1_xc_net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm1_xc_gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm1_xc_gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgmq_x0_gp)={vdd-0.96*(1)} v(xdut.xcore.xgmq_x0_gm)={vdd-0.96*(1)} v(xdut.xcore.xgmq_x0_sp)={1.35+0.95*(1)} v(xdut.xcore.xgmq_x0_sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgmq_x0_net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgmq_x0_net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgmq_x0_gn)={0.86*(1)} v(xdut.xcore.xgmq_x0_gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgmq_xa_gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgmq_xa_gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgmq_xa_sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgmq_xa_sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgmq_xa_net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgmq_xa_net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgmq_xa_gn)={0.86*(bit1)} v(xdut.xcore.xgmq_xa_gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgmq_xb_gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgmq_xb_gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgmq_xb_sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgmq_xb_sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgmq_xb_net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgmq_xb_net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgmq_xb_gn)={0.86*(bit2)} v(xdut.xcore.xgmq_xb_gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgmq_xc_gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgmq_xc_gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgmq_xc_sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgmq_xc_sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgmq_xc_net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgmq_xc_net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgmq_xc_gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgmq_xc_gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm2_x0_gp)={vdd-0.96*(1)} v(xdut.xcore.xgm2_x0_gm)={vdd-0.96*(1)} v(xdut.xcore.xgm2_x0_sp)={1.35+0.95*(1)} v(xdut.xcore.xgm2_x0_sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm2_x0_net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm2_x0_net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm2_x0_gn)={0.86*(1)} v(xdut.xcore.xgm2_x0_gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm2_xa_gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm2_xa_gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm2_xa_sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm2_xa_sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm2_xa_net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm2_xa_net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm2_xa_gn)={0.86*(bit1)} v(xdut.xcore.xgm2_xa_gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm2_xb_gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm2_xb_gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm2_xb_sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm2_xb_sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm2_xb_net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm2_xb_net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm2_xb_gn)={0.86*(bit2)} v(xdut.xcore.xgm2_xb_gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm2_xc_gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm2_xc_gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm2_xc_sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm2_xc_sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm2_xc_net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm2_xc_net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm2_xc_gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm2_xc_gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm3_x0_gp)={vdd-0.96*(1)} v(xdut.xcore.xgm3_x0_gm)={vdd-0.96*(1)} v(xdut.xcore.xgm3_x0_sp)={1.35+0.95*(1)} v(xdut.xcore.xgm3_x0_sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm3_x0_net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm3_x0_net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm3_x0_gn)={0.86*(1)} v(xdut.xcore.xgm3_x0_gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm3_xa_gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm3_xa_gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm3_xa_sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm3_xa_sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm3_xa_net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm3_xa_net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm3_xa_gn)={0.86*(bit1)} v(xdut.xcore.xgm3_xa_gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm3_xb_gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm3_xb_gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm3_xb_sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm3_xb_sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm3_xb_net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm3_xb_net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm3_xb_gn)={0.86*(bit2)} v(xdut.xcore.xgm3_xb_gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm3_xc_gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm3_xc_gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm3_xc_sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm3_xc_sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm3_xc_net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm3_xc_net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm3_xc_gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm3_xc_gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm4_x0_gp)={vdd-0.96*(1)} v(xdut.xcore.xgm4_x0_gm)={vdd-0.96*(1)} v(xdut.xcore.xgm4_x0_sp)={1.35+0.95*(1)} v(xdut.xcore.xgm4_x0_sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm4_x0_net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm4_x0_net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm4_x0_gn)={0.86*(1)} v(xdut.xcore.xgm4_x0_gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm4_xa_gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm4_xa_gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm4_xa_sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm4_xa_sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm4_xa_net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm4_xa_net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm4_xa_gn)={0.86*(bit1)} v(xdut.xcore.xgm4_xa_gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm4_xb_gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm4_xb_gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm4_xb_sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm4_xb_sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm4_xb_net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm4_xb_net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm4_xb_gn)={0.86*(bit2)} v(xdut.xcore.xgm4_xb_gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm4_xc_gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm4_xc_gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm4_xc_sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm4_xc_sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm4_xc_net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm4_xc_net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm4_xc_gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm4_xc_gnm)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm5_x0_gp)={vdd-0.96*(1)} v(xdut.xcore.xgm5_x0_gm)={vdd-0.96*(1)} v(xdut.xcore.xgm5_x0_sp)={1.35+0.95*(1)} v(xdut.xcore.xgm5_x0_sn)={vdd-(vdd-0.32)*(1)}
+.nodeset v(xdut.xcore.xgm5_x0_net1)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm5_x0_net2)={vdd-(vdd-0.35)*(1)} v(xdut.xcore.xgm5_x0_gn)={0.86*(1)} v(xdut.xcore.xgm5_x0_gnm)={0.86*(1)}
+.nodeset v(xdut.xcore.xgm5_xa_gp)={vdd-0.96*(bit1)} v(xdut.xcore.xgm5_xa_gm)={vdd-0.96*(bit1)} v(xdut.xcore.xgm5_xa_sp)={1.35+0.95*(bit1)} v(xdut.xcore.xgm5_xa_sn)={vdd-(vdd-0.32)*(bit1)}
+.nodeset v(xdut.xcore.xgm5_xa_net1)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm5_xa_net2)={vdd-(vdd-0.35)*(bit1)} v(xdut.xcore.xgm5_xa_gn)={0.86*(bit1)} v(xdut.xcore.xgm5_xa_gnm)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xgm5_xb_gp)={vdd-0.96*(bit2)} v(xdut.xcore.xgm5_xb_gm)={vdd-0.96*(bit2)} v(xdut.xcore.xgm5_xb_sp)={1.35+0.95*(bit2)} v(xdut.xcore.xgm5_xb_sn)={vdd-(vdd-0.32)*(bit2)}
+.nodeset v(xdut.xcore.xgm5_xb_net1)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm5_xb_net2)={vdd-(vdd-0.35)*(bit2)} v(xdut.xcore.xgm5_xb_gn)={0.86*(bit2)} v(xdut.xcore.xgm5_xb_gnm)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xgm5_xc_gp)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm5_xc_gm)={vdd-0.96*(bit1*bit2)} v(xdut.xcore.xgm5_xc_sp)={1.35+0.95*(bit1*bit2)} v(xdut.xcore.xgm5_xc_sn)={vdd-(vdd-0.32)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xgm5_xc_net1)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm5_xc_net2)={vdd-(vdd-0.35)*(bit1*bit2)} v(xdut.xcore.xgm5_xc_gn)={0.86*(bit1*bit2)} v(xdut.xcore.xgm5_xc_gnm)={0.86*(bit1*bit2)}
+
+* Gilbert cells and slices
+.nodeset v(xdut.xcore.xboost0_vbpl)={vdd-2.0} v(xdut.xcore.xboost0_net1)={vdd-0.04} v(xdut.xcore.xboost0_net2)={vdd-0.08} v(xdut.xcore.xboost0_net3)={vdd-0.55}
+.nodeset v(xdut.xcore.xboost0_net4)=0.47
+.nodeset v(xdut.xcore.xboost0_xbase_midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost0_xbase_q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost0_xbase_net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost0_xbase_net2)={(vdd-0.55)*(1)}
+.nodeset v(xdut.xcore.xboost0_xbase_da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0_xbase_db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0_xbase_st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost0_xbase_gn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost0_xbase_midn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost0_xtrim1_midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost0_xtrim1_q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost0_xtrim1_net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost0_xtrim1_net2)={(vdd-0.55)*(bit1)}
+.nodeset v(xdut.xcore.xboost0_xtrim1_da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0_xtrim1_db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0_xtrim1_st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost0_xtrim1_gn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost0_xtrim1_midn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost0_xtrim2_midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost0_xtrim2_q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost0_xtrim2_net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost0_xtrim2_net2)={(vdd-0.55)*(bit2)}
+.nodeset v(xdut.xcore.xboost0_xtrim2_da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0_xtrim2_db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0_xtrim2_st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost0_xtrim2_gn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost0_xtrim2_midn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost0_xcross_midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_net2)={(vdd-0.55)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0_xcross_da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_gn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0_xcross_midn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1_vbpl)={vdd-2.0} v(xdut.xcore.xboost1_net1)={vdd-0.04} v(xdut.xcore.xboost1_net2)={vdd-0.08} v(xdut.xcore.xboost1_net3)={vdd-0.55}
+.nodeset v(xdut.xcore.xboost1_net4)=0.47
+.nodeset v(xdut.xcore.xboost1_xbase_midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost1_xbase_q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost1_xbase_net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost1_xbase_net2)={(vdd-0.55)*(1)}
+.nodeset v(xdut.xcore.xboost1_xbase_da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1_xbase_db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1_xbase_st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost1_xbase_gn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost1_xbase_midn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost1_xtrim1_midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost1_xtrim1_q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost1_xtrim1_net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost1_xtrim1_net2)={(vdd-0.55)*(bit1)}
+.nodeset v(xdut.xcore.xboost1_xtrim1_da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1_xtrim1_db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1_xtrim1_st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost1_xtrim1_gn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost1_xtrim1_midn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost1_xtrim2_midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost1_xtrim2_q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost1_xtrim2_net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost1_xtrim2_net2)={(vdd-0.55)*(bit2)}
+.nodeset v(xdut.xcore.xboost1_xtrim2_da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1_xtrim2_db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1_xtrim2_st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost1_xtrim2_gn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost1_xtrim2_midn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost1_xcross_midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_net2)={(vdd-0.55)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1_xcross_da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_gn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1_xcross_midn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2_vbpl)={vdd-2.0} v(xdut.xcore.xboost2_net1)={vdd-0.04} v(xdut.xcore.xboost2_net2)={vdd-0.08} v(xdut.xcore.xboost2_net3)={vdd-0.55}
+.nodeset v(xdut.xcore.xboost2_net4)=0.47
+.nodeset v(xdut.xcore.xboost2_xbase_midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost2_xbase_q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost2_xbase_net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost2_xbase_net2)={(vdd-0.55)*(1)}
+.nodeset v(xdut.xcore.xboost2_xbase_da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2_xbase_db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2_xbase_st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost2_xbase_gn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost2_xbase_midn)={0.86*(1)}
+.nodeset v(xdut.xcore.xboost2_xtrim1_midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost2_xtrim1_q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost2_xtrim1_net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost2_xtrim1_net2)={(vdd-0.55)*(bit1)}
+.nodeset v(xdut.xcore.xboost2_xtrim1_da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2_xtrim1_db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2_xtrim1_st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost2_xtrim1_gn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost2_xtrim1_midn)={0.86*(bit1)}
+.nodeset v(xdut.xcore.xboost2_xtrim2_midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost2_xtrim2_q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost2_xtrim2_net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost2_xtrim2_net2)={(vdd-0.55)*(bit2)}
+.nodeset v(xdut.xcore.xboost2_xtrim2_da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2_xtrim2_db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2_xtrim2_st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost2_xtrim2_gn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost2_xtrim2_midn)={0.86*(bit2)}
+.nodeset v(xdut.xcore.xboost2_xcross_midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_net2)={(vdd-0.55)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2_xcross_da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_gn)={0.86*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2_xcross_midn)={0.86*(bit1*bit2)}
+.endif

@@ -10,9 +10,7 @@ N 380 -560 380 -530 {lab=XP}
 N 380 -470 380 -450 {lab=AVSS}
 N 100 -400 620 -400 {lab=P}
 N 200 -400 200 -360 {lab=P}
-N 280 -400 280 -360 {lab=P}
 N 200 -300 200 -150 {lab=AVSS}
-N 280 -300 280 -150 {lab=AVSS}
 N 500 -400 500 -370 {lab=P}
 N 500 -310 500 -280 {lab=BP}
 N 500 -340 530 -340 {lab=AVSS}
@@ -43,9 +41,7 @@ N 380 0 380 30 {lab=XN}
 N 380 90 380 110 {lab=AVSS}
 N 100 160 620 160 {lab=N}
 N 200 160 200 200 {lab=N}
-N 280 160 280 200 {lab=N}
 N 200 260 200 410 {lab=AVSS}
-N 280 260 280 410 {lab=AVSS}
 N 500 160 500 190 {lab=N}
 N 500 250 500 280 {lab=BN}
 N 500 220 530 220 {lab=AVSS}
@@ -92,27 +88,21 @@ C {devices/iopin.sym} 1600 -300 0 1 {name=p7 lab=AVDD sim_pinnumber=7}
 C {devices/iopin.sym} 1600 100 0 1 {name=p8 lab=AVSS sim_pinnumber=8}
 C {sg13g2_pr/cap_cmim.sym} 380 -500 0 0 {name=CXP
 model=cap_cmim
-w=37.87e-6
-l=37.87e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=3
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -450 0 1 {name=l1 sig_type=std_logic lab=AVSS}
 T {base unit on XP: the 2 pF ADC load
 takes its place on V3} 420 -560 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 200 -330 0 0 {name=CP1
 model=cap_cmim
-w=37.87e-6
-l=37.87e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=3
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -330 0 0 {name=CP2
-model=cap_cmim
-w=37.87e-6
-l=37.87e-6
-m=1
-spiceprefix=X}
-T {3 x 2.16 pF base: 8 pF with
-the node's 1.5 pF of parasitics} 130 -120 0 0 0.2 0.2 {layer=8}
+T {2 x 3 unit MIMs of 21.46 um (4.15 pF):
+with about 2.3 pF of wiring on the node} 130 -120 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -340 0 0 {name=MSNP
 w=1200u
 l=0.6u
@@ -137,35 +127,36 @@ T {small: its channel capacitance
 moves with VCM} 670 -380 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 -220 0 0 {name=CBP1
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=CBP2
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 -220 0 0 {name=CBP3
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 -220 0 0 {name=CBP4
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1100 -220 0 0 {name=CBP5
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=4
 spiceprefix=X}
-T {5 x 4.02 pF bank: narrow/wide = 4.00
+T {28 unit MIMs of 21.46 um (19.3 pF):
+narrow/wide = 4.00
 with the switch's own capacitance} 700 -130 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1160 -150 0 1 {name=l6 sig_type=std_logic lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -340 0 0 {name=MHNP
@@ -190,22 +181,16 @@ T {shunt gate holds the idle bank at VCM,
 which sits between the NMOS and PMOS ranges} 1240 -500 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 380 60 0 0 {name=CXN
 model=cap_cmim
-w=37.87e-6
-l=37.87e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=3
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 110 0 1 {name=l11 sig_type=std_logic lab=AVSS}
 C {sg13g2_pr/cap_cmim.sym} 200 230 0 0 {name=CN1
 model=cap_cmim
-w=37.87e-6
-l=37.87e-6
-m=1
-spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 230 0 0 {name=CN2
-model=cap_cmim
-w=37.87e-6
-l=37.87e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=3
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 220 0 0 {name=MSNN
 w=1200u
@@ -227,33 +212,33 @@ C {devices/lab_pin.sym} 580 220 0 0 {name=l14 sig_type=std_logic lab=RANGEB}
 C {devices/lab_pin.sym} 650 220 0 1 {name=l15 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 700 340 0 0 {name=CBN1
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 800 340 0 0 {name=CBN2
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 340 0 0 {name=CBN3
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 340 0 0 {name=CBN4
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=6
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1100 340 0 0 {name=CBN5
 model=cap_cmim
-w=51.72e-6
-l=51.72e-6
-m=1
+w=21.46e-6
+l=21.46e-6
+m=4
 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 410 0 1 {name=l16 sig_type=std_logic lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 220 0 0 {name=MHNN

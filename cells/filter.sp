@@ -30,13 +30,4 @@ Xcap1 V1P V1N V1P V1N VCM RANGE AVDD AVSS capbank
 Xcap2 V2P V2N V2P V2N VCM RANGE AVDD AVSS capbank
 Xcap3 OUTP OUTN AVSS AVSS VCM RANGE AVDD AVSS capbank
 
-* estimated wire loads (cparasitic: dropped from the LVS netlist)
-XwV1P V1P AVSS cparasitic c=120f
-XwV1N V1N AVSS cparasitic c=120f
-XwV2P V2P AVSS cparasitic c=120f
-XwV2N V2N AVSS cparasitic c=120f
-XwV3P OUTP AVSS cparasitic c=150f
-XwV3N OUTN AVSS cparasitic c=150f
-XwCP VCP AVSS cparasitic c=60f
-XwCN VCN AVSS cparasitic c=60f
 .ends filter

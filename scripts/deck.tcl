@@ -25,18 +25,42 @@ if {[llength $argv] < 3} {
 }
 lassign $argv deckPath corner outDir
 set parameters {}
+set seed 0
+set core schematic
 foreach assignment [lrange $argv 3 end] {
     if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $assignment -> name value]} {
         fail "not a NAME=VALUE parameter: \"$assignment\""
     }
-    lappend parameters $name $value
+    switch -- $name {
+        seed {
+            # a mismatch sample: the kit's mismatch sections and this seed
+            if {![string is integer -strict $value] || $value < 1} {
+                fail "seed must be a positive integer, not \"$value\""
+            }
+            set seed $value
+        }
+        core {
+            # the filter core from the schematic, or from its reduced extraction
+            if {$value ni {schematic extracted}} {
+                fail "core must be schematic or extracted, not \"$value\""
+            }
+            set core $value
+        }
+        default {
+            lappend parameters $name $value
+        }
+    }
 }
 
 # Look up the corner
-if {![dict exists $corners $corner]} {
-    fail "unknown corner \"$corner\"; known: [join [dict keys $corners] {, }]"
+# A crossing outside the locked corners is spelt PROCESS:VDD:TEMP:PASSIVES,
+# for example ff:3.0:125:bcs.
+if {[regexp {^(tt|ss|ff):([0-9.]+):(-?[0-9]+):(typ|wcs|bcs)$} $corner -> process vdd temperature passives]} {
+} elseif {[dict exists $corners $corner]} {
+    lassign [dict get $corners $corner] process vdd temperature passives
+} else {
+    fail "unknown corner \"$corner\"; known: [join [dict keys $corners] {, }], or PROCESS:VDD:TEMP:PASSIVES"
 }
-lassign [dict get $corners $corner] process vdd temperature passives
 set diode [expr {$process in {ss ff} ? $process : "tt"}]
 
 # Find the kit
@@ -81,6 +105,9 @@ proc inline {path stack} {
         }
         set target [string trim $target {"'}]
         set included [file normalize [file join $folder $target]]
+        if {$::core eq "extracted" && [file tail $included] eq "filter.sp"} {
+            set included $::extractedCore
+        }
         if {![file isfile $included]} {
             fail "$path: include not found: $target"
         }
@@ -94,13 +121,19 @@ proc inline {path stack} {
 if {![file isfile $deckPath]} {
     fail "no such deck: $deckPath"
 }
+set extractedCore [file normalize [file join [file dirname [info script]] .. build extracted filter_reduced.spice]]
+if {$core eq "extracted" && ![file isfile $extractedCore]} {
+    fail "no extracted core at $extractedCore: run make extract first"
+}
 set deckPath [file normalize $deckPath]
 set deckLines [inline $deckPath {}]
 
 # Put the parameters before the end
 # Lines after .end are never read, so NAME=VALUE parameters go just above
-# it; they come after the fixture's defaults and so override them.
-set parameterLines {}
+# it; they come after the fixture's defaults and so override them. The
+# nodesets take the schematic's hierarchical names unless the core is the
+# flat extraction.
+set parameterLines [list ".param tree=[expr {$core eq "schematic"}]"]
 foreach {name value} $parameters {
     lappend parameterLines ".param $name=$value"
 }
@@ -115,14 +148,18 @@ if {[llength $endIndex] > 0} {
 set outDir [file normalize $outDir]
 file mkdir $outDir
 set runLines [list [lindex $deckLines 0]]
+set spread [expr {$seed > 0 ? "_mismatch" : ""}]
 foreach {library section} [list \
-        cornerMOSlv.lib mos_$process \
-        cornerMOShv.lib mos_$process \
-        cornerRES.lib res_$passives \
-        cornerCAP.lib cap_$passives \
-        cornerHBT.lib hbt_$passives \
+        cornerMOSlv.lib mos_$process$spread \
+        cornerMOShv.lib mos_$process$spread \
+        cornerRES.lib res_$passives$spread \
+        cornerCAP.lib cap_$passives$spread \
+        cornerHBT.lib hbt_$passives$spread \
         cornerDIO.lib dio_$diode] {
     lappend runLines ".lib [file join $modelDir $library] $section"
+}
+if {$seed > 0} {
+    lappend runLines ".option seed=$seed"
 }
 lappend runLines ".temp $temperature" ".param vdd=$vdd"
 lappend runLines {*}[lrange $deckLines 1 end]

@@ -67,6 +67,18 @@ proc lines {pairs} {
     return $result
 }
 
+# Name the core's inner nodes as its flat extraction does (a.b.c as a_b_c)
+proc flat {line} {
+    set words {}
+    foreach word [split $line] {
+        if {[regexp {^v\(xdut\.xcore\.([^)]+)\)(.*)$} $word -> inner rest]} {
+            set word "v(xdut.xcore.[string map {. _} $inner])$rest"
+        }
+        lappend words $word
+    }
+    return [join $words]
+}
+
 # Scale a slice's guesses by its enable
 proc slice {prefix template enable} {
     set pairs {}
@@ -82,6 +94,7 @@ if {[llength $argv] != 1} {
 }
 set out {}
 lappend out "* generic operating-point guesses (written by scripts/nodeset.tcl)"
+lappend out ".param tree=0"
 lappend out ".param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}"
 lappend out ".param boost0={bst-2*floor(bst/2)} boost1={floor(bst/2)-2*floor(bst/4)} boost2={floor(bst/4)-2*floor(bst/8)} boost3={floor(bst/8)}"
 lappend out "" "* filter nodes, reference and bias lines" {*}[lines $top]
@@ -106,22 +119,29 @@ foreach index {1 2 3} {
         }
     }
 }
-lappend out "" "* common-mode loops and banks" {*}[lines $pairs]
+set core {}
+lappend core "" "* common-mode loops and banks" {*}[lines $pairs]
 set enables {x0 1 xa bit1 xb bit2 xc bit1*bit2}
-lappend out "" "* gmcell slices"
+lappend core "" "* gmcell slices"
 foreach cell {xgm1 xgmq xgm2 xgm3 xgm4 xgm5} {
     foreach {name enable} $enables {
-        lappend out {*}[lines [slice xdut.xcore.$cell.$name $gmslice $enable]]
+        lappend core {*}[lines [slice xdut.xcore.$cell.$name $gmslice $enable]]
     }
 }
 set enables {xbase 1 xtrim1 bit1 xtrim2 bit2 xcross bit1*bit2}
-lappend out "" "* Gilbert cells and slices"
+lappend core "" "* Gilbert cells and slices"
 foreach cell {xboost0 xboost1 xboost2} {
-    lappend out {*}[lines [slice xdut.xcore.$cell $gilbert 1]]
+    lappend core {*}[lines [slice xdut.xcore.$cell $gilbert 1]]
     foreach {name enable} $enables {
-        lappend out {*}[lines [slice xdut.xcore.$cell.$name $gilslice $enable]]
+        lappend core {*}[lines [slice xdut.xcore.$cell.$name $gilslice $enable]]
     }
 }
+# Name the core's nodes both ways
+# Sign-off simulates the drawn core from its flat extraction; scripts/deck.tcl
+# runs the schematic and sets tree=1. ngspice stops on a nodeset line that
+# names a missing node with an expression value, so only one set is read.
+lappend out "" "* the core: schematic names (tree=1) or the flat extraction's"
+lappend out ".if (tree == 1)" {*}$core ".else" {*}[lmap line $core {flat $line}] ".endif"
 set channel [open [lindex $argv 0] w]
 puts $channel [join $out \n]
 close $channel

@@ -1,0 +1,9 @@
+# Layout picture
+# KLayout's Python module is the one headless renderer here, so this step is not Tcl.
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], 800, 800)

@@ -1,0 +1,155 @@
+# Batch runs outside CI: mismatch samples and corner crossings
+
+package require Tcl 8.6
+
+proc progress {message} {
+    puts stderr "runs.tcl: $message"
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh runs.tcl mc OUTDIR SAMPLES ?JOBS? | tclsh runs.tcl corners OUTDIR ?JOBS?"
+    exit 1
+}
+
+set mode [lindex $argv 0]
+if {$mode eq "mc" && [llength $argv] in {3 4}} {
+    lassign $argv mode outDir samples jobs
+    if {![string is integer -strict $samples] || $samples < 1} {
+        progress "SAMPLES must be a positive integer"
+        exit 1
+    }
+} elseif {$mode eq "corners" && [llength $argv] in {2 3}} {
+    lassign $argv mode outDir jobs
+} else {
+    usage
+}
+if {$jobs eq ""} { set jobs 4 }
+set root [file normalize [file join [file dirname [info script]] ..]]
+set outDir [file normalize $outDir]
+file mkdir $outDir
+
+# List the runs: deck, corner, seed and the folder's name
+# Mismatch samples run on the extracted core, the crossings on each block's
+# own deck.
+set queue {}
+if {$mode eq "mc"} {
+    set benches {trim tt boost tt im3 ff_cold offset tt}
+    foreach {bench corner} $benches {
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend queue [list $bench $corner $seed]
+        }
+    }
+} else {
+    set crossings {
+        ss:3.0:-40:wcs "ss, 3.0 V, -40 C"
+        ff:3.0:125:bcs "ff, 3.0 V, 125 C"
+        ss:3.0:125:bcs "ss, 3.0 V, 125 C, res and cap bcs"
+        ff:3.6:-40:wcs "ff, 3.6 V, -40 C, res and cap wcs"
+    }
+    set blocks {preamp gmcell gilbert cmfb capbank biasgen boostctl}
+    foreach block $blocks {
+        foreach {corner words} $crossings {
+            lappend queue [list blocks/$block $corner 0]
+        }
+    }
+}
+
+# Start one run in the background
+proc start {run} {
+    lassign $run bench corner seed
+    set folder [file join $::outDir [string map {/ _ : _ . p} ${bench}_${corner}_$seed]]
+    file mkdir $folder
+    set command [list tclsh [file join $::root scripts deck.tcl] [file join $::root benches $bench.sp] $corner $folder]
+    if {$seed > 0} {
+        lappend command seed=$seed core=extracted
+    }
+    set channel [open "|$command 2>@1" r]
+    fconfigure $channel -blocking 0
+    set ::output($channel) ""
+    set ::running($channel) $run
+    fileevent $channel readable [list collect $channel]
+}
+
+# Gather a run's output and record its figures when it ends
+proc collect {channel} {
+    append ::output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    lassign $::running($channel) bench corner seed
+    set figures {}
+    foreach line [split $::output($channel) \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    if {!$failed && $bench eq "im3"} {
+        set folder [file join $::outDir [string map {/ _ : _ . p} ${bench}_${corner}_$seed]]
+        set failed [catch {exec tclsh [file join $::root benches im3.tcl] [file join $folder im3.txt]} text]
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    lappend ::results [list $bench $corner $seed [expr {$failed ? "failed" : "ran"}] $figures]
+    progress "$bench at $corner, seed $seed: [expr {$failed ? "FAILED" : "done"}]"
+    unset ::running($channel) ::output($channel)
+    incr ::done
+}
+
+# Run them, a few at a time
+set results {}
+set done 0
+set total [llength $queue]
+progress "$total runs, $jobs at a time, in $outDir"
+while {$done < $total} {
+    while {[array size running] < $jobs && [llength $queue] > 0} {
+        start [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    vwait done
+}
+
+# Write the record
+if {$mode eq "mc"} {
+    set keep {
+        trim {f3db_wide_err_pct f3db_narrow_err_pct trim_code}
+        boost {peak_wide_db peak_narrow_db dc_shift_db k_monotonic}
+        im3 {im3_dbc}
+        offset {offset_mv trim_code}
+    }
+    set lines [list "# Mismatch runs" "" "Written by scripts/runs.tcl (make mc) from $samples fixed seeds a bench, on the extracted core with the kit's mismatch models." ""]
+    foreach {bench corner} $benches {
+        set names [dict get $keep $bench]
+        lappend lines "## $bench at $corner" "" "| seed | result | [join $names { | }] |" "|[string repeat ---| [expr {[llength $names] + 2}]]"
+        foreach result [lsort -integer -index 2 [lsearch -all -inline -index 0 $results $bench]] {
+            lassign $result bench corner seed status figures
+            set row [list $seed $status]
+            foreach name $names {
+                lappend row [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
+            }
+            lappend lines "| [join $row { | }] |"
+        }
+        lappend lines ""
+    }
+} else {
+    set lines [list "# Corner crossings" "" "Written by scripts/runs.tcl (make corners): each block's own deck in benches/blocks on the schematic, at corners that cross the locked ones." ""]
+    foreach block $blocks {
+        lappend lines "## $block" ""
+        foreach {corner words} $crossings {
+            set result [lsearch -inline -index 1 [lsearch -all -inline -index 0 $results blocks/$block] $corner]
+            lassign $result bench corner seed status figures
+            set shown [lmap {name value} $figures {string cat "$name = $value"}]
+            lappend lines "- $words: $status[expr {[llength $shown] ? ", [join $shown {, }]" : ""}]"
+        }
+        lappend lines ""
+    }
+}
+set name [expr {$mode eq "mc" ? "mc.md" : "corners.md"}]
+set channel [open [file join $outDir $name] w]
+puts $channel [join $lines \n]
+close $channel
+progress "wrote [file join $outDir $name]"

@@ -54,7 +54,20 @@ make sim
 make test
 ```
 
-`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests. `make blocks` runs each leaf's own testbench with its next stage as load (results in `doc/block_runs.md`), `make levels CORNER=tt` prints the saturation margin of every MOS device of the channel, and `make signoff` runs the sign-off. The decks that cover the design review are described in `doc/review_runs.md`.
+`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests.
+
+| target | what it does | time on 8 cores |
+|---|---|---|
+| `make layout` | draws the filter core with `layout/filter.tcl` into `build/layout/filter.gds` | 20 s |
+| `make extract` | extracts the core through signoff and reduces it for simulation (`build/extracted/`) | 1 min |
+| `make core` | signs off the drawn core alone (`signoff/filter.toml`: DRC, LVS, extraction and the `core` bench) and redraws `doc/filter_layout.png` | 10 min |
+| `make signoff` | signs off the core and then the channel | about 60 min |
+| `make corners` | runs each block's deck at the corner crossings and writes `doc/crossings.md` | 10 min |
+| `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | 60 min |
+| `make blocks` | runs each leaf's own testbench at tt (results in `doc/block_runs.md`) | 2 min |
+| `make levels CORNER=tt` | prints the saturation margin of every MOS device of the channel | 1 min |
+
+The valid corners are those of `signoff/cumgm.limits.toml`: tt, ss_hot, ss_cold and ff_cold. The decks that cover the design review are described in `doc/review_runs.md`.
 
 The project needs these tools, which must be on the PATH:
 
@@ -63,6 +76,8 @@ The project needs these tools, which must be on the PATH:
 | `signoff` | the project's sign-off; only SIGNOFF PASS on its last line is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists the leaf cells at build |
+| Magic 8.3 | draws and extracts the filter core |
+| KLayout | the kit's DRC deck, run by signoff; its Python module (`$PYTHON_EXE`) draws the layout picture |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models and symbols |
 | tclsh 8.6 (with its tcltest), gnuplot | scripts, tests and plots |
 
@@ -84,14 +99,23 @@ Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code 
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 
+## Layout
+
+![filter core](doc/filter_layout.png)
+
+The filter core is drawn by one Magic script, `layout/filter.tcl`, on the kit's device generators. Every cell follows one plan. Its devices stand in a row, each MOS in its own guard ring, and under the row a channel of horizontal Metal3 tracks carries one net each. Every terminal drops straight down on Metal2 to its track, and each port leaves its track on Metal2 at the cell's left end and stops on the bottom edge, where the cell above picks it up. A cell built of cells stacks them as a staircase, so that an upper cell's pins pass left of those below. Differential pairs and the Gilbert quads are split into halves placed A B B A, and each capbank is an 8 by 10 array of 21.46 µm MIM units with the P and N sides interleaved and dummies at the edges. From the bottom, the core holds the three capbanks, the three Gilbert cells, the three CMFBs and two rows of three gmcells, over 0.52 mm².
+
+The core is signed off on its own by `signoff/filter.toml`: the kit's KLayout DRC deck, LVS against `build/cells/filter.spice`, and the `core` bench, which drives the extracted filter as the preamp does (2.6 kΩ around VCM) with the channel's own `biasgen` and `boostctl`. The channel's benches use the same extraction. `scripts/reduce.tcl` merges the fingers that Magic extracts one by one and grounds each coupling capacitor under 10 fF at both ends, which keeps every node's total; sign-off checks that this netlist still matches the schematic and holds Magic's capacitance. The wiring puts 2.0 to 2.7 pF on each filter node, which stands in for part of the MIM (`doc/design_notes.md`).
+
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | the leaf schematics (xschem), `filter.sp` and `cumgm.sp` |
+| `layout/` | `filter.tcl`, the Magic script that draws the filter core |
 | `benches/` | the ngspice testbenches, their fixture and the IM3 script |
 | `benches/review/` | the decks that cover the design review's findings |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `scripts/` | the deck runner for `make sim`, the writer of the benches' operating-point guesses and the device lister for `make levels` |
+| `scripts/` | the deck runner, the writer of the benches' operating-point guesses, the device lister for `make levels`, the extraction reducer, the batch runner for `make mc` and `make corners`, and the layout picture |
 | `tests/` | the measurement tests, their cases and fixtures, and the planted faults |
-| `doc/` | design notes, block runs and the design review table |
+| `doc/` | design notes, block runs, crossings, mismatch runs, the design review table and the layout picture |

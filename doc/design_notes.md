@@ -2,6 +2,22 @@
 
 Each entry is a failure met while the channel was brought up, with its cause and the fix that went in. The second cut, which rebuilt every leaf for the corners, comes first. Figures are from schematic runs at tt unless a corner is named.
 
+## Drawn core
+
+**The guard rings of the kit's MOS generator broke pSD.j1 and pSD.i1.** With the gate contact at one end only, the ring sits 0.3 µm from the bare gate end of a thick-oxide device, where the deck wants 0.4 µm. Gate contacts at both ends move the ring out, so `mos` draws them both and takes the gate from the lower strip.
+
+**A finger width whose half is off the 5 nm grid left the generator's gate strip unconnected.** LVS then found floating gates on the Gilbert steering halves. Finger widths are rounded to 10 nm in `mos` and `fingers`, and via centres are snapped to the grid, because a via of 0.195 µm gets no cut in the GDS.
+
+**Magic writes no EXTBlock on rppd and rhigh, and no nSD on rhigh.** LVS then finds no resistor. `res` writes a marker cell with those layers as GDS, reads it back read-only and places it over every segment, so Magic copies it unchanged.
+
+**A track per net in every channel put 2.0 to 2.7 pF of wiring on each filter node.** The extracted core read 2.3 pF on V1P, of which 0.67 pF is to V1N, against the 0.12 pF estimated for the schematic, so the corner fell by a quarter and ss_hot needed a code above 7. The wiring now stands in for MIM: each capbank keeps 6 fixed units on V1 and V2 and 3 on V3, with units of 21.46 µm, and six inner units of the array are dummies. The trim codes are back to 3 (tt), 6 (ss_hot), 3 (ss_cold) and 1 (ff_cold) on the extracted core.
+
+**The extracted core simulated nine times slower than the schematic.** Magic extracts every finger as its own device, 1683 of them, and its 5700 coupling capacitors fill the matrix; the function bench took 14.5 min at tt. `scripts/reduce.tcl` merges parallel fingers into one device of the summed width and areas and grounds each coupling capacitor under 10 fF at both ends, which keeps every node's total and 80 % of the coupling. The bench then takes 2.7 min. Sign-off checks that the reduced netlist matches the schematic and holds Magic's capacitance.
+
+**A nodeset on a missing node with an expression value stops ngspice.** The flat extraction names a node `xgm1_x0_sp` where the schematic has `xgm1.x0.sp`, and a `.nodeset` line that names a missing node with a `{...}` value fails with a syntax error. `benches/nodeset.inc` holds both sets under `.if (tree == 1)`, and `scripts/deck.tcl` sets `tree` for the schematic.
+
+**The core is 0.52 mm², against 0.35 mm² in the plan.** The cells alone take 0.39 mm²: every device has its own guard ring, every slice routes one track per net, and the capbank array is 0.043 mm² by itself. The rows are stacked as a staircase so that each row's pins drop clear of the rows below, which leaves the left edge to the vertical pins.
+
 ## Second cut: operating point
 
 **Direct Newton went to NaN in the channel although every leaf converged alone.** The PSP model has no step limiting, so a device that starts well below its operating Vgs, or a node that starts far from its level, sends the first iterations to NaN. Gmin stepping then found the operating point at every corner, but took 1700 iterations of a 7600-equation circuit, about 20 s alone and 60 s with eight runs sharing the machine, and source stepping and a 50 µs transient operating point both failed. `benches/nodeset.inc`, written by `scripts/nodeset.tcl`, now guesses every inner node by class. Every gate guess sits where its device is slightly more on than at the slowest corner, and each slice's guesses are scaled by its enable bits, so an idle slice starts at the rails its clamps force. No guess depends on the corner. Newton then converges directly at every corner, trim code, boost code and range that was tried, and every deck keeps gmin stepping as the fallback and stops on a failed operating point.
