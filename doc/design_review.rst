@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second set of cases was worked through the first cut, and the revised plan was read once more. This table keeps each finding that held, with the fix that went into the design and the run that covers it. Results are from schematic runs of ``signoff run signoff/cumgm.toml`` and of the leaf decks in ``doc/block_runs.md`` on the second cut. A run marked "not built yet" does not exist, and a run marked "not rerun" was run on the first cut only. The review decks are described in ``doc/review_runs.md``.
+The plan was reviewed before design work, a second set of cases was worked through the first cut, and the revised plan was read once more. This table keeps each finding that held, with the fix that went into the design and the run that covers it. Results named "on the extracted core" are from ``signoff run signoff/cumgm.toml`` with the drawn filter core simulated from its extraction; the others are from schematic runs of the channel and of the leaf decks in ``doc/block_runs.md`` on the second cut, before the core was drawn. A run marked "not built yet" does not exist, and a run marked "not rerun" was run on the first cut only. The review decks are described in ``doc/review_runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - A trim that moves only current moves each cell's overdrive as C/β, from 0.56× of tt at ff_cold to 1.83× at ss_hot. No single overdrive then meets IM3 at ff_cold and headroom at ss_hot.
      - Blocks im3 and the corner at ss_hot
      - TRIM[2:1] switch parallel slices of width and current, and TRIM[0] scales the current, so overdrive moves only as 1/√β. The NMOS pairs carry source degeneration for linearity.
-     - The im3 row: −42.6 dBc at tt, −43.6 dBc at ss_hot, −41.4 dBc at ss_cold, −37.5 dBc at ff_cold. ``benches/review/gm_twotone.sp``, one cell at code 0 and 86 mV a tone: −42.6, −46.0, −41.4 and −40.1 dBc.
+     - The im3 row on the extracted core: −42.2 dBc at tt, −43.7 dBc at ss_hot, −41.4 dBc at ss_cold, −40.0 dBc at ff_cold. ``benches/review/gm_twotone.sp``, one cell at code 0 and 86 mV a tone: −42.6, −46.0, −41.4 and −40.1 dBc.
    * - R2
      - Headroom binds at ss_hot with TRIM 7. A stacked Gilbert cell loses its input device's saturation at full steer, and a replica on untrimmed current sets VSTEER low.
      - Risks boost, gdelay and the corner at ss_hot
@@ -26,22 +26,22 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Input noise budgeted at 27 °C misses 12 nV/√Hz at ss_hot once kT, rppd, the Gilbert current sources and the NMOS 1/f noise are counted.
      - Blocks noise_in
      - Budget at ss_hot, split by block (H4).
-     - The noise_in row: the noise_in row with the final preamp load gives 9.98, 11.84, 8.30 and 8.72 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 128, 146, 114 and 111 µVrms. The split at ss_hot is under H4.
+     - The noise_in row on the extracted core gives 9.93, 11.78, 8.26 and 8.54 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 125, 144, 113 and 108 µVrms. The split at ss_hot is under H4.
    * - R4
      - The filter's DC loss was not budgeted, and node losses put the channel near 11 dB at tt and below it at ss_hot.
      - Blocks function and function_tt
      - Sense resistors of 1 MΩ a side, gmcell output conductance 0.6 % of Gm, all gmcells equal, and the loss made up in the preamp gain, which sits 0.4 dB above 12 dB.
-     - The function rows: 11.58, 11.20, 12.24 and 11.72 dB at tt, ss_hot, ss_cold and ff_cold. The Gilbert cells still load V3 with 8 to 13 µS each at BOOST 0, against a budget of 3 % of Gm for the node, and take 0.7 dB at 1 MHz at ss_hot.
+     - The function rows on the extracted core: 11.59, 11.22, 12.25 and 11.69 dB at tt, ss_hot, ss_cold and ff_cold. The Gilbert cells still load V3 with 8 to 13 µS each at BOOST 0, against a budget of 3 % of Gm for the node, and take 0.7 dB at 1 MHz at ss_hot.
    * - R5
      - Excess phase of the cells and of the bank switch moves the two ranges' corners apart, and the trim span missed the corners' spread.
      - Blocks f3db_wide and f3db_narrow
      - Cross-coupled 51 fF MIMs cancel the gmcell lag, the bank switch is a 1200 µm NMOS, and the trim step is 1.106 with a span of 2.03.
-     - The trim rows at the chosen code, wide and narrow: +3.1 and +1.4 % at tt (code 3), +4.1 and +2.3 % at ss_hot (code 6), +2.3 and +0.6 % at ss_cold (code 3), −2.6 and −4.2 % at ff_cold (code 0). gmcell excess phase at most 0.20° at 10 MHz, bank switch at most 0.19° at 2.5 MHz.
+     - The trim rows on the extracted core at the chosen code, wide and narrow: −1.1 and +1.2 % at tt (code 3), +3.1 and +3.3 % at ss_hot (code 6), +1.0 and +1.4 % at ss_cold (code 3), −1.0 and +3.6 % at ff_cold (code 1). gmcell excess phase at most 0.20° at 10 MHz, bank switch at most 0.19° at 2.5 MHz.
    * - R6
      - With the preamp load current from a fixed IREF, its output CM spans 1.24 to 1.52 V, so gm1's NMOS tail or the PMOS pair leaves saturation at a crossing.
      - Blocks function at a crossing
      - The preamp is folded and a CM loop holds its output at VCM (P2, H3).
-     - Preamp block deck: CM error −6.6 to −1.0 mV at the four corners, loop phase margin 54 to 56°. The stability row covers the loop in the channel. At the crossings (ss and ff at 125 °C and 3.0 V) the preamp gain falls to 10.8 to 11.4 dB and the pair loses its margin, which is open (see ``doc/design_notes.md``).
+     - Preamp block deck: CM error −6.6 to −1.0 mV at the four corners, loop phase margin 54 to 56°. The stability row covers the loop in the channel. ``make corners`` (``doc/crossings.md``): at the hot 3.0 V crossings the preamp gives 11.2 to 11.3 dB and keeps 60 to 67 mV of margin, which is open and listed in ``signoff/pending``.
    * - R7
      - The idle bank plate had no DC path in the wide range, so engaging the bank stepped every node's CM, and control gates saw 3.6 V.
      - Risks startup and every RANGE change
@@ -51,22 +51,22 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - At ff_cold the Gilbert input overdrive fell to 0.086 V, and at 0 dB boost the clipped current cancels only as well as the steering pairs match.
      - Risks im3
      - The slice trim keeps the input overdrive nearly constant.
-     - A fixed-seed mismatch run of the im3 bench at ff_cold, outside CI: not built yet (``make mc``).
+     - ``make mc``: ten fixed-seed mismatch samples of the im3 bench at ff_cold on the extracted core (``doc/mismatch_runs.md``).
    * - S1
      - A full-scale DC bridge signal (+37.5 mV) with BOOST 15 leaves the Vin and V2 Gilbert cells with less gm than the V1 cell, so the highpass no longer cancels.
      - Blocks boost and gdelay at full scale
      - The Vin and V2 cells are cross-wired, VINP against V2P and V2N against VINN (P1).
-     - boost_wide_held: 10.38, 10.12, 10.77 and 9.67 dB at tt, ss_hot, ss_cold and ff_cold. gdelay_wide_held: 1.9, 2.4, 1.4 and 1.5 %.
+     - On the extracted core, boost_wide_held: 9.64, 9.47, 9.81 and 9.38 dB at tt, ss_hot, ss_cold and ff_cold. gdelay_wide_held: 3.9, 4.6, 3.8 and 3.9 %.
    * - S2
      - The corner, peak and delay rows are judged on schematics only, so a drawn core with extra wiring load or a swapped Gilbert output would pass.
      - Blocks a release
-     - A configuration of kind analog for the drawn filter, and ``filter`` with its layout in ``cumgm.toml``.
-     - Not built yet: the core is not drawn, and ``core_layout`` and ``filter_analog`` stand in ``signoff/pending``.
+     - The core is drawn (``layout/filter.tcl``) and signed off on its own by ``signoff/filter.toml``, and every row of ``cumgm.toml`` runs on its extraction. The extracted wiring, 2.0 to 2.7 pF a node, stands in for six MIM units of each bank.
+     - ``signoff/filter.toml``: DRC clean, LVS matching 1008 devices and 16 ports, core_boost_wide 9.35 dB worst (ff_cold) on the extracted core. The planted fault ``tests/faults/core_boost_crossed.patch`` (one Gilbert cell's outputs crossed in the layout) fails LVS. The trim rows on the extracted core pick codes 3, 6, 3 and 1.
    * - S3
      - A gm1 larger than gm2 makes the DC gain depend on BOOST.
      - Risks function and boost
      - All gmcells equal, and one VCM for the preamp output and every filter node (H3).
-     - boost_dc_shift: +0.45, +0.46, +0.43 and +0.43 dB at tt, ss_hot, ss_cold and ff_cold, inside ±0.5 dB with little margin.
+     - boost_dc_shift on the extracted core: +0.44, +0.44, +0.41 and +0.45 dB at tt, ss_hot, ss_cold and ff_cold, inside ±0.5 dB with little margin.
    * - S4
      - 1/gm at 10 % of the preamp degeneration cannot fit the output level or the noise.
      - Blocks function at hot corners

@@ -54,11 +54,37 @@ if {$mode eq "mc"} {
     }
 }
 
+# Name a run's folder
+proc folder {run} {
+    lassign $run bench corner seed
+    return [file join $::outDir [string map {/ _ : _ . p} ${bench}_${corner}_$seed]]
+}
+
+# Keep a run's figures beside it, so that a later call reuses a finished run
+proc record {run status figures} {
+    set channel [open [file join [folder $run] figures.txt] w]
+    puts $channel [list $status $figures]
+    close $channel
+    lappend ::results [list {*}$run $status $figures]
+    incr ::done
+}
+
 # Start one run in the background
 proc start {run} {
     lassign $run bench corner seed
-    set folder [file join $::outDir [string map {/ _ : _ . p} ${bench}_${corner}_$seed]]
+    set folder [folder $run]
     file mkdir $folder
+    set kept [file join $folder figures.txt]
+    if {[file exists $kept]} {
+        set channel [open $kept r]
+        lassign [read $channel] status figures
+        close $channel
+        if {$status eq "ran"} {
+            progress "$bench at $corner, seed $seed: kept from an earlier call"
+            after 0 [list record $run $status $figures]
+            return
+        }
+    }
     set command [list tclsh [file join $::root scripts deck.tcl] [file join $::root benches $bench.sp] $corner $folder]
     if {$seed > 0} {
         lappend command seed=$seed core=extracted
@@ -86,7 +112,7 @@ proc collect {channel} {
         }
     }
     if {!$failed && $bench eq "im3"} {
-        set folder [file join $::outDir [string map {/ _ : _ . p} ${bench}_${corner}_$seed]]
+        set folder [folder $::running($channel)]
         set failed [catch {exec tclsh [file join $::root benches im3.tcl] [file join $folder im3.txt]} text]
         foreach line [split $text \n] {
             if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -94,10 +120,10 @@ proc collect {channel} {
             }
         }
     }
-    lappend ::results [list $bench $corner $seed [expr {$failed ? "failed" : "ran"}] $figures]
     progress "$bench at $corner, seed $seed: [expr {$failed ? "FAILED" : "done"}]"
+    set run $::running($channel)
     unset ::running($channel) ::output($channel)
-    incr ::done
+    record $run [expr {$failed ? "failed" : "ran"}] $figures
 }
 
 # Run them, a few at a time

@@ -16,34 +16,35 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision, which calls `signoff run signoff/cumgm.toml`, on the schematic with estimated wire loads and junction areas, at the four locked corners. Nothing here comes from extracted layout or from the model yet. The run's own table is `build/signoff/cumgm/spec/table.md`.
+The figures below come from `signoff run signoff/cumgm.toml` and `signoff run signoff/filter.toml` on this revision, at the four locked corners. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". The runs' own tables are `build/signoff/cumgm/spec/table.md` and `build/signoff/filter/spec/table.md`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| trim code chosen | | 3 | 6 | 3 | 0 |
-| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.58 | 11.20 | 12.24 | 11.72 |
-| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.98 | 11.84 | 8.30 | 8.72 |
-| output noise, 1 kHz to 20 MHz (noise_out) | at most 350 µVrms | 128 | 146 | 114 | 111 |
-| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −42.6 | −43.6 | −41.4 | −37.5 |
-| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | +3.1 | +4.1 | +2.3 | −2.6 |
-| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +1.4 | +2.3 | +0.6 | −4.2 |
-| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | +2.2 to +4.0 | | | |
-| peak above DC gain at BOOST 15, wide (boost_wide) | at least 9 dB | 10.29 | 10.07 | 10.68 | 9.55 |
-| the same, narrow (boost_narrow) | at least 9 dB | 9.95 | 9.62 | 10.23 | 9.31 |
-| group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 1.8 | 2.2 | 1.5 | 1.6 |
-| the same, narrow (gdelay_narrow) | at most 15 % | 1.5 | 1.8 | 1.3 | 1.2 |
-| power (power) | at most 10 mW | 8.37 | | | |
-| least phase margin of the loops (stability) | at least 45° | 52.1 | 52.1 | 52.9 | 52.7 |
-| start-up settling after the ramp (startup) | at most 50 µs | 1.43 | 2.55 | 1.57 | 0.91 |
+| trim code chosen | | 3 | 6 | 3 | 1 |
+| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.59 | 11.22 | 12.25 | 11.69 |
+| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.93 | 11.78 | 8.26 | 8.54 |
+| output noise, 1 kHz to 20 MHz (noise_out) | at most 350 µVrms | 125 | 144 | 113 | 108 |
+| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −42.2 | −43.7 | −41.4 | −40.0 |
+| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | −1.1 | +3.1 | +1.0 | −1.0 |
+| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +1.2 | +3.3 | +1.4 | +3.6 |
+| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | −2.3 to +0.3 | | | |
+| peak above DC gain at BOOST 15, wide (boost_wide) | at least 9 dB | 9.61 | 9.47 | 9.78 | 9.31 |
+| the same, narrow (boost_narrow) | at least 9 dB | 9.64 | 9.43 | 9.71 | 9.41 |
+| group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 3.8 | 4.3 | 3.6 | 3.8 |
+| the same, narrow (gdelay_narrow) | at most 15 % | 2.0 | 2.3 | 1.8 | 2.0 |
+| power (power) | at most 10 mW | 8.39 | | | |
+| least phase margin of the loops (stability) | at least 45° | 57.3 | 47.8 | 61.4 | 55.9 |
+| start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | see below | 0.90 |
 | model against transistors (model) | at most 0.5 dB | not built | | | |
-| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 10.40 | 10.13 | 10.79 | 9.70 |
-| delay change with the bridge held (own row) | at most 15 % | 1.8 | 2.5 | 1.3 | 1.4 |
-| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.45 | +0.46 | +0.43 | +0.43 |
+| peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.65 | 9.53 | 9.85 | 9.35 |
+| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 9.64 | 9.47 | 9.81 | 9.38 |
+| delay change with the bridge held (own row) | at most 15 % | 3.9 | 4.6 | 3.8 | 3.9 |
+| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.44 | +0.44 | +0.41 | +0.45 |
 | peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes |
 | Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
 | Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
 
-The Gilbert capacitance rows are taken on the cell alone at code 4, fed by the real boost DAC; at code 7 the output capacitance changes by up to 7.7 % at ss_hot (`doc/block_runs.md`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Every operating point of the run converged by direct Newton, except those at the start of the start-up transients from zero supply and those of the Gilbert capacitance bench on the cell alone, which fall back to gmin stepping. The run took 38 min 35 s on 8 cores, over the 30 min aimed at: 31.5 min of benches and 7 min for the planted fault, which reruns the boost bench at every corner.
+The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS with 1008 devices and 16 ports, over 0.514 mm² (`filter.area_um2`). Its `core` row reads 9.35 to 9.85 dB over the four corners. At ss_cold the start-up bench ran past signoff's 30 min limit in this run, after its two fast ramps had settled within 1.55 µs; the bench now has 60 min (`minutes` in `cumgm.toml`), and the CI run below gives its figure. The Gilbert capacitance rows are taken on the schematic cell alone at code 4. The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold (−39.96 dBc). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 
