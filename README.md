@@ -44,7 +44,7 @@ The figures below come from `signoff run signoff/cumgm.toml` and `signoff run si
 | Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
 | Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
 
-The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS with 1008 devices and 16 ports, over 0.514 mm² (`filter.area_um2`). Its `core` row reads 9.35 to 9.85 dB over the four corners. At ss_cold the start-up bench ran past signoff's 30 min limit in this run, after its two fast ramps had settled within 1.55 µs; the bench now has 60 min (`minutes` in `cumgm.toml`), and the CI run below gives its figure. The Gilbert capacitance rows are taken on the schematic cell alone at code 4. The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold (−39.96 dBc). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends.
+The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS with 1008 devices and 16 ports, over 0.514 mm² (`filter.area_um2`). Its `core` row reads 9.35 to 9.85 dB over the four corners. At ss_cold the start-up bench ran past signoff's 30 min limit in this run, after its two fast ramps had settled within 1.55 µs; the bench now has 60 min (`minutes` in `cumgm.toml`). A clean-clone `.ci/run` of this revision, with an empty HOME, ended green in 55 min 19 s with mismatch runs sharing the machine for its first minutes. The Gilbert capacitance rows are taken on the schematic cell alone at code 4. The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold (−39.96 dBc). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 
