@@ -34,7 +34,7 @@ The figures below come from `signoff run signoff/cumgm.toml` and `signoff run si
 | the same, narrow (gdelay_narrow) | at most 15 % | 2.0 | 2.3 | 1.8 | 2.0 |
 | power (power) | at most 10 mW | 8.39 | | | |
 | least phase margin of the loops (stability) | at least 45° | 57.3 | 47.8 | 61.4 | 55.9 |
-| start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | see below | 0.90 |
+| start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | 1.55 | 0.90 |
 | model against transistors (model) | at most 0.5 dB | not built | | | |
 | peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.65 | 9.53 | 9.85 | 9.35 |
 | peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 9.64 | 9.47 | 9.81 | 9.38 |
