@@ -1,7 +1,7 @@
 * boost: peak gain above DC gain at full boost, both ranges
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_search.inc

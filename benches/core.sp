@@ -2,6 +2,9 @@
 .include cells.inc
 .include core.inc
 .option method=gear reltol=1e-4 itl1=100
+* On KLU, Newton and its gmin step found no operating point of the core
+* alone at tt, code 3; the sparse solver finds it.
+.option sparse
 
 .control
 .include trim_search.inc

@@ -4,7 +4,7 @@
 .param vcm={vdd > 3.45 ? 1.2 : (vdd < 3.15 ? 1.46 : 1.35)}
 .param itrim={10u*(1 + 0.2*(code - 2*floor(code/2)))}
 .csparam vsup={vdd}
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * set up the supply
 VDD AVDD 0 {vdd}

@@ -1,7 +1,7 @@
 * gdelay: group delay at half the corner, 0 dB boost against full boost
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_search.inc

@@ -2,7 +2,7 @@
 .include cells.inc
 .include channel.inc
 .param f1=5meg f2=5.5meg
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_search.inc
@@ -18,9 +18,12 @@ alterparam amp1 = $&amp_first
 alterparam amp2 = $&amp_second
 reset
 
-* run 3 us to settle and 2 us to analyse
+* run 0.5 us to settle and 2 us (one beat) to analyse
+* The run starts from the operating point, so only the filter's own
+* transient has to die out. At ff_cold a 3 us settle with a 0.5 ns step
+* and this 0.5 us settle with a 1 ns step read IM3 0.01 dB apart.
 destroy all
-tran 0.5n 5u
+tran 0.5n 2.5u 0 1n
 .include plot_check.inc
 let vout = v(outp)-v(outn)
 wrdata im3.txt vout

@@ -36,8 +36,8 @@ if {[llength $argv] == 1} {
 # Read the settings
 set f1 [parameter IM3_F1 5e6]
 set f2 [parameter IM3_F2 5.5e6]
-set start [parameter IM3_START 3e-6]
-set stop [parameter IM3_STOP 5e-6]
+set start [parameter IM3_START 0.5e-6]
+set stop [parameter IM3_STOP 2.5e-6]
 set points 8192
 
 if {$f1 <= 0 || $f2 <= 0 || $f1 == $f2} {

@@ -2,6 +2,8 @@
 .include cells.inc
 .include channel.inc
 .option method=gear reltol=1e-4 itl1=100
+* ngspice runs noise only on its sparse solver
+.option sparse
 
 .control
 .include trim_search.inc

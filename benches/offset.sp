@@ -1,7 +1,7 @@
 * offset: differential output with the bridge balanced
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_search.inc
@@ -13,5 +13,6 @@ op
 .include plot_check.inc
 let offset_mv = (v(outp) - v(outn))*1000
 print offset_mv
+echo trim_code = $trim_best
 .endc
 .end

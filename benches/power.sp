@@ -1,7 +1,7 @@
 * power: supply power from a transient
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_search.inc

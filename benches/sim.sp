@@ -4,6 +4,8 @@
 .csparam sim_range={rng}
 .csparam sim_boost={bst}
 .option method=gear reltol=1e-4 itl1=100
+* ngspice runs noise only on its sparse solver
+.option sparse
 
 .control
 set wr_singlescale
@@ -94,7 +96,7 @@ end
 
 * run the two-tone transient
 destroy all
-tran 1n 5u
+tran 1n 2.5u
 .include plot_check.inc
 let sim_vout = v(outp) - v(outn)
 wrdata im3.txt sim_vout

@@ -5,7 +5,7 @@
 * The boost control has no loop: VCP and VCN come open loop from a replica.
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * common-mode current injection, off until a loop is measured
 IV1P 0 xdut.xcore.v1p dc 0 ac 0

@@ -2,7 +2,7 @@
 .include cells.inc
 .include channel.inc
 .param supply_start=0 ramp=1u
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_search.inc

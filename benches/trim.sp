@@ -1,7 +1,7 @@
 * trim: -3 dB corner after trim, both ranges
 .include cells.inc
 .include channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include trim_sweep.inc

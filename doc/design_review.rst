@@ -51,7 +51,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - At ff_cold the Gilbert input overdrive fell to 0.086 V, and at 0 dB boost the clipped current cancels only as well as the steering pairs match.
      - Risks im3
      - The slice trim keeps the input overdrive nearly constant.
-     - ``make mc``: ten fixed-seed mismatch samples of the im3 bench at ff_cold on the extracted core (``doc/mismatch_runs.md``).
+     - ``make mc`` (``doc/mismatch_runs.md``), ten fixed-seed mismatch samples of the im3 bench at ff_cold on the extracted core: −39.4 to −40.4 dBc, inside the −36 dBc row in all ten and above the −40 dBc stretch row in six. The same run finds boost_dc_shift at +0.55 and +0.63 dB in two of ten boost samples at tt, outside ±0.5 dB, which is listed in ``signoff/pending`` (mismatch_dc_shift).
    * - S1
      - A full-scale DC bridge signal (+37.5 mV) with BOOST 15 leaves the Vin and V2 Gilbert cells with less gm than the V1 cell, so the highpass no longer cancels.
      - Blocks boost and gdelay at full scale

@@ -162,14 +162,49 @@ if {$mode eq "mc"} {
         lappend lines ""
     }
 } else {
-    set lines [list "# Corner crossings" "" "Written by scripts/runs.tcl (make corners): each block's own deck in benches/blocks on the schematic, at corners that cross the locked ones." ""]
+    # a few figures of each block, one column a crossing
+    set keep {
+        preamp {gain_db out_cm_err_mv pm_deg vn_in_nv im3_dbc margin_min_mv}
+        gmcell {gm_ms phase_excess_deg gout_pct margin_min_mv}
+        gilbert {gm15_ms k_ratio k_monotonic cin_change_pct cout_change_pct margin_min_mv}
+        cmfb {cm_error_mv overshoot_pct settle_us}
+        capbank {ron_ohm c_wide_pf c_narrow_pf switch_phase_deg}
+        biasgen {span step_error_pct vcm_v}
+        boostctl {vc_full_mv inl_lsb vc_monotonic unit_margin_mv}
+    }
+    set lines [list "# Corner crossings" "" "Written by scripts/runs.tcl (make corners): each block's own deck in benches/blocks, on the schematic at the deck's own trim code, at corners that cross the locked ones. A run that stopped is shown as failed, and a figure that a run did not print as missing." ""]
+    set heads [list figure]
+    foreach {corner words} $crossings {
+        lappend heads $words
+    }
     foreach block $blocks {
-        lappend lines "## $block" ""
+        lappend lines "## $block" "" "| [join $heads { | }] |" "|[string repeat ---| [llength $heads]]"
+        set shown {}
         foreach {corner words} $crossings {
             set result [lsearch -inline -index 1 [lsearch -all -inline -index 0 $results blocks/$block] $corner]
             lassign $result bench corner seed status figures
-            set shown [lmap {name value} $figures {string cat "$name = $value"}]
-            lappend lines "- $words: $status[expr {[llength $shown] ? ", [join $shown {, }]" : ""}]"
+            dict set shown $corner [list $status $figures]
+        }
+        set row [list result]
+        foreach {corner words} $crossings {
+            lappend row [lindex [dict get $shown $corner] 0]
+        }
+        lappend lines "| [join $row { | }] |"
+        foreach name [dict get $keep $block] {
+            set row [list $name]
+            foreach {corner words} $crossings {
+                lassign [dict get $shown $corner] status figures
+                if {[dict exists $figures $name]} {
+                    set value [dict get $figures $name]
+                    if {[string is double -strict $value]} {
+                        set value [format %.4g $value]
+                    }
+                } else {
+                    set value missing
+                }
+                lappend row $value
+            }
+            lappend lines "| [join $row { | }] |"
         }
         lappend lines ""
     }

@@ -20,7 +20,7 @@ file mkdir $scratch
 # Build a record on a random time grid
 # Each component is {frequency amplitude phase}; steps are drawn
 # between 0.2 and 1 ns and the last point lands exactly on stopTime.
-proc makeRecord {components {offset 0.0} {stopTime 5e-6}} {
+proc makeRecord {components {offset 0.0} {stopTime 2.5e-6}} {
     expr {srand(7)}
     set twoPi [expr {2.0 * acos(-1)}]
     set lines {}
@@ -54,7 +54,7 @@ proc belowTone {tone dbc} {
     expr {$tone * pow(10.0, $dbc / 20.0)}
 }
 
-proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 5e-6}} {
+proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 2.5e-6}} {
     makeRecord [list \
         [list 5e6 $tone1 0.3] \
         [list 5.5e6 $tone2 1.1] \
@@ -204,13 +204,13 @@ test im3-2.4 {vector name header is rejected} -body {
 } -result {1 1 0}
 
 test im3-2.5 {record ends before the window} -body {
-    set path [writeLines short.txt [twoToneRecord 0.075 0.075 -40 -46 4e-6]]
+    set path [writeLines short.txt [twoToneRecord 0.075 0.075 -40 -46 2e-6]]
     failure [runIm3 [list $path]]
 } -result {1 1 0}
 
 test im3-2.6 {window is not a whole number of beat periods} -body {
     set path [writeLines partial.txt [twoToneRecord 0.075 0.075 -40 -46]]
-    failure [runIm3 [list $path] {IM3_START 3e-6 IM3_STOP 4.5e-6}]
+    failure [runIm3 [list $path] {IM3_START 0.5e-6 IM3_STOP 2e-6}]
 } -result {1 1 0}
 
 test im3-2.7 {time going backwards} -body {

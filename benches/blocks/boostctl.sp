@@ -5,7 +5,7 @@
 .param itrim={10u*(1 + 0.2*(code - 2*floor(code/2)))}
 .csparam vsup={vdd}
 .csparam vcml={vcm}
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * set up the supplies
 * The DAC has a source of its own so that the deck can read its current.

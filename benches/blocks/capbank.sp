@@ -3,7 +3,7 @@
 .include ../../build/cells/gmcell.spice
 .include ../../build/cells/capbank.spice
 .include bias.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * hold the neighbouring nodes at VCM
 * Copies of VCM stand for VIN and V2, so no cell current loads the bias

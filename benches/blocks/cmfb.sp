@@ -4,7 +4,7 @@
 .include ../../build/cells/cmfb.spice
 .include ../../build/cells/capbank.spice
 .include bias.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * hold the inputs of gm1 and gm2
 * The preamp output and V2 sit at VCM through 1 kohm a side.
@@ -29,7 +29,9 @@ ISTEPP 0 V1P pulse(0 5u 1u 1n 1n 1 2)
 ISTEPN 0 V1N pulse(0 5u 1u 1n 1n 1 2)
 
 * start near the operating point
-.nodeset v(v1p)=1.35 v(v1n)=1.35 v(ctn)=0.86 v(ctp)={vdd-1.05} v(xcmfb.sns)=1.35 v(xcmfb.ct)=2.1 v(xcmfb.xa)=0.86
+* The CMFB's own nodes carry no guess: a fixed 2.1 V on its tail node
+* stopped the operating point at ff, 3.6 V, -40 C with res and cap wcs.
+.nodeset v(v1p)=1.35 v(v1n)=1.35 v(ctn)=0.86 v(ctp)={vdd-1.05}
 .nodeset v(xgm1.x0.gp)={vdd-0.96} v(xgm1.x0.gm)={vdd-0.96} v(xgm1.x0.sp)=2.3 v(xgm1.x0.gn)=0.86 v(xgm1.x0.gnm)=0.86 v(xgm1.x0.sn)=0.32
 .nodeset v(xgmq.x0.gp)={vdd-0.96} v(xgmq.x0.gm)={vdd-0.96} v(xgmq.x0.sp)=2.3 v(xgmq.x0.gn)=0.86 v(xgmq.x0.gnm)=0.86 v(xgmq.x0.sn)=0.32
 .nodeset v(xgm2.x0.gp)={vdd-0.96} v(xgm2.x0.gm)={vdd-0.96} v(xgm2.x0.sp)=2.3 v(xgm2.x0.gn)=0.86 v(xgm2.x0.gnm)=0.86 v(xgm2.x0.sn)=0.32

@@ -9,6 +9,8 @@
 .csparam trim={code}
 .csparam swingl={swing}
 .option method=gear reltol=1e-4 itl1=100
+* ngspice runs noise only on its sparse solver
+.option sparse
 
 * set up the supplies
 * The cell has a source of its own so that the deck can read its current.

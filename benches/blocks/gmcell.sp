@@ -2,7 +2,7 @@
 .include ../../build/cells/biasgen.spice
 .include ../../build/cells/gmcell.spice
 .include bias.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * hold the cell's pins at VCM
 * A copy of VCM drives the inputs and outputs, so the output current never

@@ -2,6 +2,8 @@
 .include ../../build/cells/preamp.spice
 .include ../../build/cells/gmcell.spice
 .option method=gear reltol=1e-4 itl1=100
+* ngspice runs noise only on its sparse solver
+.option sparse
 .param vcm=1.35 incm=0.6 code=4
 
 * supplies: the preamp alone on VDD

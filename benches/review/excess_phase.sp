@@ -4,7 +4,7 @@
 .include ../../build/cells/capbank.spice
 .include ../blocks/bias.inc
 .param code=0
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * hold the cell's pins at VCM
 * These sources stand for the filter nodes. CTN is set to the level that

@@ -4,7 +4,7 @@
 .include ../../build/cells/capbank.spice
 .include ../blocks/bias.inc
 .param code=0
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * two tones of 86 mV peak differential each, around VCM
 * The tones are cosines ramped in over 1 ns after the operating point, so

@@ -1,7 +1,7 @@
 * levels: saturation margins at the chosen code, BOOST 0 and 15
 .include ../cells.inc
 .include ../channel.inc
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 .include ../trim_search.inc

@@ -4,7 +4,7 @@
 .param search=1
 .csparam trim_searched={search}
 .csparam trim_given={code}
-.option method=gear reltol=1e-4 itl1=100
+.option method=gear reltol=1e-4 itl1=100 klu
 
 .control
 

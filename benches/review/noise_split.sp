@@ -5,6 +5,8 @@
 .csparam trim_searched={search}
 .csparam trim_given={code}
 .option method=gear reltol=1e-4 itl1=100
+* ngspice runs noise only on its sparse solver
+.option sparse
 
 .control
 

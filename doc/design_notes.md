@@ -14,6 +14,10 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The extracted core simulated nine times slower than the schematic.** Magic extracts every finger as its own device, 1683 of them, and its 5700 coupling capacitors fill the matrix; the function bench took 14.5 min at tt. `scripts/reduce.tcl` merges parallel fingers into one device of the summed width and areas and grounds each coupling capacitor under 10 fF at both ends, which keeps every node's total and 80 % of the coupling. The bench then takes 2.7 min. Sign-off checks that the reduced netlist matches the schematic and holds Magic's capacitance.
 
+**Most of each run went into factoring the matrix, and the ss_cold start-up run took over 30 min.** ngspice's default sparse solver spent 117 s of a 136 s transient (the first 3 µs of the ss_cold fast ramp) in factorization, against 13 s loading the devices. With KLU (`.option klu`) the same transient takes 12 s and reads the same settling time, 1.55472 µs. Every bench now runs on KLU except the noise analyses, which ngspice runs only on its sparse solver, so the decks that hold one end their options with `sparse`. At tt on the extracted core the function, trim, boost, gdelay, power and stability figures are the same to the digits printed, and the Gilbert capacitance bench moves by 0.005 %.
+
+**The two-tone run spent 3 µs settling.** The run starts from the operating point, so only the filter's own transient has to die out. At ff_cold a 0.5 µs settle with steps of 1 ns reads IM3 at −39.95 dBc, against −39.96 dBc after 3 µs with steps of 0.5 ns, so the bench now runs 2.5 µs and analyses the last 2 µs, one beat of the two tones.
+
 **A nodeset on a missing node with an expression value stops ngspice.** The flat extraction names a node `xgm1_x0_sp` where the schematic has `xgm1.x0.sp`, and a `.nodeset` line that names a missing node with a `{...}` value fails with a syntax error. `benches/nodeset.inc` holds both sets under `.if (tree == 1)`, and `scripts/deck.tcl` sets `tree` for the schematic.
 
 **The core is 0.52 mm², against 0.35 mm² in the plan.** The cells alone take 0.39 mm²: every device has its own guard ring, every slice routes one track per net, and the capbank array is 0.043 mm² by itself. The rows are stacked as a staircase so that each row's pins drop clear of the rows below, which leaves the left edge to the vertical pins.
