@@ -93,14 +93,14 @@ C {devices/lab_pin.sym} 850 60 0 1 {name=l7 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 850 100 0 1 {name=l8 sig_type=std_logic lab=T1B}
 C {devices/lab_pin.sym} 850 20 0 1 {name=l18 sig_type=std_logic lab=OUTP}
 T {TRIM1: 1.223 = 1.106^2} 670 160 0 0 0.2 0.2 {layer=8}
-C {cells/gmslice.sym} 1100 0 0 0 {name=XB scale=0.496}
+C {cells/gmslice.sym} 1100 0 0 0 {name=XB scale=0.512}
 C {devices/lab_pin.sym} 1000 60 0 0 {name=l9 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l10 sig_type=std_logic lab=T2B}
 C {devices/lab_pin.sym} 1200 60 0 1 {name=l11 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1200 100 0 1 {name=l12 sig_type=std_logic lab=T2B}
 C {devices/lab_pin.sym} 1200 20 0 1 {name=l19 sig_type=std_logic lab=OUTN}
-T {TRIM2: 1.496 = 1.106^4} 1020 160 0 0 0.2 0.2 {layer=8}
-C {cells/gmslice.sym} 1450 0 0 0 {name=XC scale=0.110}
+T {TRIM2: 0.512, set on the extracted core for 1.496 = 1.106^4} 1020 160 0 0 0.2 0.2 {layer=8}
+C {cells/gmslice.sym} 1450 0 0 0 {name=XC scale=0.106}
 C {devices/lab_pin.sym} 1350 60 0 0 {name=l13 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 1350 100 0 0 {name=l14 sig_type=std_logic lab=T1B}
 C {devices/lab_pin.sym} 1550 60 0 1 {name=l15 sig_type=std_logic lab=T2}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1550 100 0 1 {name=l16 sig_type=std_logic lab=T2B}
 C {devices/lab_pin.sym} 1550 20 0 1 {name=l20 sig_type=std_logic lab=OUTP}
 T {idle slices hold their SP at alternate outputs to share the load}  1020 240 0 0 0.2 0.2 {layer=8}
 T {cross term: on only when T1 and T2,
-1.829 = 1.106^6 with all three} 1370 160 0 0 0.2 0.2 {layer=8}
+0.106 for 1.829 = 1.106^6 with all three} 1370 160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1700 -200 0 0 {name=CC1
 model=cap_cmim
 w=5.8e-6

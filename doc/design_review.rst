@@ -16,7 +16,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - A trim that moves only current moves each cell's overdrive as C/β, from 0.56× of tt at ff_cold to 1.83× at ss_hot. No single overdrive then meets IM3 at ff_cold and headroom at ss_hot.
      - Blocks im3 and the corner at ss_hot
      - TRIM[2:1] switch parallel slices of width and current, and TRIM[0] scales the current, so overdrive moves only as 1/√β. The NMOS pairs carry source degeneration for linearity.
-     - The im3 row on the extracted core: −42.2 dBc at tt, −43.7 dBc at ss_hot, −41.4 dBc at ss_cold, −40.0 dBc at ff_cold. ``benches/review/gm_twotone.sp``, one cell at code 0 and 86 mV a tone: −42.6, −46.0, −41.4 and −40.1 dBc.
+     - The im3 row on the extracted core: −42.2 dBc at tt, −43.8 dBc at ss_hot, −41.4 dBc at ss_cold, −39.9 dBc at ff_cold. ``benches/review/gm_twotone.sp``, one cell at code 0 and 86 mV a tone: −42.6, −46.0, −41.4 and −40.1 dBc.
    * - R2
      - Headroom binds at ss_hot with TRIM 7. A stacked Gilbert cell loses its input device's saturation at full steer, and a replica on untrimmed current sets VSTEER low.
      - Risks boost, gdelay and the corner at ss_hot
@@ -26,7 +26,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Input noise budgeted at 27 °C misses 12 nV/√Hz at ss_hot once kT, rppd, the Gilbert current sources and the NMOS 1/f noise are counted.
      - Blocks noise_in
      - Budget at ss_hot, split by block (H4).
-     - The noise_in row on the extracted core gives 9.93, 11.78, 8.26 and 8.54 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 125, 144, 113 and 108 µVrms. The split at ss_hot is under H4.
+     - The noise_in row on the extracted core gives 9.93, 11.76, 8.26 and 8.54 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 125, 144, 113 and 108 µVrms. The split at ss_hot is under H4.
    * - R4
      - The filter's DC loss was not budgeted, and node losses put the channel near 11 dB at tt and below it at ss_hot.
      - Blocks function and function_tt
@@ -36,7 +36,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Excess phase of the cells and of the bank switch moves the two ranges' corners apart, and the trim span missed the corners' spread.
      - Blocks f3db_wide and f3db_narrow
      - Cross-coupled 51 fF MIMs cancel the gmcell lag, the bank switch is a 1200 µm NMOS, and the trim step is 1.106 with a span of 2.03.
-     - The trim rows on the extracted core at the chosen code, wide and narrow: −1.1 and +1.2 % at tt (code 3), +3.1 and +3.3 % at ss_hot (code 6), +1.0 and +1.4 % at ss_cold (code 3), −1.0 and +3.6 % at ff_cold (code 1). gmcell excess phase at most 0.20° at 10 MHz, bank switch at most 0.19° at 2.5 MHz.
+     - The trim rows on the extracted core at the chosen code, wide and narrow: −1.1 and +1.2 % at tt (code 3), +3.6 and +4.0 % at ss_hot (code 6), +0.9 and +1.3 % at ss_cold (code 3), −1.0 and +3.6 % at ff_cold (code 1). gmcell excess phase at most 0.20° at 10 MHz, bank switch at most 0.19° at 2.5 MHz.
    * - R6
      - With the preamp load current from a fixed IREF, its output CM spans 1.24 to 1.52 V, so gm1's NMOS tail or the PMOS pair leaves saturation at a crossing.
      - Blocks function at a crossing
@@ -51,7 +51,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - At ff_cold the Gilbert input overdrive fell to 0.086 V, and at 0 dB boost the clipped current cancels only as well as the steering pairs match.
      - Risks im3
      - The slice trim keeps the input overdrive nearly constant.
-     - ``make mc`` (``doc/mismatch_runs.md``), ten fixed-seed mismatch samples of the im3 bench at ff_cold on the extracted core: −39.4 to −40.4 dBc, inside the −36 dBc row in all ten and above the −40 dBc stretch row in six. The same run finds boost_dc_shift at +0.55 and +0.63 dB in two of ten boost samples at tt, outside ±0.5 dB, which is listed in ``signoff/pending`` (mismatch_dc_shift).
+     - ``make mc`` (``doc/mismatch_runs.md``), ten fixed-seed mismatch samples of the im3 bench at ff_cold on the extracted core: −39.5 to −40.6 dBc, inside the −36 dBc row in all ten and above the −40 dBc stretch row in seven. The same run finds boost_dc_shift at +0.68 and +0.52 dB in two of ten boost samples at tt, outside ±0.5 dB, which is listed in ``signoff/pending`` (mismatch_dc_shift).
    * - S1
      - A full-scale DC bridge signal (+37.5 mV) with BOOST 15 leaves the Vin and V2 Gilbert cells with less gm than the V1 cell, so the highpass no longer cancels.
      - Blocks boost and gdelay at full scale
@@ -91,7 +91,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Input noise at ss_hot extrapolated to 12.9 to 13.3 nV/√Hz from 11.18 at tt.
      - Blocks noise_in
      - Preamp at most 8.0 and filter at most 8.0 nV/√Hz at ss_hot.
-     - ``benches/review/noise_split.sp`` at ss_hot, code 6, with the first preamp load: 12.18 nV/√Hz, of which preamp 7.67 (40 %), gmcells 6.32 (27 %), Gilbert quads 6.82 (31 %), Gilbert loads 1.48, CMFB 0.90 and 1/f 3.51 (8 %). The filter part, 9.46, is over its 8.0. the noise_in row with the final preamp load gives 9.98, 11.84, 8.30 and 8.72 nV/√Hz at tt, ss_hot, ss_cold and ff_cold, and the output noise 128, 146, 114 and 111 µVrms.
+     - ``benches/review/noise_split.sp`` at ss_hot, code 6, with the first preamp load: 12.18 nV/√Hz, of which preamp 7.67 (40 %), gmcells 6.32 (27 %), Gilbert quads 6.82 (31 %), Gilbert loads 1.48, CMFB 0.90 and 1/f 3.51 (8 %). The filter part, 9.46, is over its 8.0. The split was not rerun with the final preamp load or on the extracted core. The noise_in row on the extracted core gives 9.93, 11.76, 8.26 and 8.54 nV/√Hz at tt, ss_hot, ss_cold and ff_cold (R3).
    * - H5
      - Tying the preamp pair's well to its source lowers its drain limit below VCM.
      - Risks function and im3
@@ -110,13 +110,13 @@ The plan was reviewed before design work, a second set of cases was worked throu
    * - H8
      - The trim steps alternated +12.1 and +7.7 %, because the TRIM[0] current step gave Gm ×1.129.
      - Risks f3db
-     - The TRIM[0] current step is 1.23, set for the degenerated cell's Gm ∝ I^0.49.
-     - The trim bench prints f3db at every code: worst step 0.58, 0.60, 0.36 and 0.74 % from 1.106 at tt, ss_hot, ss_cold and ff_cold, and at most 1.2 % over the ten mismatch samples.
+     - The TRIM[0] current step is 1.23, set for the degenerated cell's Gm ∝ I^0.49. On the extracted core the TRIM[2] slice gave 0.481 of the base cell where 0.496 was meant, and the step from code 3 to 4 was 1.0 to 1.3 % short; the TRIM[2] slice is now 0.512 and the cross slice 0.106.
+     - The trim bench prints f3db at every code. On the extracted core the worst step is 0.21, 0.28, 0.86 and 0.43 % from 1.106 at tt, ss_hot, ss_cold and ff_cold, and at most 0.91 % over the ten mismatch samples of ``signoff run``.
    * - H9
      - With CMFB on the NMOS tails only, source stepping stalled at AVDD 1.89 V with V2 at 0.04 V.
      - Risks startup on a slow ramp
      - Each CMFB also drives PMOS up-currents into both sides of its node.
-     - The startup row, 1 µs and 100 µs ramps in both ranges: after a 1 µs ramp the last node enters its 10 mV band 1.43, 2.55, 1.57 and 0.91 µs after the ramp in the wide range at tt, ss_hot, ss_cold and ff_cold (0.63 to 1.09 µs narrow); after a 100 µs ramp every node is inside its band by the end of the ramp.
+     - The startup row on the extracted core, 1 µs and 100 µs ramps in both ranges: after a 1 µs ramp the last node leaves its 10 mV band for the last time 1.07, 2.37, 1.56 and 0.90 µs after the ramp in the wide range at tt, ss_hot, ss_cold and ff_cold (0.56 to 1.06 µs narrow); after a 100 µs ramp every node is inside its band by the end of the ramp.
    * - H10
      - The capbank switch reached about 23 Ω at ss_cold and 3.0 V.
      - Risks f3db_narrow

@@ -616,8 +616,8 @@ proc gm_cell {} {
 proc draw_gm {} {
     gm_slice gmslice_0 1     10 2
     gm_slice gmslice_a 0.223 5  4
-    gm_slice gmslice_b 0.496 6  4
-    gm_slice gmslice_c 0.110 10 2
+    gm_slice gmslice_b 0.512 6  4
+    gm_slice gmslice_c 0.106 10 2
     gm_cell
 }
 
@@ -737,8 +737,8 @@ proc draw_gilbert {} {
 proc draw_gil {} {
     draw_gilslice gilslice_0 1.0
     draw_gilslice gilslice_a 0.223
-    draw_gilslice gilslice_b 0.496
-    draw_gilslice gilslice_c 0.110
+    draw_gilslice gilslice_b 0.512
+    draw_gilslice gilslice_c 0.106
     draw_gilbert
 }
 

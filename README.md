@@ -16,35 +16,36 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
 
 ## Results
 
-The figures below come from `signoff run signoff/cumgm.toml` and `signoff run signoff/filter.toml` on this revision, at the four locked corners. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". The runs' own tables are `build/signoff/cumgm/spec/table.md` and `build/signoff/filter/spec/table.md`.
+The figures below come from one `signoff run signoff/cumgm.toml` and one `signoff run signoff/filter.toml` of this revision on the development machine, at the four locked corners, and are copied from the runs' tables (`build/signoff/cumgm/spec/table.md`, `build/signoff/filter/spec/table.md`). CI makes the same runs and prints the same tables. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". So every figure in the table is of the channel with the extracted core, except the Gilbert capacitance rows, which are of the schematic Gilbert cell alone at code 4, and the `core` row, which is of the extracted filter alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | trim code chosen | | 3 | 6 | 3 | 1 |
+| worst trim step against 1.106, wide (trim bench) | within ±1 % (budget) | 0.21 | 0.28 | 0.86 | 0.43 |
 | 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.59 | 11.22 | 12.25 | 11.69 |
-| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.93 | 11.78 | 8.26 | 8.54 |
+| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.93 | 11.76 | 8.26 | 8.54 |
 | output noise, 1 kHz to 20 MHz (noise_out) | at most 350 µVrms | 125 | 144 | 113 | 108 |
-| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −42.2 | −43.7 | −41.4 | −40.0 |
-| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | −1.1 | +3.1 | +1.0 | −1.0 |
-| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +1.2 | +3.3 | +1.4 | +3.6 |
-| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | −2.3 to +0.3 | | | |
+| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −42.2 | −43.8 | −41.4 | −39.9 |
+| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | −1.1 | +3.6 | +0.9 | −1.0 |
+| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +1.2 | +4.0 | +1.3 | +3.6 |
+| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | −2.1 to +0.6 | | | |
 | peak above DC gain at BOOST 15, wide (boost_wide) | at least 9 dB | 9.61 | 9.47 | 9.78 | 9.31 |
-| the same, narrow (boost_narrow) | at least 9 dB | 9.64 | 9.43 | 9.71 | 9.41 |
+| the same, narrow (boost_narrow) | at least 9 dB | 9.64 | 9.42 | 9.71 | 9.41 |
 | group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 3.8 | 4.3 | 3.6 | 3.8 |
 | the same, narrow (gdelay_narrow) | at most 15 % | 2.0 | 2.3 | 1.8 | 2.0 |
 | power (power) | at most 10 mW | 8.39 | | | |
-| least phase margin of the loops (stability) | at least 45° | 57.3 | 47.8 | 61.4 | 55.9 |
-| start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | 1.55 | 0.90 |
+| least phase margin of the loops (stability) | at least 45° | 57.3 | 47.6 | 61.4 | 55.9 |
+| start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | 1.56 | 0.90 |
 | model against transistors (model) | at most 0.5 dB | not built | | | |
-| peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.65 | 9.53 | 9.85 | 9.35 |
+| peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.65 | 9.53 | 9.84 | 9.35 |
 | peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 9.64 | 9.47 | 9.81 | 9.38 |
 | delay change with the bridge held (own row) | at most 15 % | 3.9 | 4.6 | 3.8 | 3.9 |
 | DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.44 | +0.44 | +0.41 | +0.45 |
 | peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes |
-| Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.97 | 1.26 |
-| Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.15 | 3.08 | 0.89 | 2.79 |
+| Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.96 | 1.25 |
+| Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.16 | 3.09 | 0.90 | 2.80 |
 
-The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS with 1008 devices and 16 ports, over 0.514 mm² (`filter.area_um2`). Its `core` row reads 9.35 to 9.85 dB over the four corners. At ss_cold the start-up bench ran past signoff's 30 min limit in this run, after its two fast ramps had settled within 1.55 µs; the bench now has 60 min (`minutes` in `cumgm.toml`). A clean-clone `.ci/run` of this revision, with an empty HOME, ended green in 55 min 19 s with mismatch runs sharing the machine for its first minutes. The Gilbert capacitance rows are taken on the schematic cell alone at code 4. The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold (−39.96 dBc). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends.
+The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.514 mm² (`filter.area_um2`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold (−39.94 dBc). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Both planted circuit faults are caught at all four corners: the boost DAC fault clears boost_monotonic, and the Gilbert steering-gate fault moves boost_dc_shift to −4.1, −6.6, −5.5 and −2.4 dB.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
 
@@ -61,10 +62,10 @@ make test
 |---|---|---|
 | `make layout` | draws the filter core with `layout/filter.tcl` into `build/layout/filter.gds` | 20 s |
 | `make extract` | extracts the core through signoff and reduces it for simulation (`build/extracted/`) | 1 min |
-| `make core` | signs off the drawn core alone (`signoff/filter.toml`: DRC, LVS, extraction and the `core` bench) and redraws `doc/filter_layout.png` | 10 min |
-| `make signoff` | signs off the core and then the channel | about 60 min |
-| `make corners` | runs each block's deck at the corner crossings and writes `doc/crossings.md` | 10 min |
-| `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | 60 min |
+| `make core` | signs off the drawn core alone (`signoff/filter.toml`: DRC, LVS, extraction and the `core` bench) and redraws `doc/filter_layout.png` | 5 min |
+| `make signoff` | signs off the core and then the channel | about 20 min |
+| `make corners` | runs each block's deck at the corner crossings and writes `doc/crossings.md` | 1 min |
+| `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | 10 min |
 | `make blocks` | runs each leaf's own testbench at tt (results in `doc/block_runs.md`) | 2 min |
 | `make levels CORNER=tt` | prints the saturation margin of every MOS device of the channel | 1 min |
 
@@ -96,7 +97,7 @@ The project needs these tools, which must be on the PATH:
 
 ## Trim
 
-Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code step scales every cell by 1.106: TRIM[0] raises every slice current by 1.23, which gives 1.106 in Gm because the degenerated gmcell's Gm goes as I^0.49, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.496 of the base width and current, with a third slice of 0.110 behind two series switches for the cross term. Code 0 gives the lowest corner.
+Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code step scales every cell by 1.106: TRIM[0] raises every slice current by 1.23, which gives 1.106 in Gm because the degenerated gmcell's Gm goes as I^0.49, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.512 of the base width and current, with a third slice of 0.106 behind two series switches for the cross term. The TRIM[2] and cross slices sit off the ideal 0.496 and 0.110 because on the extracted core the 0.496 slice gave only 0.481 of the base cell's Gm (`doc/design_notes.md`). Code 0 gives the lowest corner.
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 

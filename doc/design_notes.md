@@ -18,9 +18,11 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The two-tone run spent 3 µs settling.** The run starts from the operating point, so only the filter's own transient has to die out. At ff_cold a 0.5 µs settle with steps of 1 ns reads IM3 at −39.95 dBc, against −39.96 dBc after 3 µs with steps of 0.5 ns, so the bench now runs 2.5 µs and analyses the last 2 µs, one beat of the two tones.
 
+**On the extracted core the trim step from code 3 to 4 was 1.0 to 1.3 % short of 1.106.** The trim bench's f3db at each code, read as Gm ratios against code 0, gave the TRIM[2] slice (0.496 of the base) only 0.480 to 0.482 of the base cell at all four corners, and the cross slice (0.110) 0.112 to 0.118, so code 4 was short and the step from 5 to 6 long (+1.33 % at ss_cold). The schematic reads the same 0.480 and hid it, because there the TRIM[1] slice was short too. The TRIM[2] slice is now 0.512 and the cross slice 0.106, in the gmcells and the Gilbert cells alike, and the worst step on the extracted core is 0.21, 0.28, 0.86 and 0.43 % at tt, ss_hot, ss_cold and ff_cold.
+
 **A nodeset on a missing node with an expression value stops ngspice.** The flat extraction names a node `xgm1_x0_sp` where the schematic has `xgm1.x0.sp`, and a `.nodeset` line that names a missing node with a `{...}` value fails with a syntax error. `benches/nodeset.inc` holds both sets under `.if (tree == 1)`, and `scripts/deck.tcl` sets `tree` for the schematic.
 
-**The core is 0.52 mm², against 0.35 mm² in the plan.** The cells alone take 0.39 mm²: every device has its own guard ring, every slice routes one track per net, and the capbank array is 0.043 mm² by itself. The rows are stacked as a staircase so that each row's pins drop clear of the rows below, which leaves the left edge to the vertical pins.
+**The core is 0.514 mm², against 0.35 mm² in the plan.** Measured on `build/layout/filter.gds` with KLayout: the five rows take 0.426 mm² (capbanks 0.156, Gilbert cells 0.123, CMFBs 0.026, the two gmcell rows 0.061 each), and the staircase that lets each row's pins drop clear of the rows below, with the gaps between rows, takes the other 0.088 mm². One Gilbert cell is 0.037 mm² and one gmcell 0.018 mm², against the plan's 0.05 mm² for all devices, because every device has its own guard ring and every slice routes one Metal3 track per net. The plan's figure cannot be reached by compacting the stack alone; it would also need the MIM arrays (0.12 mm²) over the active rows, with a grounded Metal4 shield under them. Neither has been tried yet, and the row stays in `signoff/pending`.
 
 ## Second cut: operating point
 
