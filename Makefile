@@ -68,12 +68,16 @@ signoff: cells extract
 	signoff run signoff/cumgm.toml
 
 # run each block's deck at the crossings of the corners (outside CI)
+# Earlier results are cleared, because runs.tcl reuses a finished run's
+# figures and would keep those of cells since changed.
 corners: cells
+	rm -rf build/corners
 	tclsh scripts/runs.tcl corners build/corners 4
 	cp build/corners/corners.md doc/crossings.md
 
 # run fixed-seed mismatch samples on the extracted core (outside CI)
 mc: cells extract
+	rm -rf build/mc
 	tclsh scripts/runs.tcl mc build/mc 10 4
 	cp build/mc/mc.md doc/mismatch_runs.md
 

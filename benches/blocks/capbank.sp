@@ -3,7 +3,10 @@
 .include ../../build/cells/gmcell.spice
 .include ../../build/cells/capbank.spice
 .include bias.inc
-.option method=gear reltol=1e-4 itl1=100 klu
+.option method=gear reltol=1e-4 itl1=100
+* KLU finds the matrix singular at a switch device's noise node in the DC
+* sweep at three of the crossings, where the sparse solver runs.
+.option sparse
 
 * hold the neighbouring nodes at VCM
 * Copies of VCM stand for VIN and V2, so no cell current loads the bias

@@ -28,13 +28,15 @@ The loads are 4.7 % above four times the degeneration, so the gain sits 0.4 dB a
 | figure | tt | ss_hot | ss_cold | ff_cold | target |
 |---|---|---|---|---|---|
 | Gm at codes 0 to 7 (mS) | 0.362 to 0.733 | 0.295 to 0.597 | 0.389 to 0.786 | 0.422 to 0.856 | |
-| span, worst step against 1.106 (%) | 2.028, 0.14 | 2.028, 0.19 | 2.023, 0.41 | 2.029, 0.13 | ±1 % |
+| span, worst step against 1.106 (%) | 2.041, 0.91 | 2.041, 0.87 | 2.036, 1.22 | 2.042, 0.92 | ±1 % |
 | VCM, TRIM0 low and high (V) | 1.264, 1.370 | 1.329, 1.451 | 1.344, 1.450 | 1.195, 1.288 | 1.2 to 1.46 |
 | gmcell supply at code 4 (µA) | 87.8 | 87.0 | 86.7 | 88.9 | 90 at tt |
 | least pair and tail margin, less 100 mV (mV) | 49.8 | 53.7 | 71.8 | 41.7 | ≥ 0 |
 | excess phase at 10 MHz, worst code (°) | −0.17 | −0.14 | −0.13 | −0.20 | 0.5 |
 | IM3, one cell, code 0, 86 mV a tone (dBc) | −42.6 | −46.0 | −41.4 | −40.1 | −39 at ff_cold |
 | biasgen supply, worst code (µA) | 70.7 | 71.0 | 68.0 | 71.2 | 120 |
+
+The span and step row is from a rerun of the biasgen deck at the four corners after the TRIM[2] slice was widened to 0.512 and the cross slice narrowed to 0.106; the other rows are from before. The cell alone now steps 0.9 to 1.2 % long from code 3 to 4, on purpose: in the channel, an enabled slice adds its input devices' gate capacitance to the nodes, so the corner grows less than Gm, and the trim bench's f3db steps on the extracted core are within 0.86 % (`doc/design_notes.md`). The cell's 1.22 % at ss_cold is outside the ±1 % budget of the plan, which was set for the corner steps.
 
 ## capbank
 

@@ -19,31 +19,31 @@ Written by scripts/runs.tcl (make corners): each block's own deck in benches/blo
 | figure | ss, 3.0 V, -40 C | ff, 3.0 V, 125 C | ss, 3.0 V, 125 C, res and cap bcs | ff, 3.6 V, -40 C, res and cap wcs |
 |---|---|---|---|---|
 | result | ran | ran | ran | ran |
-| gm_ms | 0.5814 | 0.4716 | 0.4504 | 0.6142 |
-| phase_excess_deg | -0.0831 | -0.1901 | -0.1612 | -0.1091 |
-| gout_pct | 0.5301 | 0.6657 | 0.6162 | 0.5572 |
-| margin_min_mv | 71.79 | 10.85 | 5.824 | 86.5 |
+| gm_ms | 0.5874 | 0.4766 | 0.4552 | 0.6206 |
+| phase_excess_deg | -0.08653 | -0.1934 | -0.1647 | -0.1123 |
+| gout_pct | 0.5297 | 0.6652 | 0.6158 | 0.5568 |
+| margin_min_mv | 71.72 | 10.86 | 5.828 | 86.45 |
 
 ## gilbert
 
 | figure | ss, 3.0 V, -40 C | ff, 3.0 V, 125 C | ss, 3.0 V, 125 C, res and cap bcs | ff, 3.6 V, -40 C, res and cap wcs |
 |---|---|---|---|---|
 | result | ran | ran | ran | ran |
-| gm15_ms | 2.015 | 1.494 | 1.406 | 2.096 |
-| k_ratio | 4.007 | 2.97 | 2.794 | 4.166 |
+| gm15_ms | 2.032 | 1.509 | 1.42 | 2.113 |
+| k_ratio | 4.04 | 3.001 | 2.823 | 4.201 |
 | k_monotonic | 1 | 1 | 1 | 1 |
-| cin_change_pct | 0.9723 | 0.7092 | 0.883 | 1.157 |
-| cout_change_pct | 0.8948 | 5.364 | 1.885 | 5.924 |
-| margin_min_mv | 120.5 | 25.81 | 17.63 | 36.64 |
+| cin_change_pct | 0.9646 | 0.7105 | 0.8849 | 1.15 |
+| cout_change_pct | 0.8982 | 5.383 | 1.893 | 5.949 |
+| margin_min_mv | 121.2 | 26.22 | 18 | 37.32 |
 
 ## cmfb
 
 | figure | ss, 3.0 V, -40 C | ff, 3.0 V, 125 C | ss, 3.0 V, 125 C, res and cap bcs | ff, 3.6 V, -40 C, res and cap wcs |
 |---|---|---|---|---|
 | result | ran | ran | ran | ran |
-| cm_error_mv | 5.428 | -1.46 | 0.3211 | 3.848 |
-| overshoot_pct | 112.4 | 123.3 | 117.9 | 117.6 |
-| settle_us | 0.4593 | 0.1593 | 0.1612 | 0.4631 |
+| cm_error_mv | 5.403 | -1.544 | 0.2424 | 3.813 |
+| overshoot_pct | 113.6 | 124.7 | 119.3 | 118.8 |
+| settle_us | 0.4593 | 0.1589 | 0.1608 | 0.4631 |
 
 ## capbank
 
@@ -51,7 +51,7 @@ Written by scripts/runs.tcl (make corners): each block's own deck in benches/blo
 |---|---|---|---|---|
 | result | failed | failed | failed | ran |
 | ron_ohm | missing | missing | missing | 1.626 |
-| c_wide_pf | missing | missing | missing | 6.137 |
+| c_wide_pf | missing | missing | missing | 6.139 |
 | c_narrow_pf | missing | missing | missing | 31.52 |
 | switch_phase_deg | missing | missing | missing | -0.03453 |
 
@@ -60,8 +60,8 @@ Written by scripts/runs.tcl (make corners): each block's own deck in benches/blo
 | figure | ss, 3.0 V, -40 C | ff, 3.0 V, 125 C | ss, 3.0 V, 125 C, res and cap bcs | ff, 3.6 V, -40 C, res and cap wcs |
 |---|---|---|---|---|
 | result | ran | ran | ran | ran |
-| span | 2.023 | 2.035 | 2.032 | 2.025 |
-| step_error_pct | 0.4108 | 0.5357 | 0.4154 | 0.3353 |
+| span | 2.036 | 2.048 | 2.046 | 2.038 |
+| step_error_pct | 1.225 | 0.8878 | 0.7748 | 1.14 |
 | vcm_v | 1.344 | 1.158 | 1.261 | 1.257 |
 
 ## boostctl

@@ -18,7 +18,7 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The two-tone run spent 3 µs settling.** The run starts from the operating point, so only the filter's own transient has to die out. At ff_cold a 0.5 µs settle with steps of 1 ns reads IM3 at −39.95 dBc, against −39.96 dBc after 3 µs with steps of 0.5 ns, so the bench now runs 2.5 µs and analyses the last 2 µs, one beat of the two tones.
 
-**On the extracted core the trim step from code 3 to 4 was 1.0 to 1.3 % short of 1.106.** The trim bench's f3db at each code, read as Gm ratios against code 0, gave the TRIM[2] slice (0.496 of the base) only 0.480 to 0.482 of the base cell at all four corners, and the cross slice (0.110) 0.112 to 0.118, so code 4 was short and the step from 5 to 6 long (+1.33 % at ss_cold). The schematic reads the same 0.480 and hid it, because there the TRIM[1] slice was short too. The TRIM[2] slice is now 0.512 and the cross slice 0.106, in the gmcells and the Gilbert cells alike, and the worst step on the extracted core is 0.21, 0.28, 0.86 and 0.43 % at tt, ss_hot, ss_cold and ff_cold.
+**On the extracted core the trim step from code 3 to 4 was 1.0 to 1.3 % short of 1.106.** The trim bench's f3db at each code, read as Gm ratios against code 0, gave the TRIM[2] slice (0.496 of the base) only 0.480 to 0.482 of the base cell at all four corners, and the cross slice (0.110) 0.112 to 0.118, so code 4 was short and the step from 5 to 6 long (+1.33 % at ss_cold). The schematic reads the same 0.480 and hid it, because there the TRIM[1] slice was short too. The TRIM[2] slice is now 0.512 and the cross slice 0.106, in the gmcells and the Gilbert cells alike, and the worst step on the extracted core is 0.21, 0.28, 0.86 and 0.43 % at tt, ss_hot, ss_cold and ff_cold. The shortfall is not in Gm: on the cell alone the 0.496 slice gave 0.496 of the base Gm, and an enabled slice adds its input devices' gate capacitance to the nodes it reads. The cell alone now steps up to 1.22 % long (ss_cold, code 3 to 4) in the biasgen deck.
 
 **A nodeset on a missing node with an expression value stops ngspice.** The flat extraction names a node `xgm1_x0_sp` where the schematic has `xgm1.x0.sp`, and a `.nodeset` line that names a missing node with a `{...}` value fails with a syntax error. `benches/nodeset.inc` holds both sets under `.if (tree == 1)`, and `scripts/deck.tcl` sets `tree` for the schematic.
 
