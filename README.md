@@ -97,7 +97,7 @@ The project needs these tools, which must be on the PATH:
 
 ## Trim
 
-Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code step scales every cell by 1.106: TRIM[0] raises every slice current by 1.23, which gives 1.106 in Gm because the degenerated gmcell's Gm goes as I^0.49, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.512 of the base width and current, with a third slice of 0.106 behind two series switches for the cross term. The TRIM[2] and cross slices sit off the ideal 0.496 and 0.110 because on the extracted core the 0.496 slice gave only 0.481 of the base cell's Gm (`doc/design_notes.md`). Code 0 gives the lowest corner.
+Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code step scales every cell by 1.106: TRIM[0] raises every slice current by 1.23, which gives 1.106 in Gm because the degenerated gmcell's Gm goes as I^0.49, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.512 of the base width and current, with a third slice of 0.106 behind two series switches for the cross term. The TRIM[2] and cross slices sit off the ideal 0.496 and 0.110 because an enabled slice also adds its input devices' gate capacitance to the nodes, so that with 0.496 the corner on the extracted core rose by only 0.481 of the base cell's (`doc/design_notes.md`). Code 0 gives the lowest corner.
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 
