@@ -146,7 +146,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Every bench sweeping sixteen operating points at about 38 s each would take 43 min of CI.
      - Risks the 30 min target
      - Only the trim bench sweeps all codes; the others bisect on the wide corner and walk to the best code. Direct Newton from the class guesses takes a few seconds an operating point.
-     - ``.ci/run`` prints its time: 38 min 35 s on a clean clone, of which 31.5 min of benches and 7 min for the planted fault, so the 30 min aim is missed. The sign-off run of this cut took 25.6 min before the fault was added. A CI run that shared the machine with other simulations took 41.7 min, and its ff_cold start-up run passed signoff's 30 min limit, because every start-up transient was held to 20 ns steps; the 100 µs ramp now takes steps of up to 100 ns, while the 1 µs ramp keeps 20 ns.
+     - ``.ci/run`` prints its time: 14 min 31 s on a clean clone with an empty HOME, with the drawn core extracted and both configurations signed off side by side. Before the benches moved to ngspice's KLU solver the same run took 55 min 19 s, of which the ss_cold start-up run alone took over 30 min, 90 % of it in the sparse solver's factorization; the two-tone run now settles for 0.5 µs instead of 3 µs (``doc/design_notes.md``).
    * - P4
      - The first cut's 400 µm switches gave 13.7 to 14.7 Ω at ss_cold and 3.0 V.
      - Risks f3db_narrow
