@@ -52,12 +52,24 @@ build/layout/filter.gds: layout/filter.tcl
 	    || { tail -20 build/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "$@ was not written; see build/magic.log" >&2; exit 1; }
 
-sim: cells
+# the whole channel at one corner, range and boost setting
+# BRIDGE is the two tones' signal at the bridge, at most its 75 mVpp range.
+BRIDGE ?= 75
+sim_scale = $(if $(filter narrow,$(RANGE)),4,1)
+sim: cells extract
 	$(if $(sim_range),,$(error RANGE must be wide or narrow, not "$(RANGE)"))
 	$(if $(sim_boost),,$(error BOOST must be max or 0 to 15, not "$(BOOST)"))
-	tclsh scripts/deck.tcl benches/sim.sp $(CORNER) build/sim rng=$(sim_range) bst=$(sim_boost)
-	tclsh benches/im3.tcl build/sim/im3.txt
-	gnuplot -e "folder='build/sim'" benches/sim.gp
+	@awk 'BEGIN { exit !("$(BRIDGE)" + 0 > 0 && "$(BRIDGE)" + 0 <= 75) }' \
+	    || { echo "BRIDGE must be a signal of more than 0 and at most 75 mVpp, not \"$(BRIDGE)\"" >&2; exit 1; }
+	rm -rf build/sim
+	tclsh scripts/deck.tcl benches/sim.sp $(CORNER) build/sim core=extracted rng=$(sim_range) bst=$(sim_boost) \
+	    bridge_mvpp=$(BRIDGE) >build/sim.figures
+	IM3_F1=$$((5000000 / $(sim_scale))) IM3_F2=$$((5500000 / $(sim_scale))) \
+	    IM3_START=$$(awk 'BEGIN { print 0.5e-6 * $(sim_scale) }') IM3_STOP=$$(awk 'BEGIN { print 2.5e-6 * $(sim_scale) }') \
+	    tclsh benches/im3.tcl build/sim/im3.txt >>build/sim.figures
+	mv build/sim.figures build/sim/figures.txt
+	gnuplot -e "folder='build/sim'; scale=$(sim_scale)" benches/sim.gp
+	tclsh benches/sim_table.tcl build/sim/figures.txt $(CORNER) $(RANGE) $(sim_boost)
 	@echo "plots in build/sim: ac.png noise.png im3.png"
 
 test: cells
@@ -94,7 +106,12 @@ core: cells extract
 	signoff run signoff/filter.toml
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/filter.gds doc/filter_layout.png
 
-model datasheet:
+# fit the model at one corner and compare it with the transistors
+model: cells extract
+	signoff sim signoff/cumgm.toml model --corner $(CORNER)
+	@cat build/signoff/cumgm.sim.model/spec/model/$(CORNER)/model_table.md
+
+datasheet:
 	@echo "$@: this part is not built yet" >&2
 	@exit 1
 

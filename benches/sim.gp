@@ -1,6 +1,7 @@
 # Channel plots
 
 if (!exists("folder")) folder = "build/sim"
+if (!exists("scale")) scale = 1
 set terminal pngcairo size 600,440 font ",9"
 set grid
 
@@ -35,5 +36,5 @@ set output folder."/im3.png"
 set format x "%g"
 set xlabel "time (us)"
 set ylabel "differential output (mV)"
-set xrange [3:5]
+set xrange [0.5*scale:2.5*scale]
 plot folder."/im3.txt" using ($1*1e6):($2*1e3) with lines lw 1

@@ -12,12 +12,45 @@ proc progress {message} {
 }
 
 # List the corners of the locked limits file
-set corners {
-    tt      {tt 3.3 27 typ}
-    ss_hot  {ss 3.0 125 wcs}
-    ss_cold {ss 3.0 -40 wcs}
-    ff_cold {ff 3.6 -40 bcs}
+# Read the corners of the locked limits file
+# Each [[corner]] block gives name, process, vdd, temp and, where the
+# passives move, res; a corner without res takes the typical passives.
+proc readCorners {path} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read the corners: $message"
+    }
+    set corners {}
+    set inCorner 0
+    foreach line [concat [split $text \n] {{[end]}}] {
+        regsub {#.*$} $line {} line
+        set line [string trim $line]
+        if {[string match {\[*\]} $line]} {
+            if {$inCorner} {
+                foreach key {name process vdd temp} {
+                    if {![dict exists $current $key]} {
+                        fail "$path: a corner has no $key"
+                    }
+                }
+                set passives [expr {[dict exists $current res] ? [dict get $current res] : "typ"}]
+                dict set corners [dict get $current name] [list [dict get $current process] \
+                    [dict get $current vdd] [dict get $current temp] $passives]
+            }
+            set inCorner [expr {$line eq {[[corner]]}}]
+            set current {}
+        } elseif {$inCorner && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            dict set current $key [string trim $value]
+        }
+    }
+    if {[dict size $corners] == 0} {
+        fail "$path holds no \[\[corner\]\]"
+    }
+    return $corners
 }
+set corners [readCorners [file join [file dirname [info script]] .. signoff cumgm.limits.toml]]
 
 # Read the arguments
 if {[llength $argv] < 3} {
@@ -77,46 +110,7 @@ if {[llength $osdiFiles] == 0} {
     fail "no compiled models in [file join $ngspiceDir osdi]"
 }
 
-# Read a file as lines
-proc readLines {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "cannot read $path: $message"
-    }
-    split [string trimright $text \n] \n
-}
-
-# Inline every include
-# ngspice takes no .include inside .control, so every one is replaced by
-# the file's text, paths taken relative to the including file.
-proc inline {path stack} {
-    if {$path in $stack} {
-        fail "include loop: [join [concat $stack [list $path]] { -> }]"
-    }
-    set folder [file dirname $path]
-    set result {}
-    foreach line [readLines $path] {
-        if {![regexp -nocase {^\s*\.inc(?:lude)?\s+(.+?)\s*$} $line -> target]} {
-            lappend result $line
-            continue
-        }
-        set target [string trim $target {"'}]
-        set included [file normalize [file join $folder $target]]
-        if {$::core eq "extracted" && [file tail $included] eq "filter.sp"} {
-            set included $::extractedCore
-        }
-        if {![file isfile $included]} {
-            fail "$path: include not found: $target"
-        }
-        lappend result "* begin $target"
-        lappend result {*}[inline $included [concat $stack [list $path]]]
-        lappend result "* end $target"
-    }
-    return $result
-}
+source [file join [file dirname [info script]] inline.tcl]
 
 if {![file isfile $deckPath]} {
     fail "no such deck: $deckPath"
@@ -126,7 +120,11 @@ if {$core eq "extracted" && ![file isfile $extractedCore]} {
     fail "no extracted core at $extractedCore: run make extract first"
 }
 set deckPath [file normalize $deckPath]
-set deckLines [inline $deckPath {}]
+set replace {}
+if {$core eq "extracted"} {
+    dict set replace filter.sp $extractedCore
+}
+set deckLines [inline $deckPath {} $replace]
 
 # Put the parameters before the end
 # Lines after .end are never read, so NAME=VALUE parameters go just above
@@ -180,6 +178,7 @@ close $channel
 # Run ngspice
 # Both streams go to run.log, because ngspice reports errors on stderr;
 # stdbuf keeps its stdout line-buffered so that the two stay in order.
+# The trim search's steps are shown as they come.
 set env(SPICE_USERINIT_DIR) $outDir
 set logPath [file join $outDir run.log]
 set command [list ngspice -b run.sp]
@@ -189,7 +188,20 @@ if {[auto_execok stdbuf] ne ""} {
 progress "running [file tail $deckPath] at $corner in $outDir"
 set started [clock seconds]
 cd $outDir
-set status [catch {exec {*}$command >& run.log} message]
+if {[catch {
+    set log [open run.log w]
+    set pipe [open "|$command 2>@1" r]
+} message]} {
+    fail "cannot run ngspice: $message"
+}
+while {[gets $pipe line] >= 0} {
+    puts $log $line
+    if {[regexp {^trim (code|chosen)} $line]} {
+        progress $line
+    }
+}
+close $log
+set status [catch {close $pipe} message]
 progress "ngspice finished in [expr {[clock seconds] - $started}] s"
 if {$status != 0} {
     if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {

@@ -36,7 +36,8 @@ The figures below come from one `signoff run signoff/cumgm.toml` and one `signof
 | power (power) | at most 10 mW | 8.39 | | | |
 | least phase margin of the loops (stability) | at least 45° | 57.3 | 47.6 | 61.4 | 55.9 |
 | start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | 1.56 | 0.90 |
-| model against transistors (model) | at most 0.5 dB | not built | | | |
+| model against transistors, gain at the wide corner at five codes (model) | at most 0.5 dB | 0.16 | 0.15 | 0.14 | 0.18 |
+| k at full boost as the model bench fits it (own row) | at least 3 | 3.18 | 3.06 | 3.22 | 3.09 |
 | peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.65 | 9.53 | 9.84 | 9.35 |
 | peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 9.64 | 9.47 | 9.81 | 9.38 |
 | delay change with the bridge held (own row) | at most 15 % | 3.9 | 4.6 | 3.8 | 3.9 |
@@ -58,16 +59,19 @@ make sim
 make test
 ```
 
-`make sim CORNER=tt RANGE=wide BOOST=max` runs AC, .noise and a two-tone transient of the whole channel with the field roll-off on, and leaves its plots in `build/sim/`. `make test` builds the leaf netlists and runs the project's own tests.
+`make sim CORNER=tt RANGE=wide BOOST=max BRIDGE=75` runs AC, .noise and a two-tone transient of the whole channel, with the filter core from its extracted layout and the field roll-off on, and leaves its plots in `build/sim/`. It clears that folder first, shows the trim search's steps as they run, and ends with a table of its figures headed by the corner, range, BOOST and trim code. The two tones sit at half and 0.55 of the range's corner (5 and 5.5 MHz wide, 1.25 and 1.375 MHz narrow) and share BRIDGE mVpp at the bridge; a BRIDGE over the bridge's 75 mVpp range is refused. The noise limits of the specification apply at BOOST 0. CORNER takes the corners of `signoff/cumgm.limits.toml`, which `scripts/deck.tcl` reads. `make test` builds the leaf netlists and runs the project's own tests.
 
 | target | what it does | time on 8 cores |
 |---|---|---|
+| `make sim` | the whole channel at one corner, range and boost setting, with its table and plots | 2 min |
+| `make test` | the project's own tests | 10 s |
 | `make layout` | draws the filter core with `layout/filter.tcl` into `build/layout/filter.gds` | 20 s |
 | `make extract` | extracts the core through signoff and reduces it for simulation (`build/extracted/`) | 1 min |
 | `make core` | signs off the drawn core alone (`signoff/filter.toml`: DRC, LVS, extraction and the `core` bench) and redraws `doc/filter_layout.png` | 5 min |
-| `make signoff` | signs off the core and then the channel | about 20 min |
+| `make signoff` | signs off the core and then the channel | about 25 min |
 | `make corners` | runs each block's deck at the corner crossings and writes `doc/crossings.md` | 1 min |
 | `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | 10 min |
+| `make model` | fits the model at one corner (`CORNER=tt`) and prints the table of model against transistors | 2 min |
 | `make blocks` | runs each leaf's own testbench at tt (results in `doc/block_runs.md`) | 2 min |
 | `make levels CORNER=tt` | prints the saturation margin of every MOS device of the channel | 1 min |
 
@@ -81,6 +85,7 @@ The project needs these tools, which must be on the PATH:
 | ngspice 45 | every bench |
 | xschem | netlists the leaf cells at build |
 | Magic 8.3 | draws and extracts the filter core |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | KLayout | the kit's DRC deck, run by signoff; its Python module (`$PYTHON_EXE`) draws the layout picture |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models and symbols |
 | tclsh 8.6 (with its tcltest), gnuplot | scripts, tests and plots |
@@ -103,6 +108,12 @@ Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code 
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 
+## Model
+
+`model/cumgm.va` is the channel in Verilog-A, compiled with OpenVAF: the preamp as a gain with one pole, a tanh input range and its input noise, and the filter as its node equations, with every current divided by the gmcell Gm. Each node carries its time constant C/Gm, set by the range, and its stray conductance; the six gmcells and three Gilbert cells are tanh-limited transconductors, and k follows the boost law k = k_sat·u/(1 + u^n)^(1/n) with u = code/c_sat, which rises linearly with the DAC code until the steering is complete. The equations are written out at the head of the file.
+
+The `model` bench (`benches/model.tcl`, a command bench of signoff) fits it at each corner. It runs the transistor channel after its trim search and reads each block at its own nodes (the pins, the preamp output, V1, V2 and the output) at 10 MHz at BOOST 0, 4, 8, 12 and 15 in the wide range and at 0.5 MHz in the narrow range, three DC points of the preamp and the input noise at 1 MHz. The node equations then give each parameter from one complex ratio (`benches/model/fit.tcl`, tested by `tests/test_model.tcl`). The fitted model runs on the same bridge, and `gain_err_db` is the worst difference in gain from the transistors at the transistors' wide corner at the five codes. The fitted parameters are left beside the run as `model_card.inc`, with `model_table.md`. `make model CORNER=tt` runs the same thing at one corner and prints the table. The gmcells' and Gilbert cells' input ranges are not fitted yet and keep the model's defaults (`signoff/pending`).
+
 ## Layout
 
 ![filter core](doc/filter_layout.png)
@@ -117,9 +128,10 @@ The core is signed off on its own by `signoff/filter.toml`: the kit's KLayout DR
 |---|---|
 | `cells/` | the leaf schematics (xschem), `filter.sp` and `cumgm.sp` |
 | `layout/` | `filter.tcl`, the Magic script that draws the filter core |
-| `benches/` | the ngspice testbenches, their fixture and the IM3 script |
+| `model/` | `cumgm.va`, the Verilog-A model |
+| `benches/` | the ngspice testbenches, their fixture, the IM3 script and the model bench (`model.tcl` with its decks in `benches/model/`) |
 | `benches/review/` | the decks that cover the design review's findings |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `scripts/` | the deck runner, the writer of the benches' operating-point guesses, the device lister for `make levels`, the extraction reducer, the batch runner for `make mc` and `make corners`, and the layout picture |
+| `scripts/` | the deck runner and its include inliner, the writer of the benches' operating-point guesses, the device lister for `make levels`, the extraction reducer, the batch runner for `make mc` and `make corners`, and the layout picture |
 | `tests/` | the measurement tests, their cases and fixtures, and the planted faults |
 | `doc/` | design notes, block runs, crossings, mismatch runs, the design review table and the layout picture |
