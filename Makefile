@@ -14,7 +14,7 @@ range_narrow := 1
 sim_range = $(range_$(RANGE))
 sim_boost = $(if $(filter max,$(BOOST)),15,$(filter $(BOOST),0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15))
 
-.PHONY: cells layout extract sim test signoff corners mc core model datasheet clean
+.PHONY: cells layout extract sim test signoff corners mc core model records datasheet clean
 .DELETE_ON_ERROR:
 
 cells: $(NETLISTS) build/cells/filter.spice
@@ -111,9 +111,14 @@ model: cells extract
 	signoff sim signoff/cumgm.toml model --corner $(CORNER)
 	@cat build/signoff/cumgm.sim.model/spec/model/$(CORNER)/model_table.md
 
+# run the model's long records at tt into doc/records.md (outside CI)
+records:
+	$(MAKE) model CORNER=tt
+	tclsh scripts/records.tcl build/signoff/cumgm.sim.model/spec/model/tt/model_card.inc build/records doc/records.md
+
+# write doc/datasheet.md and its plots from the last sign-off runs and records
 datasheet:
-	@echo "$@: this part is not built yet" >&2
-	@exit 1
+	tclsh scripts/datasheet.tcl doc/datasheet.md
 
 clean:
 	rm -rf build

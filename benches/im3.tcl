@@ -179,3 +179,24 @@ puts [format "tone2_mvpp = %.6g" [expr {2000.0 * $tone2}]]
 puts [format "im3_low_dbc = %.6g" $lowDbc]
 puts [format "im3_high_dbc = %.6g" $highDbc]
 puts [format "im3_dbc = %.6g" [expr {max($lowDbc, $highDbc)}]]
+
+# Write the spectrum when asked
+# With IM3_SPECTRUM naming a file, every multiple of 1/window up to four
+# times the upper tone goes there as "frequency dBc", against the smaller
+# tone, for the datasheet's plot.
+if {[info exists env(IM3_SPECTRUM)] && $env(IM3_SPECTRUM) ne ""} {
+    set lines {}
+    set top [expr {4.0 * max($f1, $f2)}]
+    for {set k 1} {$k / $span <= $top} {incr k} {
+        set frequency [expr {$k / $span}]
+        set level [expr {max([amplitude $uniform $frequency $span], 1e-12 * $reference)}]
+        lappend lines [format "%.6g %.3f" $frequency [expr {20.0 * log10($level / $reference)}]]
+    }
+    if {[catch {
+        set channel [open $env(IM3_SPECTRUM) w]
+        puts $channel [join $lines \n]
+        close $channel
+    } message]} {
+        fail "cannot write the spectrum: $message"
+    }
+}

@@ -13,16 +13,9 @@ if {[llength $argv] != 4} {
     fail "usage: tclsh sim_table.tcl FIGURES CORNER RANGE BOOST"
 }
 lassign $argv path corner range boost
-if {[catch {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-} message]} {
-    fail "cannot read $path: $message"
-}
-
+source [file join [file dirname [info script]] .. scripts inline.tcl]
 set figures {}
-foreach line [split $text \n] {
+foreach line [readLines $path] {
     if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
         if {![string is double -strict $value]} {
             fail "garbled figure: \"$line\""

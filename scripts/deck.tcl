@@ -12,20 +12,15 @@ proc progress {message} {
 }
 
 # List the corners of the locked limits file
+source [file join [file dirname [info script]] inline.tcl]
+
 # Read the corners of the locked limits file
 # Each [[corner]] block gives name, process, vdd, temp and, where the
 # passives move, res; a corner without res takes the typical passives.
 proc readCorners {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "cannot read the corners: $message"
-    }
     set corners {}
     set inCorner 0
-    foreach line [concat [split $text \n] {{[end]}}] {
+    foreach line [concat [readLines $path] {{[end]}}] {
         regsub {#.*$} $line {} line
         set line [string trim $line]
         if {[string match {\[*\]} $line]} {
@@ -109,8 +104,6 @@ set osdiFiles [lsort [glob -nocomplain -directory [file join $ngspiceDir osdi] *
 if {[llength $osdiFiles] == 0} {
     fail "no compiled models in [file join $ngspiceDir osdi]"
 }
-
-source [file join [file dirname [info script]] inline.tcl]
 
 if {![file isfile $deckPath]} {
     fail "no such deck: $deckPath"

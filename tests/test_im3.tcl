@@ -69,7 +69,7 @@ proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 2.5e-6}} {
 proc runIm3 {arguments {settings {}}} {
     variable scratch
     variable im3Script
-    set names {IM3_F1 IM3_F2 IM3_START IM3_STOP SIGNOFF_DIR}
+    set names {IM3_F1 IM3_F2 IM3_START IM3_STOP IM3_SPECTRUM SIGNOFF_DIR}
     set saved {}
     foreach name $names {
         if {[info exists ::env($name)]} {
@@ -144,6 +144,23 @@ test im3-1.1 {low IM3 worse than high on a non-uniform grid} -body {
         im3_high_dbc -46 0.3
     }
 } -result {}
+
+test im3-1.1s {the spectrum holds the tones at 0 dBc and the products at their levels} -body {
+    variable scratch
+    set path [writeLines spectrum_in.txt [twoToneRecord 0.075 0.075 -40 -46]]
+    set out [file join $scratch spectrum.txt]
+    runIm3 [list $path] [list IM3_SPECTRUM $out]
+    set channel [open $out r]
+    set levels {}
+    foreach line [split [string trim [read $channel]] \n] {
+        dict set levels [expr {round([lindex $line 0] / 5e5)}] [lindex $line 1]
+    }
+    close $channel
+    list [dict size $levels] \
+        [expr {abs([dict get $levels 10]) < 0.1}] [expr {abs([dict get $levels 11]) < 0.1}] \
+        [expr {abs([dict get $levels 9] + 40) < 0.3}] [expr {abs([dict get $levels 12] + 46) < 0.3}] \
+        [expr {[dict get $levels 20] < -60}]
+} -result {44 1 1 1 1 1}
 
 test im3-1.2 {high IM3 worse than low} -body {
     set path [writeLines high.txt [twoToneRecord 0.075 0.075 -46 -40]]

@@ -16,10 +16,10 @@ proc near {value expected tolerance} {
     ::standin::near $value $expected $tolerance
 }
 
-test peak-known {Q = 2 peaks 6.30 dB above a 0 dB DC gain} -body {
+test peak-known {Q = 2 peaks 6.30 dB above a 12.04 dB DC gain} -body {
     set figures [measure]
     list [near [dict get $figures peak_found_db] 6.30 0.1] \
-        [near [dict get $figures base_found_db] 0 0.05]
+        [near [dict get $figures base_found_db] 12.04 0.05]
 } -result {1 1}
 
 test peak-higher-q {Q = 4 peaks 12.1 dB, so the peak is not fixed} -body {

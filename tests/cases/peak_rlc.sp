@@ -1,9 +1,11 @@
 * peak: a second-order stand-in with a known peak
-* A series RLC low pass with Q = 2 peaks Q/sqrt(1 - 1/(4 Q^2)) above its
-* DC gain, 6.30 dB, near f0 = 5 MHz.
+* A gain of 4 (12.04 dB) drives a series RLC low pass, which with Q = 2
+* peaks Q/sqrt(1 - 1/(4 Q^2)) above its DC gain, 6.30 dB, near f0 = 5 MHz.
+* A measure that forgets to take off the DC gain reads 18.34 dB.
 .param quality=2 peak_low=100e3 peak_from=1e6 peak_to=40e6
 VIN IN 0 dc 0 ac 1
-R1 IN MID {2*3.14159265*5e6*1.59155e-6/quality}
+EGAIN DRIVE 0 IN 0 4
+R1 DRIVE MID {2*3.14159265*5e6*1.59155e-6/quality}
 L1 MID OUTP 1.59155u
 C1 OUTP 0 636.62p
 VON OUTN 0 0

@@ -16,7 +16,7 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
 
 ## Results
 
-The figures below come from one `signoff run signoff/cumgm.toml` and one `signoff run signoff/filter.toml` of this revision on the development machine, at the four locked corners, and are copied from the runs' tables (`build/signoff/cumgm/spec/table.md`, `build/signoff/filter/spec/table.md`). CI makes the same runs and prints the same tables. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". So every figure in the table is of the channel with the extracted core, except the Gilbert capacitance rows, which are of the schematic Gilbert cell alone at code 4, and the `core` row, which is of the extracted filter alone.
+The figures below come from one `signoff run signoff/cumgm.toml` and one `signoff run signoff/filter.toml` of this revision on the development machine, at the four locked corners, and are copied from the runs' tables (`build/signoff/cumgm/spec/table.md`, `build/signoff/filter/spec/table.md`). CI makes the same runs and prints the same tables. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". So every figure in the table is of the channel with the extracted core, except the Gilbert capacitance rows, which are of the schematic Gilbert cell alone at TRIM 0 and 7 with each input pin driven in turn, and the `core` row, which is of the extracted filter alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -43,10 +43,10 @@ The figures below come from one `signoff run signoff/cumgm.toml` and one `signof
 | delay change with the bridge held (own row) | at most 15 % | 3.9 | 4.6 | 3.8 | 3.9 |
 | DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.44 | +0.44 | +0.41 | +0.45 |
 | peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes |
-| Gilbert Cin change, BOOST 0 against 15 (stretch) | at most 5 % | 0.97 | 0.75 | 0.96 | 1.25 |
-| Gilbert Cout change, BOOST 0 against 15 (stretch) | at most 5 % | 2.16 | 3.09 | 0.90 | 2.80 |
+| Gilbert Cin change, BOOST 0 against 15, worst of TRIM 0 and 7 (stretch) | at most 5 % | 0.94 | 0.70 | 1.00 | 1.27 |
+| Gilbert Cout change, BOOST 0 against 15, worst of TRIM 0 and 7 (stretch) | at most 5 % | 5.20 | 7.72 | 1.91 | 7.11 |
 
-The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.514 mm² (`filter.area_um2`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, and IM3 of −40 dBc at ff_cold (−39.94 dBc). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Both planted circuit faults are caught at all four corners: the boost DAC fault clears boost_monotonic, and the Gilbert steering-gate fault moves boost_dc_shift to −4.1, −6.6, −5.5 and −2.4 dB.
+The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.514 mm² (`filter.area_um2`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, IM3 of −40 dBc at ff_cold (−39.94 dBc), and the Gilbert output capacitance change at TRIM 7 at tt, ss_hot and ff_cold, where VC at full code grows with the TRIM[0] current as I·R while the steering overdrive grows only as its square root (`doc/block_runs.md`). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Both planted circuit faults are caught at all four corners: the boost DAC fault clears boost_monotonic, and the Gilbert steering-gate fault moves boost_dc_shift to −4.1, −6.6, −5.5 and −2.4 dB.
 
 A clean-clone `.ci/run` with an empty HOME, which makes both runs side by side, ended green in 14 min 31 s on 8 cores.
 
@@ -72,6 +72,8 @@ make test
 | `make corners` | runs each block's deck at the corner crossings and writes `doc/crossings.md` | 1 min |
 | `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | 10 min |
 | `make model` | fits the model at one corner (`CORNER=tt`) and prints the table of model against transistors | 2 min |
+| `make records` | fits the model at tt and runs its long records (pulse trains, two tones against level, noise against boost) into `doc/records.md` | 2 min |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off runs and the records | 5 s |
 | `make blocks` | runs each leaf's own testbench at tt (results in `doc/block_runs.md`) | 2 min |
 | `make levels CORNER=tt` | prints the saturation margin of every MOS device of the channel | 1 min |
 
@@ -108,11 +110,15 @@ Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code 
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 
+## Datasheet
+
+`doc/datasheet.md` is written by `scripts/datasheet.tcl` (`make datasheet`) from the last `make signoff` runs and `make records`, and says for each figure whether it comes from the transistors with the extracted core or from the model. The model's long records are in `doc/records.md`.
+
 ## Model
 
 `model/cumgm.va` is the channel in Verilog-A, compiled with OpenVAF: the preamp as a gain with one pole, a tanh input range and its input noise, and the filter as its node equations, with every current divided by the gmcell Gm. Each node carries its time constant C/Gm, set by the range, and its stray conductance; the six gmcells and three Gilbert cells are tanh-limited transconductors, and k follows the boost law k = k_sat·u/(1 + u^n)^(1/n) with u = code/c_sat, which rises linearly with the DAC code until the steering is complete. The equations are written out at the head of the file.
 
-The `model` bench (`benches/model.tcl`, a command bench of signoff) fits it at each corner. It runs the transistor channel after its trim search and reads each block at its own nodes (the pins, the preamp output, V1, V2 and the output) at 10 MHz at BOOST 0, 4, 8, 12 and 15 in the wide range and at 0.5 MHz in the narrow range, three DC points of the preamp and the input noise at 1 MHz. The node equations then give each parameter from one complex ratio (`benches/model/fit.tcl`, tested by `tests/test_model.tcl`). The fitted model runs on the same bridge, and `gain_err_db` is the worst difference in gain from the transistors at the transistors' wide corner at the five codes. The fitted parameters are left beside the run as `model_card.inc`, with `model_table.md`. `make model CORNER=tt` runs the same thing at one corner and prints the table. The gmcells' and Gilbert cells' input ranges are not fitted yet and keep the model's defaults (`signoff/pending`).
+The `model` bench (`benches/model.tcl`, a command bench of signoff) fits it at each corner. It runs the transistor channel after its trim search and reads each block at its own nodes (the pins, the preamp output, V1, V2 and the output) at 10 MHz at BOOST 0, 4, 8, 12 and 15 in the wide range and at 0.5 MHz in the narrow range, three DC points of the preamp and the input noise at 1 MHz. The node equations then give each parameter from one complex ratio (`benches/model/fit.tcl`, tested by `tests/test_model.tcl`). The fitted model runs on the same bridge, and `gain_err_db` is the worst difference in gain from the transistors at the transistors' wide corner at the five codes. The fitted parameters are left beside the run as `model_card.inc`, with `model_table.md`. `make model CORNER=tt` runs the same thing at one corner and prints the table. The gmcells' and Gilbert cells' input ranges are not fitted yet and keep the model's defaults (`signoff/pending`), so the model's IM3 in `doc/records.md` (−31 dBc at 150 mVpp a tone) is not the circuit's (−42 dBc at tt). The fitted model's DC gain also rises by 0.79 dB from BOOST 0 to 15 (the pulse steps in `doc/records.md`), where the transistors rise by 0.44 dB, because the Gilbert cells' output conductance is read at 10 MHz.
 
 ## Layout
 
@@ -132,6 +138,6 @@ The core is signed off on its own by `signoff/filter.toml`: the kit's KLayout DR
 | `benches/` | the ngspice testbenches, their fixture, the IM3 script and the model bench (`model.tcl` with its decks in `benches/model/`) |
 | `benches/review/` | the decks that cover the design review's findings |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `scripts/` | the deck runner and its include inliner, the writer of the benches' operating-point guesses, the device lister for `make levels`, the extraction reducer, the batch runner for `make mc` and `make corners`, and the layout picture |
+| `scripts/` | the deck runner and its include inliner, the writer of the benches' operating-point guesses, the device lister for `make levels`, the extraction reducer, the batch runner for `make mc` and `make corners`, the records and datasheet writers, and the layout picture |
 | `tests/` | the measurement tests, their cases and fixtures, and the planted faults |
-| `doc/` | design notes, block runs, crossings, mismatch runs, the design review table and the layout picture |
+| `doc/` | the datasheet and the model's records with their plots, design notes, block runs, crossings, mismatch runs, the design review table and the layout picture |
