@@ -117,7 +117,21 @@ records:
 	tclsh scripts/records.tcl build/signoff/cumgm.sim.model/spec/model/tt/model_card.inc build/records doc/records.md
 
 # write doc/datasheet.md and its plots from the last sign-off runs and records
+# Each leaf's schematic is drawn by xschem as SVG and turned into a small
+# PNG by rsvg-convert (Debian's librsvg2-bin), cut to 32 colours by
+# ImageMagick.
+SCHEMATICS := $(CELLS) gmslice gilslice
 datasheet:
+	@mkdir -p build/datasheet build/home/.xschem
+	@for cell in $(SCHEMATICS); do \
+	    echo "drawing $$cell"; \
+	    HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	        --svg --plotfile build/datasheet/$$cell.svg cells/$$cell.sch </dev/null >/dev/null 2>&1; \
+	    test -s build/datasheet/$$cell.svg || { echo "xschem drew no $$cell.svg" >&2; exit 1; }; \
+	    rsvg-convert --zoom 1.0 --background-color white build/datasheet/$$cell.svg \
+	        -o build/datasheet/$$cell.png || exit 1; \
+	    convert build/datasheet/$$cell.png -colors 32 PNG8:doc/schematic_$$cell.png || exit 1; \
+	done
 	tclsh scripts/datasheet.tcl doc/datasheet.md
 
 clean:

@@ -276,7 +276,13 @@ set doc [list "# cumgm datasheet" "" \
 "## Layout" "" \
 {![filter core](filter_layout.png)} "" \
 "The filter core as drawn by \`layout/filter.tcl\`: from the bottom, the three capbanks, the three Gilbert cells, the three CMFBs and two rows of three gmcells." "" \
-"## Not yet in this datasheet" "" \
-"The leaf schematics' pictures are not drawn yet." ""]
+"## Leaf schematics" "" \
+"The leaf cells as drawn in xschem (\`cells/*.sch\`); the slices \`gmslice\` and \`gilslice\` are drawn once and placed in \`gmcell\` and \`gilbert\` at their trim weights. The sizes and their reasons are written beside each device in the schematics." "" \
+{*}[concat {*}[lmap cell {preamp gmcell gmslice gilbert gilslice cmfb capbank biasgen boostctl} {
+    if {![file isfile [file join $docDir schematic_$cell.png]]} {
+        fail "no schematic_$cell.png in $docDir: make datasheet draws it"
+    }
+    list "### $cell" "" "!\[$cell\](schematic_$cell.png)" ""
+}]]]
 writeText $docPath [join $doc \n]
 puts "datasheet.tcl: wrote $docPath"

@@ -88,6 +88,7 @@ The project needs these tools, which must be on the PATH:
 | xschem | netlists the leaf cells at build |
 | Magic 8.3 | draws and extracts the filter core |
 | OpenVAF | compiles the Verilog-A model for ngspice |
+| rsvg-convert (Debian's librsvg2-bin), ImageMagick | draw the leaf schematics' pictures for `make datasheet` only |
 | KLayout | the kit's DRC deck, run by signoff; its Python module (`$PYTHON_EXE`) draws the layout picture |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | models and symbols |
 | tclsh 8.6 (with its tcltest), gnuplot | scripts, tests and plots |

@@ -105,7 +105,43 @@ Transistors, extracted core, tt: the output spectrum of two tones at 5 and 5.5 M
 
 The filter core as drawn by `layout/filter.tcl`: from the bottom, the three capbanks, the three Gilbert cells, the three CMFBs and two rows of three gmcells.
 
-## Not yet in this datasheet
+## Leaf schematics
 
-The leaf schematics' pictures are not drawn yet.
+The leaf cells as drawn in xschem (`cells/*.sch`); the slices `gmslice` and `gilslice` are drawn once and placed in `gmcell` and `gilbert` at their trim weights. The sizes and their reasons are written beside each device in the schematics.
+
+### preamp
+
+![preamp](schematic_preamp.png)
+
+### gmcell
+
+![gmcell](schematic_gmcell.png)
+
+### gmslice
+
+![gmslice](schematic_gmslice.png)
+
+### gilbert
+
+![gilbert](schematic_gilbert.png)
+
+### gilslice
+
+![gilslice](schematic_gilslice.png)
+
+### cmfb
+
+![cmfb](schematic_cmfb.png)
+
+### capbank
+
+![capbank](schematic_capbank.png)
+
+### biasgen
+
+![biasgen](schematic_biasgen.png)
+
+### boostctl
+
+![boostctl](schematic_boostctl.png)
 
