@@ -69,9 +69,12 @@ set tree [regexp -nocase -line {^\s*\.subckt\s+gmcell\s} $netlistText]
 
 proc writeDeck {bench name parameters {replace {}}} {
     global header netlist dir tree cellFiles
+    set given $replace
+    set replace {}
     foreach file $cellFiles {
         dict set replace $file ""
     }
+    set replace [dict merge $replace $given]
     set lines [inline [file join $::root benches model $bench] {} $replace]
     set body [lrange $lines 1 end]
     set end [lsearch -regexp -nocase $body {^\s*\.end\s*$}]
@@ -130,8 +133,29 @@ set fit [readFit $fitLines]
 set noiseLines [runDeck [writeDeck noise.sp noise [list code [dict get $fit code]]]]
 set noise [readNamed $noiseLines {noise_pre_v noise_all_v noise_pre_gain}]
 
+# Take the transconductors' input ranges from their block decks
+# The gmcell and the Gilbert cell are the filter's leaves, so they come from
+# their schematics unless the netlist already holds them; the bias cells
+# come from the netlist.
+set leaves {}
+foreach {cell file} {gmcell gmcell.spice gilbert gilbert.spice} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $netlistText]} {
+        dict set leaves $file [file join $root build cells $file]
+    }
+}
+set code [dict get $fit code]
+set gmRange [readNamed [runDeck [writeDeck ../blocks/gmcell.sp gmrange [list code $code] $leaves]] {gm_range_v range_flat_pct}]
+set gilRange [readNamed [runDeck [writeDeck ../blocks/gilbert.sp gilrange [list code $code] $leaves]] {gil_range_v gil_range_flat_pct}]
+foreach {figures name} [list $gmRange range_flat_pct $gilRange gil_range_flat_pct] {
+    if {[dict get $figures $name] > 10} {
+        fail "a transconductor's current has not levelled off at 1.2 V apart ($name = [dict get $figures $name] %)"
+    }
+}
+
 # Fit the parameters
 set parameters [fitParameters $fit $noise]
+dict set parameters vl_gm [dict get $gmRange gm_range_v]
+dict set parameters vl_gil [dict get $gilRange gil_range_v]
 
 # Run the model on the bench's bridge
 set card [modelCard $parameters]

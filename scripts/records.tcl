@@ -101,7 +101,7 @@ proc records {lines kind} {
 }
 
 set doc [list "# Model records" "" \
-    "Written by scripts/records.tcl (make records) from the Verilog-A model, \`model/cumgm.va\`, with the card that the model bench fitted at tt (\`make model\`). Every figure on this page comes from the model, not from the transistors. The model's gmcell and Gilbert input ranges are its defaults of 0.3 V, not fitted (\`signoff/pending\`), so the records near clipping show the model's limiting, not the circuit's." ""]
+    "Written by scripts/records.tcl (make records) from the Verilog-A model, \`model/cumgm.va\`, with the card that the model bench fitted at tt (\`make model\`). Every figure on this page comes from the model, not from the transistors. The gmcells and Gilbert cells are tanh-limited, with the input range Imax/Gm that their block decks give at the corner's trim code; a degenerated cell is flatter than a tanh near rest, so the model's IM3 is worse than the transistors' (at tt, two tones of 150 mVpp: the model against the im3 bench's -42.2 dBc), and the records near clipping show the model's limiting, not the circuit's." ""]
 
 # Pulse trains
 set ranges {0 wide 2u 1 narrow 8u}

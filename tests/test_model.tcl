@@ -124,6 +124,8 @@ test model-2.1 {the worst difference is taken whichever code holds it} -body {
     variable noise
     set fit [readFit [fitLog]]
     set fitted [fitParameters $fit $noise]
+    dict set fitted vl_gm 0.3
+    dict set fitted vl_gil 0.15
     set result {}
     foreach {low high} {0.1 -0.3 -0.3 0.1} {
         set model [dict create model_f3_hz 9.8e6]
@@ -141,6 +143,8 @@ test model-2.2 {a model at half the gain reads 6 dB off} -body {
     variable noise
     set fit [readFit [fitLog]]
     set fitted [fitParameters $fit $noise]
+    dict set fitted vl_gm 0.3
+    dict set fitted vl_gil 0.15
     set model [dict create model_f3_hz 9.8e6]
     foreach code {0 4 8 12 15} {
         dict set model model_gain_db_c$code [expr {[dict get $fit gains $code] - 20 * log10(2)}]

@@ -125,5 +125,20 @@ ac lin 1 1k 1k
 let output_conductance = -(i(voutp) - i(voutn))/(v(outp) - v(outn))
 let gout_pct = 100*real(output_conductance)/($gm_value*1e-3)
 print gout_pct
+
+* take the input range for the model
+* A tanh of the input, I = Imax tanh(vd/vl), has the slope Imax/vl at
+* rest, so vl = Imax/Gm with Imax where the current has levelled off; the
+* sweep runs to 1.2 V apart, and range_flat_pct is the slope there against
+* the slope at rest.
+alter voutp acmag = 0
+alter voutn acmag = 0
+dc vinp 0 0.6 0.01
+let range_current = i(voutp) - i(voutn)
+let range_rest = abs(range_current[1] - range_current[0])
+let range_end = abs(range_current[60] - range_current[59])
+let gm_range_v = abs(range_current[60] - range_current[0])*0.02/range_rest
+let range_flat_pct = 100*range_end/range_rest
+print gm_range_v range_flat_pct
 .endc
 .end

@@ -303,12 +303,10 @@ proc fitParameters {fit noise} {
 }
 
 # The model card, BOOST from the deck's parameter bst
-# The transconductors' input ranges are not fitted; they keep the model's
-# defaults.
 proc modelCard {parameters} {
     set words [list ".model cumgm_fit cumgm boost={bst} narrow={rng}"]
     foreach name {a_pre f_pre vl_pre en_pre t1_wide t2_wide t3_wide t1_narrow t2_narrow t3_narrow
-            l1 l2 l3_0 l3_15 en_flt k_sat c_sat k_n} {
+            l1 l2 l3_0 l3_15 en_flt k_sat c_sat k_n vl_gm vl_gil} {
         lappend words "+ $name=[format %.6g [dict get $parameters $name]]"
     }
     join $words \n
@@ -343,6 +341,8 @@ proc compare {fit model parameters} {
         a_pre [format %.4f [dict get $parameters a_pre]] \
         f_pre_mhz [format %.3f [expr {[dict get $parameters f_pre] / 1e6}]] \
         vl_pre_mv [format %.1f [expr {[dict get $parameters vl_pre] * 1e3}]] \
+        vl_gm_mv [format %.1f [expr {[dict get $parameters vl_gm] * 1e3}]] \
+        vl_gil_mv [format %.1f [expr {[dict get $parameters vl_gil] * 1e3}]] \
         t1_wide_ns [format %.4f [expr {[dict get $parameters t1_wide] * 1e9}]] \
         t2_wide_ns [format %.4f [expr {[dict get $parameters t2_wide] * 1e9}]] \
         t3_wide_ns [format %.4f [expr {[dict get $parameters t3_wide] * 1e9}]] \

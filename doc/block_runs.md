@@ -38,6 +38,8 @@ The loads are 4.7 % above four times the degeneration, so the gain sits 0.4 dB a
 
 The span and step row is from a rerun of the biasgen deck at the four corners after the TRIM[2] slice was widened to 0.512 and the cross slice narrowed to 0.106; the other rows are from before. The cell alone now steps 0.9 to 1.2 % long from code 3 to 4, on purpose: in the channel, an enabled slice adds its input devices' gate capacitance to the nodes, so the corner grows less than Gm, and the trim bench's f3db steps on the extracted core are within 0.86 % (`doc/design_notes.md`). The cell's 1.22 % at ss_cold is outside the ±1 % budget of the plan, which was set for the corner steps.
 
+The deck also prints the cell's input range for the model, Imax/Gm from a DC sweep to 1.2 V apart (gm_range_v): 0.335 V at tt, code 4, from a rerun after the slice change.
+
 ## capbank
 
 The bank alone, without the node's wiring, at the code that each corner chooses on the extracted core (3, 6, 3 and 1).
@@ -75,6 +77,8 @@ The deck builds node V1 from gm1, gmQ and gm2, a wide capbank and the wire estim
 | Gilbert supply (µA) | 268.5 | 391.9 | 265.0 | 182.2 | 300 at tt |
 | VC at full code (mV), VSTEER (V) | 542, 1.685 | 643, 1.797 | 596, 1.759 | 543, 1.551 | |
 | boostctl supply (µA) | 38.1 | 36.7 | 38.1 | 39.9 | 50 |
+
+The Gilbert deck also prints the cell's input range at full boost for the model (gil_range_v): 0.150 V at tt, code 4, from a rerun after the slice change.
 
 Three figures miss. The output conductance at BOOST 0 is twice the steering devices' gds at about 0.4 V Vds, and L = 2 µm is the longest that keeps the internal pole above 200 MHz. The output capacitance changes by 7.7 % at code 7, because VC at full code grows with the TRIM0 current as I·R while the steering overdrive grows only as its square root. The least margin with the inputs 0.2 V apart is 90 to 98 mV, against 114 mV or more at the 300 mVpp full scale.
 

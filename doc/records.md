@@ -1,6 +1,6 @@
 # Model records
 
-Written by scripts/records.tcl (make records) from the Verilog-A model, `model/cumgm.va`, with the card that the model bench fitted at tt (`make model`). Every figure on this page comes from the model, not from the transistors. The model's gmcell and Gilbert input ranges are its defaults of 0.3 V, not fitted (`signoff/pending`), so the records near clipping show the model's limiting, not the circuit's.
+Written by scripts/records.tcl (make records) from the Verilog-A model, `model/cumgm.va`, with the card that the model bench fitted at tt (`make model`). Every figure on this page comes from the model, not from the transistors. The gmcells and Gilbert cells are tanh-limited, with the input range Imax/Gm that their block decks give at the corner's trim code; a degenerated cell is flatter than a tanh near rest, so the model's IM3 is worse than the transistors' (at tt, two tones of 150 mVpp: the model against the im3 bench's -42.2 dBc), and the records near clipping show the model's limiting, not the circuit's.
 
 ## Pulse train through the field roll-off
 
@@ -8,12 +8,12 @@ A square field of 20 mV at the bridge, rolled off at 2 MHz by the sensor, with a
 
 | range | BOOST | result | output step (mV) | 10-90 % rise (ns) | overshoot (%) | settling to 1 % (ns) |
 |---|---|---|---|---|---|---|
-| wide | 0 | ran | 77.6 | 176.2 | 0.0 | 404 |
-| wide | 8 | ran | 84.7 | 158.0 | 0.0 | 401 |
-| wide | 15 | ran | 85.0 | 157.5 | 0.0 | 401 |
-| narrow | 0 | ran | 77.6 | 209.4 | 1.1 | 467 |
-| narrow | 8 | ran | 84.7 | 80.0 | 23.3 | 697 |
-| narrow | 15 | ran | 85.0 | 78.3 | 24.3 | 698 |
+| wide | 0 | ran | 77.7 | 175.9 | -0.0 | 404 |
+| wide | 8 | ran | 84.9 | 156.8 | 0.0 | 400 |
+| wide | 15 | ran | 85.2 | 156.3 | 0.0 | 399 |
+| narrow | 0 | ran | 77.7 | 207.1 | 1.1 | 466 |
+| narrow | 8 | ran | 84.9 | 79.6 | 23.2 | 690 |
+| narrow | 15 | ran | 85.2 | 77.8 | 24.3 | 691 |
 
 ## Two tones against level
 
@@ -21,20 +21,20 @@ Tones at half and 0.55 of the corner, BOOST 0, each set to the level below at th
 
 | range | each tone at the output (mVpp) | both at the bridge (mVpp) | result | IM3 (dBc) |
 |---|---|---|---|---|
-| wide | 50 | 26.0 | ran | -50.1 |
-| wide | 100 | 51.9 | ran | -38.1 |
-| wide | 150 | 77.9 | ran | -31.1 |
-| wide | 200 | 103.8 | ran | -26.2 |
-| wide | 300 | 155.7 | ran | -19.3 |
-| wide | 400 | 207.7 | ran | -14.7 |
-| wide | 600 | 311.5 | ran | -10.1 |
-| narrow | 50 | 25.8 | ran | -50.7 |
-| narrow | 100 | 51.6 | ran | -38.7 |
-| narrow | 150 | 77.4 | ran | -31.7 |
-| narrow | 200 | 103.2 | ran | -26.9 |
-| narrow | 300 | 154.8 | ran | -20.1 |
-| narrow | 400 | 206.4 | ran | -15.6 |
-| narrow | 600 | 309.6 | ran | -10.6 |
+| wide | 50 | 26.0 | ran | -53.7 |
+| wide | 100 | 51.9 | ran | -41.7 |
+| wide | 150 | 77.9 | ran | -34.7 |
+| wide | 200 | 103.8 | ran | -29.7 |
+| wide | 300 | 155.7 | ran | -22.8 |
+| wide | 400 | 207.7 | ran | -18.0 |
+| wide | 600 | 311.5 | ran | -12.0 |
+| narrow | 50 | 25.8 | ran | -54.3 |
+| narrow | 100 | 51.6 | ran | -42.3 |
+| narrow | 150 | 77.4 | ran | -35.3 |
+| narrow | 200 | 103.2 | ran | -30.4 |
+| narrow | 300 | 154.8 | ran | -23.5 |
+| narrow | 400 | 206.4 | ran | -18.9 |
+| narrow | 600 | 309.6 | ran | -12.8 |
 
 ## Noise against boost
 
