@@ -10,9 +10,9 @@
 destroy all
 tran 2n 2u
 .include plot_check.inc
-let supply_power = -v(avdd)*i(vdd)
-meas tran p_avg avg supply_power from=1u to=2u
-let p_mw = 1000*p_avg
+set power_from = 1u
+set power_to = 2u
+.include power_measure.inc
 print p_mw
 .endc
 .end

@@ -86,17 +86,7 @@ foreach range 0 1
       echo Error: the held-loop analysis found no operating point
       quit
     end
-    let zdead = (v($node_p) + v($node_n))/4
-    let ratio = zdead/{$plot_loop}.zloop - 1
-    let ratio_mag = mag(ratio)
-    let ratio_phase = 180/pi*cph(ratio)
-    let ugf = 0
-    meas ac ugf when ratio_mag=1 fall=last
-    meas ac phase_at_ugf find ratio_phase at=$&ugf
-    let pm = 180 + phase_at_ugf
-    while pm > 180
-      let pm = pm - 360
-    end
+    .include stability_margin.inc
     echo loop $loop range $range ugf $&ugf margin $&pm
     if pm < $pm_least
       set pm_least = $&pm
