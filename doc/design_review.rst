@@ -66,7 +66,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - A gm1 larger than gm2 makes the DC gain depend on BOOST.
      - Risks function and boost
      - All gmcells equal, and one VCM for the preamp output and every filter node (H3).
-     - boost_dc_shift on the extracted core: +0.44, +0.44, +0.41 and +0.45 dB at tt, ss_hot, ss_cold and ff_cold, inside ±0.5 dB with little margin.
+     - boost_dc_shift on the extracted core: +0.44, +0.44, +0.41 and +0.45 dB at tt, ss_hot, ss_cold and ff_cold, inside ±0.5 dB with little margin. The shift comes from the Gilbert cells' output conductance at V3, which falls from 10.2 to 0.76 µS a cell with the steering (``doc/design_notes.md``); ``make mc`` finds it outside ±0.5 dB in two of ten samples, listed in ``signoff/pending``.
    * - S4
      - 1/gm at 10 % of the preamp degeneration cannot fit the output level or the noise.
      - Blocks function at hot corners
