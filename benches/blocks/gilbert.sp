@@ -273,27 +273,19 @@ echo gilbert: least margin at $margin_device
 * collect the figures
 * take the input range at full boost for the model
 * A tanh of the input, I = Imax tanh(vd/vl), has the slope Imax/vl at
-* rest, so vl = Imax/Gm with Imax where the current has levelled off: the
-* inputs are set 0, 20 mV, 1.18 V and 1.2 V apart around VCM.
-set range_currents = ( )
-foreach range_vd 0 0.02 1.18 1.2
-  let vpos = vcml + $range_vd/2
-  let vneg = vcml - $range_vd/2
-  alter vinp dc = $&vpos
-  alter vinn dc = $&vneg
-  let op_ok = 0
-  op
-  let op_ok = 0*v(outp) + 1
-  if op_ok = 0
-    echo Error: gilbert operating point failed with the inputs $range_vd V apart
-    quit
-  end
-  let range_now = i(voutp) - i(voutn)
-  set range_currents = ( $range_currents $&range_now )
-end
-let range_rest = abs($range_currents[2] - $range_currents[1])
-let range_end = abs($range_currents[4] - $range_currents[3])
-let gil_range_v = abs($range_currents[4] - $range_currents[1])*0.02/range_rest
+* rest, so vl = Imax/Gm with Imax where the current has levelled off. INP
+* is swept up from VCM to 0.6 V above it with INN held, by a DC sweep whose
+* every point starts from the last: separate operating points with the
+* inputs set apart found none at tt, ss_cold or ff_cold.
+alter vinp dc = $&vcml
+alter vinn dc = $&vcml
+let range_lo = vcml
+let range_hi = vcml + 0.6
+dc vinp $&range_lo $&range_hi 0.01
+let range_current = i(voutp) - i(voutn)
+let range_rest = abs(range_current[1] - range_current[0])
+let range_end = abs(range_current[60] - range_current[59])
+let gil_range_v = abs(range_current[60] - range_current[0])*0.01/range_rest
 let range_flat_pct = 100*range_end/range_rest
 echo gil_range_v = $&gil_range_v
 echo gil_range_flat_pct = $&range_flat_pct

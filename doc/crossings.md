@@ -49,11 +49,11 @@ Written by scripts/runs.tcl (make corners): each block's own deck in benches/blo
 
 | figure | ss, 3.0 V, -40 C | ff, 3.0 V, 125 C | ss, 3.0 V, 125 C, res and cap bcs | ff, 3.6 V, -40 C, res and cap wcs |
 |---|---|---|---|---|
-| result | failed | failed | failed | ran |
-| ron_ohm | missing | missing | missing | 1.626 |
-| c_wide_pf | missing | missing | missing | 6.139 |
-| c_narrow_pf | missing | missing | missing | 31.52 |
-| switch_phase_deg | missing | missing | missing | -0.03453 |
+| result | ran | ran | ran | ran |
+| ron_ohm | 4.054 | 4.293 | 6.147 | 1.626 |
+| c_wide_pf | 6.139 | 5.231 | 5.223 | 6.139 |
+| c_narrow_pf | 31.23 | 26.73 | 26.42 | 31.52 |
+| switch_phase_deg | -0.08559 | -0.07626 | -0.1084 | -0.03453 |
 
 ## biasgen
 
