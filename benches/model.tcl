@@ -7,7 +7,8 @@
 # 1. benches/model/fit.sp runs the transistor channel after its trim search
 #    and reads each block at its own nodes: the bridge at the pins (VIN),
 #    the preamp output (P), the biquad nodes V1 and V2 and the output V3,
-#    at BOOST 0, 4, 8, 12 and 15, wide, and at BOOST 0, narrow. It also
+#    at 10 MHz and 100 kHz at BOOST 0, 4, 8, 12 and 15, wide, and at
+#    BOOST 0, narrow. It also
 #    prints the channel's gain at its wide corner at those codes, and the
 #    preamp's output at three DC inputs.
 # 2. benches/model/noise.sp takes the input noise at 1 MHz at the preamp

@@ -53,7 +53,7 @@ proc fitLog {{drop ""} {extra {}}} {
     set lines [list "trim chosen code 3" "fit_f3_hz = 9.9e6"]
     foreach code {0 4 8 12 15} {
         lappend lines "transistor_gain_db_c$code = [expr {8.6 + $code * 0.8}]"
-        foreach hz {10e6} {
+        foreach hz {100e3 10e6} {
             dict for {node value} [nodesOf 0 $code $hz] {
                 lappend lines "fit 0 $code $hz $node [lindex $value 0] [lindex $value 1]"
             }

@@ -34,7 +34,7 @@ foreach code 0 4 8 12 15
   .include ../plot_check.inc
   let fit_at = vdb(outp,outn)
   echo transistor_gain_db_c$code = $&fit_at
-  foreach hz 10e6
+  foreach hz 100e3 10e6
     destroy all
     ac lin 1 $hz $hz
     .include ../plot_check.inc

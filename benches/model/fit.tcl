@@ -13,6 +13,7 @@
 
 set ::fitCodes {0 4 8 12 15}
 set ::fitHz 10e6
+set ::fitLowHz 100e3
 set ::fitNarrowHz 0.5e6
 set ::fitPreampHz 10e6
 
@@ -86,8 +87,10 @@ proc readFit {lines} {
         if {![dict exists $fit gains $code]} {
             fail "the fit run printed no gain at BOOST $code"
         }
-        foreach node {vin p v1 v2 v3} {
-            node $fit 0 $code $::fitHz $node
+        foreach hz [list $::fitLowHz $::fitHz] {
+            foreach node {vin p v1 v2 v3} {
+                node $fit 0 $code $hz $node
+            }
         }
     }
     foreach node {vin p v1 v2 v3} {
@@ -221,7 +224,6 @@ proc fitParameters {fit noise} {
     dict set parameters t3_wide $t3
     dict set parameters l1 $l1
     dict set parameters l2 $l2
-    dict set parameters l3_0 $l3
 
     # k and l3 at each boost code
     # k H + l3 V3 = V2 - V3 (1 + j w t3), real and imaginary parts
@@ -252,8 +254,20 @@ proc fitParameters {fit noise} {
     dict set parameters k_sat [expr {$kFull / [lawShape [expr {15.0 / $saturation}] $sharpness]}]
     dict set parameters c_sat $saturation
     dict set parameters k_n $sharpness
-    dict set parameters l3_15 [dict get $l3s 15]
     dict set parameters k_fitted $k
+
+    # V3's loss at low frequency, where it sets the DC gain
+    # Read at 10 MHz, the Gilbert cells' output conductance carries their
+    # excess phase; at 100 kHz, V3 (1 + l3) = V2 - k (P - V1 - V2) gives the
+    # loss with k from 10 MHz.
+    foreach code {0 15} {
+        foreach n {p v1 v2 v3} {
+            set $n [node $fit 0 $code $::fitLowHz $n]
+        }
+        set h [csub [csub $p $v1] $v2]
+        set drive [csub $v2 [cmul [list [dict get $k $code] 0.0] $h]]
+        dict set parameters l3_[expr {$code ? 15 : 0}] [expr {[lindex [cdiv $drive $v3] 0] - 1}]
+    }
 
     # narrow time constants
     set w [expr {2 * $pi * $::fitNarrowHz}]

@@ -8,6 +8,8 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **Fitted at 2 MHz, the model read 3.0 dB high at BOOST 4 and 1.7 dB high at BOOST 15 at the corner (tt).** At 2 MHz the highpass P − V1 − V2 is only a few per cent of the input, so small differences between the Gilbert cells' weights dominated it, and k read 4.7 at full boost against 3.4 from the same nodes at 10 MHz. The node terms moved with frequency too (V2's stray conductance 0.008 at 2 MHz against 0.027 at 10 MHz), because the cells' excess phase shows as conductance. Every filter parameter is now read at 10 MHz, next to the corner where the row compares, and the worst difference at tt is 0.16 dB.
 
+**Read at 10 MHz, V3's loss gave the model a DC gain shift of 0.79 dB from BOOST 0 to 15, against 0.44 dB from the transistors.** The Gilbert cells' output conductance carries their excess phase at 10 MHz. V3's loss at BOOST 0 and 15 is now read at 100 kHz, with k from 10 MHz: 0.074 and 0.018 at tt, which gives the model +0.46 dB, and the worst gain difference at the corner fell from 0.16 to 0.07 dB at tt, ss_cold and ff_cold and rose from 0.15 to 0.19 dB at ss_hot.
+
 **A tanh boost law missed k at BOOST 4 by a factor of 1.6.** k rises linearly with the DAC code and stops where the steering is complete (1.75, 3.07, 3.17 and 3.18 at codes 4, 8, 12 and 15 at tt), which k_full·tanh(x·code/15)/tanh(x) cannot follow. The law is now k_sat·u/(1 + u^n)^(1/n) with u = code/c_sat, which meets the fitted k within 0.012 at every code and corner.
 
 ## Drawn core

@@ -8,12 +8,12 @@ A square field of 20 mV at the bridge, rolled off at 2 MHz by the sensor, with a
 
 | range | BOOST | result | output step (mV) | 10-90 % rise (ns) | overshoot (%) | settling to 1 % (ns) |
 |---|---|---|---|---|---|---|
-| wide | 0 | ran | 77.7 | 175.9 | -0.0 | 404 |
-| wide | 8 | ran | 84.9 | 156.8 | 0.0 | 400 |
-| wide | 15 | ran | 85.2 | 156.3 | 0.0 | 399 |
-| narrow | 0 | ran | 77.7 | 207.1 | 1.1 | 466 |
-| narrow | 8 | ran | 84.9 | 79.6 | 23.2 | 690 |
-| narrow | 15 | ran | 85.2 | 77.8 | 24.3 | 691 |
+| wide | 0 | ran | 77.2 | 175.7 | 0.0 | 404 |
+| wide | 8 | ran | 80.9 | 155.6 | 0.0 | 398 |
+| wide | 15 | ran | 81.0 | 155.1 | 0.0 | 398 |
+| narrow | 0 | ran | 77.2 | 206.5 | 1.1 | 469 |
+| narrow | 8 | ran | 80.9 | 77.4 | 24.4 | 690 |
+| narrow | 15 | ran | 81.0 | 75.6 | 25.6 | 691 |
 
 ## Two tones against level
 
@@ -21,20 +21,20 @@ Tones at half and 0.55 of the corner, BOOST 0, each set to the level below at th
 
 | range | each tone at the output (mVpp) | both at the bridge (mVpp) | result | IM3 (dBc) |
 |---|---|---|---|---|
-| wide | 50 | 26.0 | ran | -53.7 |
-| wide | 100 | 51.9 | ran | -41.7 |
-| wide | 150 | 77.9 | ran | -34.7 |
-| wide | 200 | 103.8 | ran | -29.7 |
-| wide | 300 | 155.7 | ran | -22.8 |
-| wide | 400 | 207.7 | ran | -18.0 |
-| wide | 600 | 311.5 | ran | -12.0 |
-| narrow | 50 | 25.8 | ran | -54.3 |
-| narrow | 100 | 51.6 | ran | -42.3 |
-| narrow | 150 | 77.4 | ran | -35.3 |
-| narrow | 200 | 103.2 | ran | -30.4 |
-| narrow | 300 | 154.8 | ran | -23.5 |
-| narrow | 400 | 206.4 | ran | -18.9 |
-| narrow | 600 | 309.6 | ran | -12.8 |
+| wide | 50 | 26.1 | ran | -53.7 |
+| wide | 100 | 52.2 | ran | -41.6 |
+| wide | 150 | 78.3 | ran | -34.6 |
+| wide | 200 | 104.4 | ran | -29.7 |
+| wide | 300 | 156.6 | ran | -22.7 |
+| wide | 400 | 208.8 | ran | -17.9 |
+| wide | 600 | 313.2 | ran | -11.9 |
+| narrow | 50 | 25.9 | ran | -54.2 |
+| narrow | 100 | 51.9 | ran | -42.2 |
+| narrow | 150 | 77.8 | ran | -35.2 |
+| narrow | 200 | 103.8 | ran | -30.3 |
+| narrow | 300 | 155.6 | ran | -23.5 |
+| narrow | 400 | 207.5 | ran | -18.8 |
+| narrow | 600 | 311.3 | ran | -12.8 |
 
 ## Noise against boost
 
@@ -42,16 +42,16 @@ Input noise at 1 MHz, referred to the bridge, and output noise from 1 kHz to 20 
 
 | range | BOOST | result | input noise at 1 MHz (nV/√Hz) | output noise (µVrms) |
 |---|---|---|---|---|
-| wide | 0 | ran | 9.69 | 121.0 |
-| wide | 4 | ran | 21.57 | 336.1 |
-| wide | 8 | ran | 30.86 | 517.8 |
-| wide | 12 | ran | 31.69 | 534.7 |
-| wide | 15 | ran | 31.71 | 535.2 |
-| narrow | 0 | ran | 9.69 | 61.7 |
-| narrow | 4 | ran | 17.98 | 179.1 |
-| narrow | 8 | ran | 22.59 | 278.8 |
-| narrow | 12 | ran | 22.95 | 288.1 |
-| narrow | 15 | ran | 22.96 | 288.4 |
+| wide | 0 | ran | 9.69 | 120.4 |
+| wide | 4 | ran | 21.57 | 329.7 |
+| wide | 8 | ran | 30.86 | 502.6 |
+| wide | 12 | ran | 31.69 | 518.6 |
+| wide | 15 | ran | 31.71 | 519.0 |
+| narrow | 0 | ran | 9.69 | 61.4 |
+| narrow | 4 | ran | 17.98 | 175.8 |
+| narrow | 8 | ran | 22.59 | 271.2 |
+| narrow | 12 | ran | 22.95 | 279.9 |
+| narrow | 15 | ran | 22.96 | 280.2 |
 
 ![pulse train](records_pulse.png)
 
