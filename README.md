@@ -119,7 +119,7 @@ To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and ke
 
 `model/cumgm.va` is the channel in Verilog-A, compiled with OpenVAF: the preamp as a gain with one pole, a tanh input range and its input noise, and the filter as its node equations, with every current divided by the gmcell Gm. Each node carries its time constant C/Gm, set by the range, and its stray conductance; the six gmcells and three Gilbert cells are tanh-limited transconductors, and k follows the boost law k = k_sat·u/(1 + u^n)^(1/n) with u = code/c_sat, which rises linearly with the DAC code until the steering is complete. The equations are written out at the head of the file.
 
-The `model` bench (`benches/model.tcl`, a command bench of signoff) fits it at each corner. It runs the transistor channel after its trim search and reads each block at its own nodes (the pins, the preamp output, V1, V2 and the output) at 10 MHz and 100 kHz at BOOST 0, 4, 8, 12 and 15 in the wide range and at 0.5 MHz in the narrow range, three DC points of the preamp and the input noise at 1 MHz, and runs the gmcell and Gilbert block decks for their input ranges. The node equations then give each parameter from one complex ratio (`benches/model/fit.tcl`, tested by `tests/test_model.tcl`). The fitted model runs on the same bridge, and `gain_err_db` is the worst difference in gain from the transistors at the transistors' wide corner at the five codes. The fitted parameters are left beside the run as `model_card.inc`, with `model_table.md`. `make model CORNER=tt` runs the same thing at one corner and prints the table. The gmcells' and Gilbert cells' input ranges come from DC sweeps in their block decks (`benches/blocks/gmcell.sp` and `gilbert.sp`, Imax/Gm at the corner's trim code). A degenerated cell is flatter than a tanh near rest, so the model's IM3 in `doc/records.md` (−34.7 dBc at 150 mVpp a tone at tt) is worse than the circuit's (−42.2 dBc).
+The `model` bench (`benches/model.tcl`, a command bench of signoff) fits it at each corner. It runs the transistor channel after its trim search and reads each block at its own nodes (the pins, the preamp output, V1, V2 and the output) at 10 MHz and 100 kHz at BOOST 0, 4, 8, 12 and 15 in the wide range and at 0.5 MHz in the narrow range, three DC points of the preamp and the input noise at 1 MHz, and runs the gmcell and Gilbert block decks for their input ranges. The node equations then give each parameter from one complex ratio (`benches/model/fit.tcl`, tested by `tests/test_model.tcl`). The fitted model runs on the same bridge, and `gain_err_db` is the worst difference in gain from the transistors at the transistors' wide corner at the five codes. The fitted parameters are left beside the run as `model_card.inc`, with `model_table.md`. `make model CORNER=tt` runs the same thing at one corner and prints the table. The gmcells' and Gilbert cells' input ranges come from DC sweeps in their block decks (`benches/blocks/gmcell.sp` and `gilbert.sp`, Imax/Gm at the corner's trim code). A degenerated cell is flatter than a tanh near rest, so the model's IM3 in `doc/records.md` (−34.6 dBc at 150 mVpp a tone at tt) is worse than the circuit's (−42.2 dBc).
 
 ## Layout
 
