@@ -50,7 +50,7 @@ The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its sche
 
 A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 15 min 28 s on 8 cores, with SIGNOFF PASS on both configurations. `signoff/pending` holds only the project's own open items: the core's area against the plan, the block margins at the corner crossings, and the DC gain shift with boost under mismatch.
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The items not built yet are in `signoff/pending`, which CI prints.
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The open items are in `signoff/pending`, which CI prints.
 
 ## Getting started
 
