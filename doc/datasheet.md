@@ -35,7 +35,7 @@ Transistors, extracted core, at the trim code that each corner chooses (tt 3, ss
 | IM3, two tones of 150 mVpp at the output | -42.2 | -43.8 | -41.4 | -39.9 | dBc |
 | least phase margin of the loops | 57.3 | 47.6 | 61.4 | 55.9 | ° |
 | start-up settling after a 1 µs ramp | 1.07 | 2.37 | 1.56 | 0.90 | µs |
-| model against transistors, gain at the corner | 0.16 | 0.15 | 0.14 | 0.18 | dB |
+| model against transistors, gain at the corner | 0.07 | 0.19 | 0.07 | 0.07 | dB |
 
 The noise figures apply at BOOST 0; the boost raises the input noise with the high-frequency gain (model, tt, wide: 9.69 nV/√Hz at 1 MHz at BOOST 0, see `doc/records.md`).
 
