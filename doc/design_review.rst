@@ -91,7 +91,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Input noise at ss_hot extrapolated to 12.9 to 13.3 nV/√Hz from 11.18 at tt.
      - Blocks noise_in
      - Preamp at most 8.0 and filter at most 8.0 nV/√Hz at ss_hot.
-     - ``benches/review/noise_split.sp`` at ss_hot, code 6, with the first preamp load: 12.18 nV/√Hz, of which preamp 7.67 (40 %), gmcells 6.32 (27 %), Gilbert quads 6.82 (31 %), Gilbert loads 1.48, CMFB 0.90 and 1/f 3.51 (8 %). The filter part, 9.46, is over its 8.0. The split was not rerun with the final preamp load or on the extracted core. The noise_in row on the extracted core gives 9.93, 11.76, 8.26 and 8.54 nV/√Hz at tt, ss_hot, ss_cold and ff_cold (R3).
+     - ``benches/review/noise_split.sp`` at ss_hot, code 6, with the first preamp load: 12.18 nV/√Hz, of which preamp 7.67 (40 %), gmcells 6.32 (27 %), Gilbert quads 6.82 (31 %), Gilbert loads 1.48, CMFB 0.90 and 1/f 3.51 (8 %). The filter part, 9.46, is over its 8.0. Rerun on the schematic with the final preamp load at ss_hot, code 6 (``tclsh scripts/deck.tcl benches/review/noise_split.sp ss_hot OUT search=0 code=6``, then ``noise_split.tcl``): 11.83 nV/√Hz, of which preamp 7.64 (42 %), gmcells 6.02 (26 %), Gilbert quads 6.52 (30 %), Gilbert loads 1.41, CMFB 0.86 and 1/f 3.38 (8 %); the filter part, 9.03, is still over its 8.0, and the total is under 12. The split runs on the schematic only, because it groups the devices by their hierarchical names, which the flat extraction does not keep. The noise_in row on the extracted core gives 9.93, 11.76, 8.26 and 8.54 nV/√Hz at tt, ss_hot, ss_cold and ff_cold (R3).
    * - H5
      - Tying the preamp pair's well to its source lowers its drain limit below VCM.
      - Risks function and im3

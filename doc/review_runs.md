@@ -17,7 +17,7 @@ The channel decks find their own trim code, or take one with `--at search=0 --at
 
 | deck | what it shows | result | run folder |
 |---|---|---|---|
-| `noise_split.sp` (R3, H4) | input-referred noise at 1 MHz, wide, BOOST 0, and its split by block | ss_hot, code 6, with the preamp load before the 4.7 % raise: 12.18 nV/√Hz | `build/review/noise_split_ss_hot` |
+| `noise_split.sp` (R3, H4) | input-referred noise at 1 MHz, wide, BOOST 0, and its split by block | ss_hot, code 6, with the preamp load before the 4.7 % raise: 12.18 nV/√Hz; with the final load: 11.83 nV/√Hz, filter part 9.03 | `build/review/noise_split_ss_hot` |
 | `levels.sp` (R2, H3, H11) | Vds − Vdsat of every conducting MOS device at BOOST 0 and 15, switches and logic excepted (`make levels CORNER=tt`) | least margin 94.9 mV at tt (code 3), 76.4 mV at ss_hot (code 6), 89.8 mV at ss_cold (code 3) and 107.9 mV at ff_cold (code 0); every device under 100 mV is a Gilbert input device at BOOST 0, and at BOOST 15 every device keeps 100 mV | `build/review/levels_CORNER` |
 | `gm_twotone.sp` (R1, H6) | IM3 of one gmcell at code 0, two tones of 86 mV peak | −42.6, −46.0, −41.4 and −40.1 dBc at tt, ss_hot, ss_cold and ff_cold | `build/review/gm_twotone_CORNER` |
 | `excess_phase.sp` (R5) | gmcell phase at 10 MHz against 1 kHz, and the bank switch at 2.5 MHz | gmcell at most 0.20° at any corner and code; switch at most 0.19° | `build/review/excess_phase_CORNER` |
