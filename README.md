@@ -63,7 +63,7 @@ make test
 
 | target | what it does | time on 8 cores |
 |---|---|---|
-| `make sim` | the whole channel at one corner, range and boost setting, with its table and plots | 2 min |
+| `make sim` | the whole channel at one corner, range and boost setting, with its table and plots (it draws and extracts the core first) | 3 min |
 | `make test` | the project's own tests | 10 s |
 | `make layout` | draws the filter core with `layout/filter.tcl` into `build/layout/filter.gds` | 20 s |
 | `make extract` | extracts the core through signoff and reduces it for simulation (`build/extracted/`) | 1 min |
