@@ -146,7 +146,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Every bench sweeping sixteen operating points at about 38 s each would take 43 min of CI.
      - Risks the 30 min target
      - Only the trim bench sweeps all codes; the others bisect on the wide corner and walk to the best code. Direct Newton from the class guesses takes a few seconds an operating point.
-     - ``.ci/run`` prints its time: 15 min 27 s on a clean clone, with the model bench and three planted circuit faults (14 min 31 s before the model) with an empty HOME, with the drawn core extracted and both configurations signed off side by side. Before the benches moved to ngspice's KLU solver the same run took 55 min 19 s, of which the ss_cold start-up run alone took over 30 min, 90 % of it in the sparse solver's factorization; the two-tone run now settles for 0.5 µs instead of 3 µs (``doc/design_notes.md``).
+     - ``.ci/run`` prints its time: 14 min 54 s on a clean clone, with the model bench and three planted circuit faults (14 min 31 s before the model) with an empty HOME, with the drawn core extracted and both configurations signed off side by side. Before the benches moved to ngspice's KLU solver the same run took 55 min 19 s, of which the ss_cold start-up run alone took over 30 min, 90 % of it in the sparse solver's factorization; the two-tone run now settles for 0.5 µs instead of 3 µs (``doc/design_notes.md``).
    * - P4
      - The first cut's 400 µm switches gave 13.7 to 14.7 Ω at ss_cold and 3.0 V.
      - Risks f3db_narrow

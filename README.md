@@ -48,7 +48,7 @@ The figures below come from one `signoff run signoff/cumgm.toml` and one `signof
 
 The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.514 mm² (`filter.area_um2`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, IM3 of −40 dBc at ff_cold (−39.94 dBc), and the Gilbert output capacitance change at TRIM 7 at tt, ss_hot and ff_cold, where VC at full code grows with the TRIM[0] current as I·R while the steering overdrive grows only as its square root (`doc/block_runs.md`). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Both planted circuit faults are caught at all four corners: the boost DAC fault clears boost_monotonic, and the Gilbert steering-gate fault moves boost_dc_shift to −4.1, −6.6, −5.5 and −2.4 dB.
 
-A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 15 min 27 s on 8 cores, with SIGNOFF PASS on both configurations. `signoff/pending` holds only the project's own open items: the core's area against the plan, the block margins at the corner crossings, the DC gain shift with boost under mismatch, and the IM3 and noise splits by block.
+A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 14 min 54 s on 8 cores, with SIGNOFF PASS on both configurations. `signoff/pending` holds only the project's own open items: the core's area against the plan, the block margins at the corner crossings, the DC gain shift with boost under mismatch, and the IM3 and noise splits by block.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The open items are in `signoff/pending`, which CI prints.
 
