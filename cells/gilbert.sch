@@ -124,9 +124,9 @@ T {base slice} 760 900 0 0 0.25 0.25 {layer=8}
 C {cells/gilslice.sym} 1200 700 0 0 {name=xtrim1 scale=0.223}
 T {TRIM[1] slice, x0.223} 1140 900 0 0 0.25 0.25 {layer=8}
 C {cells/gilslice.sym} 1600 700 0 0 {name=xtrim2 scale=0.512}
-T {TRIM[2] slice, x0.512} 1540 900 0 0 0.25 0.25 {layer=8}
+T {TRIM[2] slice, x0.512: as the gmcell's, so k holds over the codes} 1540 900 0 0 0.25 0.25 {layer=8}
 C {cells/gilslice.sym} 2000 700 0 0 {name=xcross scale=0.106}
-T {cross term x0.106, on only with T1 and T2} 1940 900 0 0 0.25 0.25 {layer=8}
+T {cross term x0.106, on only with T1 and T2, as the gmcell's} 1940 900 0 0 0.25 0.25 {layer=8}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l1 lab=VCP}
 C {devices/lab_pin.sym} 680 660 0 0 {name=l2 lab=VCN}
 C {devices/lab_pin.sym} 680 700 0 0 {name=l3 lab=VBN}

@@ -24,11 +24,11 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The extracted core simulated nine times slower than the schematic.** Magic extracts every finger as its own device, 1683 of them, and its 5700 coupling capacitors fill the matrix; the function bench took 14.5 min at tt. `scripts/reduce.tcl` merges parallel fingers into one device of the summed width and areas and grounds each coupling capacitor under 10 fF at both ends, which keeps every node's total and 80 % of the coupling. The bench then takes 2.7 min. Sign-off checks that the reduced netlist matches the schematic and holds Magic's capacitance.
 
-**Most of each run went into factoring the matrix, and the ss_cold start-up run took over 30 min.** ngspice's default sparse solver spent 117 s of a 136 s transient (the first 3 µs of the ss_cold fast ramp) in factorization, against 13 s loading the devices. With KLU (`.option klu`) the same transient takes 12 s and reads the same settling time, 1.55472 µs. Every bench now runs on KLU except the noise analyses, which ngspice runs only on its sparse solver, so the decks that hold one end their options with `sparse`. At tt on the extracted core the function, trim, boost, gdelay, power and stability figures are the same to the digits printed, and the Gilbert capacitance bench moves by 0.005 %.
+**Most of each run went into factoring the matrix, and the ss_cold start-up run took over 30 min.** ngspice's default sparse solver spent 117 s of a 136 s transient (the first 3 µs of the ss_cold fast ramp) in factorization, against 13 s loading the devices. With KLU (`.option klu`) the same transient takes 12 s and reads the same settling time, 1.55472 µs. Every bench now runs on KLU except the noise analyses, which ngspice runs only on its sparse solver, so the decks that hold one end their options with `sparse`. Two more stay on the sparse solver: on KLU the core bench found no operating point of the filter alone at tt, code 3, and the capbank block deck found its matrix singular at a switch's noise node at three crossings. At tt on the extracted core the function, trim, boost, gdelay, power and stability figures are the same to the digits printed, and the Gilbert capacitance bench moves by 0.005 %.
 
 **The two-tone run spent 3 µs settling.** The run starts from the operating point, so only the filter's own transient has to die out. At ff_cold a 0.5 µs settle with steps of 1 ns reads IM3 at −39.95 dBc, against −39.96 dBc after 3 µs with steps of 0.5 ns, so the bench now runs 2.5 µs and analyses the last 2 µs, one beat of the two tones.
 
-**On the extracted core the trim step from code 3 to 4 was 1.0 to 1.3 % short of 1.106.** The trim bench's f3db at each code, read as Gm ratios against code 0, gave the TRIM[2] slice (0.496 of the base) only 0.480 to 0.482 of the base cell at all four corners, and the cross slice (0.110) 0.112 to 0.118, so code 4 was short and the step from 5 to 6 long (+1.33 % at ss_cold). The schematic reads the same 0.480 and hid it, because there the TRIM[1] slice was short too. The TRIM[2] slice is now 0.512 and the cross slice 0.106, in the gmcells and the Gilbert cells alike, and the worst step on the extracted core is 0.21, 0.28, 0.86 and 0.43 % at tt, ss_hot, ss_cold and ff_cold. The shortfall is not in Gm: on the cell alone the 0.496 slice gave 0.496 of the base Gm, and an enabled slice adds its input devices' gate capacitance to the nodes it reads. The cell alone now steps up to 1.22 % long (ss_cold, code 3 to 4) in the biasgen deck.
+**On the extracted core the trim step from code 3 to 4 was 1.0 to 1.3 % short of 1.106.** The trim bench's f3db at each code, read as Gm ratios against code 0, gave the TRIM[2] slice (0.496 of the base) only 0.480 to 0.482 of the base cell at all four corners, and the cross slice (0.110) 0.112 to 0.118, so code 4 was short and the step from 5 to 6 long (+1.33 % at ss_cold). The schematic reads the same 0.480 and hid it, because there the TRIM[1] slice was short too. The TRIM[2] slice is now 0.512 and the cross slice 0.106, in the gmcells and the Gilbert cells alike, and the worst step on the extracted core is 0.21, 0.28, 0.86 and 0.43 % at tt, ss_hot, ss_cold and ff_cold (trim bench of `signoff run`). The shortfall is not in Gm: on the cell alone the 0.496 slice gave 0.496 of the base Gm, and an enabled slice adds its input devices' gate capacitance to the nodes it reads. The cell alone now steps up to 1.22 % long (ss_cold, code 3 to 4) in the biasgen deck.
 
 **A nodeset on a missing node with an expression value stops ngspice.** The flat extraction names a node `xgm1_x0_sp` where the schematic has `xgm1.x0.sp`, and a `.nodeset` line that names a missing node with a `{...}` value fails with a syntax error. `benches/nodeset.inc` holds both sets under `.if (tree == 1)`, and `scripts/deck.tcl` sets `tree` for the schematic.
 
@@ -114,5 +114,13 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The start-up bench ran the wide range twice.** It set RANGE with an `alter` of the source's dc value, but a transient takes the source's pulse levels, so the second run was wide as well and printed the same settling times node for node. It also started the ramp from a powered circuit, because a transient's operating point takes VDD's dc value. RANGE now moves through its parameters and a reset, and VDD's dc value is zero for the ramp. Benches that only run AC or noise are not affected, because their operating points take the dc values.
 
+
+**make sim never applied BOOST or RANGE.** It kept them in `.csparam` vectors, but the trim search's reset evaluates every `.csparam` again with the parameters then set to 0, so the channel ran at BOOST 0 in the wide range whatever was asked (a BOOST 15 run read a peak of 0.07 dB). The settings are now copied into shell variables before the search.
+
+**The power measure read 0 mW for a window past the end of the run.** ngspice's `meas avg` clips the window to the record and returns 0. `benches/power_measure.inc` now stops the deck when the window ends after the run or is empty, and `tests/test_power.tcl` holds both cases.
+
+**The Gilbert deck's input-range points found no operating point at ss_cold and ff_cold.** Each point was a fresh operating point with the inputs 1.2 V apart, and at 0.6 V apart one failed at tt as well. The range now comes from a DC sweep of INP, each point starting from the last.
+
+**The CMFB deck stopped at ff, 3.6 V, −40 °C with res and cap wcs.** Its nodesets put the CMFB's own tail node at a fixed 2.1 V; without guesses on the CMFB's inner nodes it converges at every locked corner and crossing, with the same figures where it ran before.
 
 **Trim search results vanished between analyses.** Each ngspice analysis opens a new plot, and vectors from `meas` belong to it. The search keeps its results in shell variables and moves the TRIM and RANGE pins with `alter`, which saves a reset and a new parse for each code. Each operating point still starts from the nodesets, not from the previous solution.
