@@ -64,9 +64,7 @@ sim: cells extract
 	rm -rf build/sim
 	tclsh scripts/deck.tcl benches/sim.sp $(CORNER) build/sim core=extracted rng=$(sim_range) bst=$(sim_boost) \
 	    bridge_mvpp=$(BRIDGE) >build/sim.figures
-	IM3_F1=$$((5000000 / $(sim_scale))) IM3_F2=$$((5500000 / $(sim_scale))) \
-	    IM3_START=$$(awk 'BEGIN { print 0.5e-6 * $(sim_scale) }') IM3_STOP=$$(awk 'BEGIN { print 2.5e-6 * $(sim_scale) }') \
-	    tclsh benches/im3.tcl build/sim/im3.txt >>build/sim.figures
+	tclsh benches/im3.tcl build/sim/im3.txt >>build/sim.figures
 	mv build/sim.figures build/sim/figures.txt
 	gnuplot -e "folder='build/sim'; scale=$(sim_scale)" benches/sim.gp
 	tclsh benches/sim_table.tcl build/sim/figures.txt $(CORNER) $(RANGE) $(sim_boost)

@@ -85,6 +85,8 @@ let tone2_out_mvpp = 1e3*sim_amp*sim_tone2_gain
 let field1_mvpp = 1e3*sim_amp*sqrt(1 + (sim_f1/2e6)^2)
 let field2_mvpp = 1e3*sim_amp*sqrt(1 + (sim_f2/2e6)^2)
 print tone1_out_mvpp tone2_out_mvpp field1_mvpp field2_mvpp
+set sim_tone1 = $&tone1_out_mvpp
+set sim_tone2 = $&tone2_out_mvpp
 
 * measure noise
 * The input noise is referred to vsigp, the bridge signal after the
@@ -119,8 +121,10 @@ end
 
 * run the two-tone transient: 0.5 us to settle and one beat, wide, and
 * four times both, narrow
+let sim_start = 0.5e-6/$sim_scale
 let sim_stop = 2.5e-6/$sim_scale
 let sim_step = 1e-9/$sim_scale
+set sim_start = $&sim_start
 set sim_stop = $&sim_stop
 set sim_step = $&sim_step
 destroy all
@@ -128,5 +132,15 @@ tran $sim_step $sim_stop 0 $sim_step
 .include plot_check.inc
 let sim_vout = v(outp) - v(outn)
 wrdata im3.txt sim_vout
+
+* write the settings that im3.tcl judges the record by
+* Each tone's level is the one the AC sweep predicts at the output.
+echo f1 = $sim_f1 > im3_tones.txt
+echo f2 = $sim_f2 >> im3_tones.txt
+echo start = $sim_start >> im3_tones.txt
+echo stop = $sim_stop >> im3_tones.txt
+echo tone1_mvpp = $sim_tone1 >> im3_tones.txt
+echo tone2_mvpp = $sim_tone2 >> im3_tones.txt
+echo tolerance_pct = 2 >> im3_tones.txt
 .endc
 .end

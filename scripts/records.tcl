@@ -131,7 +131,7 @@ set im3Points {}
 foreach {rng words f1 f2 settle} $tones {
     set beat [expr {1.0 / abs($f2 - $f1)}]
     set stop [expr {$settle + 10 * $beat}]
-    lassign [runRecord twotone.sp twotone_$words [list rng $rng f1 $f1 f2 $f2 stop $stop]] status log why
+    lassign [runRecord twotone.sp twotone_$words [list rng $rng f1 $f1 f2 $f2 settle $settle stop $stop]] status log why
     if {$status ne "ran"} {
         lappend doc "| $words | all | | failed: $why | |"
         continue
@@ -140,10 +140,6 @@ foreach {rng words f1 f2 settle} $tones {
         set level [dict get $record level]
         set bridge [dict get $record bridge_mvpp]
         set record [file join $outDir twotone_$words twotone_$level]
-        set ::env(IM3_F1) $f1
-        set ::env(IM3_F2) $f2
-        set ::env(IM3_START) $settle
-        set ::env(IM3_STOP) $stop
         if {[catch {exec tclsh [file join $root benches im3.tcl] $record} text]} {
             lappend doc [format "| %s | %d | %.1f | failed: %s | |" $words $level $bridge [lindex [split $text \n] end]]
             continue

@@ -40,12 +40,32 @@ proc makeRecord {components {offset 0.0} {stopTime 2.5e-6}} {
     return $lines
 }
 
-proc writeLines {name lines} {
-    variable scratch
-    set path [file join $scratch $name]
+proc writeFile {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+    return $path
+}
+
+# Write the deck's tone settings
+# The defaults are those of the im3 bench; changes come as a dict.
+proc toneLines {{changes {}}} {
+    set settings [dict merge {
+        f1 5e6 f2 5.5e6 start 0.5e-6 stop 2.5e-6
+        tone1_mvpp 150 tone2_mvpp 150 tolerance_pct 2
+    } $changes]
+    set lines {}
+    dict for {name value} $settings {
+        lappend lines "$name = $value"
+    }
+    return $lines
+}
+
+# Write a record NAME.txt and its settings NAME_tones.txt
+proc writeLines {name lines {changes {}}} {
+    variable scratch
+    set path [writeFile [file join $scratch $name] $lines]
+    writeFile [file join $scratch [file rootname $name]_tones.txt] [toneLines $changes]
     return $path
 }
 
@@ -54,10 +74,10 @@ proc belowTone {tone dbc} {
     expr {$tone * pow(10.0, $dbc / 20.0)}
 }
 
-proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 2.5e-6}} {
+proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 2.5e-6} {f1 5e6} {f2 5.5e6}} {
     makeRecord [list \
-        [list 5e6 $tone1 0.3] \
-        [list 5.5e6 $tone2 1.1] \
+        [list $f1 $tone1 0.3] \
+        [list $f2 $tone2 1.1] \
         [list 4.5e6 [belowTone 0.075 $lowDbc] 2.0] \
         [list 6e6 [belowTone 0.075 $highDbc] -0.7] \
         [list 20e6 0.02 0.5]] 0.013 $stopTime
@@ -69,7 +89,7 @@ proc twoToneRecord {tone1 tone2 lowDbc highDbc {stopTime 2.5e-6}} {
 proc runIm3 {arguments {settings {}}} {
     variable scratch
     variable im3Script
-    set names {IM3_F1 IM3_F2 IM3_START IM3_STOP IM3_SPECTRUM SIGNOFF_DIR}
+    set names {IM3_SPECTRUM SIGNOFF_DIR}
     set saved {}
     foreach name $names {
         if {[info exists ::env($name)]} {
@@ -127,10 +147,15 @@ proc misses {values expected} {
 }
 
 # Summarize a run that must fail
-proc failure {result} {
-    list [expr {[dict get $result status] != 0}] \
+# With a pattern, the fourth item says whether the message matches it.
+proc failure {result {pattern ""}} {
+    set summary [list [expr {[dict get $result status] != 0}] \
         [string match im3.tcl:* [dict get $result errors]] \
-        [regexp -line {^im3_dbc} [dict get $result output]]
+        [regexp -line {^im3_dbc} [dict get $result output]]]
+    if {$pattern ne ""} {
+        lappend summary [string match $pattern [dict get $result errors]]
+    }
+    return $summary
 }
 
 # Check measured figures
@@ -172,7 +197,7 @@ test im3-1.2 {high IM3 worse than low} -body {
 } -result {}
 
 test im3-1.3 {dBc is taken against the smaller tone} -body {
-    set path [writeLines unequal.txt [twoToneRecord 0.075 0.0375 -40 -46]]
+    set path [writeLines unequal.txt [twoToneRecord 0.075 0.0375 -40 -46] {tone2_mvpp 75}]
     misses [figures [runIm3 [list $path]]] {
         tone1_mvpp 150 1
         tone2_mvpp 75 1
@@ -182,17 +207,47 @@ test im3-1.3 {dBc is taken against the smaller tone} -body {
     }
 } -result {}
 
+test im3-1.3t {dBc is taken against tone 1 when it is the smaller} -body {
+    set path [writeLines smaller1.txt [twoToneRecord 0.0375 0.075 -46 -40] {tone1_mvpp 75}]
+    misses [figures [runIm3 [list $path]]] {
+        tone1_mvpp 75 1
+        tone2_mvpp 150 1
+        im3_low_dbc -39.98 0.3
+        im3_high_dbc -33.98 0.3
+        im3_dbc -33.98 0.3
+    }
+} -result {}
+
+test im3-1.3s {sum and difference products against the smaller tone} -body {
+    set path [writeLines second.txt [makeRecord [list \
+        [list 5e6 0.075 0.3] [list 5.5e6 0.0375 1.1] \
+        [list 4.5e6 [belowTone 0.0375 -44] 2.0] [list 6e6 [belowTone 0.0375 -41] -0.7] \
+        [list 10.5e6 [belowTone 0.0375 -42] 0.9] [list 0.5e6 [belowTone 0.0375 -47] 1.7]] 0.013] \
+        {tone2_mvpp 75}]
+    misses [figures [runIm3 [list $path]]] {
+        im2_sum_dbc -42 0.3
+        im2_difference_dbc -47 0.3
+        im3_low_dbc -44 0.3
+        im3_high_dbc -41 0.3
+        im3_dbc -41 0.3
+    }
+} -result {}
+
+test im3-1.3l {a tone 1.5 % low is within the 2 % tolerance} -body {
+    set path [writeLines low15.txt [twoToneRecord [expr {0.985 * 0.075}] 0.075 -40 -46]]
+    misses [figures [runIm3 [list $path]]] {tone1_mvpp 147.75 0.5 im3_dbc -39.87 0.3}
+} -result {}
+
 test im3-1.4 {figures come in a fixed order with im3_dbc last} -body {
     set path [writeLines order.txt [twoToneRecord 0.075 0.075 -40 -46]]
     dict keys [figures [runIm3 [list $path]]]
-} -result {tone1_mvpp tone2_mvpp im3_low_dbc im3_high_dbc im3_dbc}
+} -result {tone1_mvpp tone2_mvpp im2_sum_dbc im2_difference_dbc im3_low_dbc im3_high_dbc im3_dbc}
 
 test im3-1.5 {default record is im3.txt under SIGNOFF_DIR} -body {
     set folder [file join $scratch signoff]
     file mkdir $folder
-    set channel [open [file join $folder im3.txt] w]
-    puts $channel [join [twoToneRecord 0.075 0.075 -40 -46] \n]
-    close $channel
+    writeFile [file join $folder im3.txt] [twoToneRecord 0.075 0.075 -40 -46]
+    writeFile [file join $folder im3_tones.txt] [toneLines]
     misses [figures [runIm3 {} [list SIGNOFF_DIR $folder]]] {im3_dbc -40 0.3}
 } -result {}
 
@@ -225,10 +280,10 @@ test im3-2.5 {record ends before the window} -body {
     failure [runIm3 [list $path]]
 } -result {1 1 0}
 
-test im3-2.6 {window is not a whole number of beat periods} -body {
-    set path [writeLines partial.txt [twoToneRecord 0.075 0.075 -40 -46]]
-    failure [runIm3 [list $path] {IM3_START 0.5e-6 IM3_STOP 2e-6}]
-} -result {1 1 0}
+test im3-2.6 {a 1.5 us window puts the tones off-bin} -body {
+    set path [writeLines partial.txt [twoToneRecord 0.075 0.075 -40 -46] {stop 2e-6}]
+    failure [runIm3 [list $path]] {*not on a bin*}
+} -result {1 1 0 1}
 
 test im3-2.7 {time going backwards} -body {
     set lines [twoToneRecord 0.075 0.075 -40 -46]
@@ -243,6 +298,71 @@ test im3-2.8 {record without the tones} -body {
     set path [writeLines silent.txt [makeRecord {} 0.013]]
     failure [runIm3 [list $path]]
 } -result {1 1 0}
+
+test im3-3.1 {tone 1 5 % low} -body {
+    set path [writeLines tone1low.txt [twoToneRecord [expr {0.95 * 0.075}] 0.075 -40 -46]]
+    failure [runIm3 [list $path]] {*5e+06 Hz is 142.5 mVpp, -* % from 150 mVpp*}
+} -result {1 1 0 1}
+
+test im3-3.2 {tone 2 5 % low} -body {
+    set path [writeLines tone2low.txt [twoToneRecord 0.075 [expr {0.95 * 0.075}] -40 -46]]
+    failure [runIm3 [list $path]] {*5.5e+06 Hz is 142.5 mVpp*}
+} -result {1 1 0 1}
+
+test im3-3.3 {tone 2 5 % high} -body {
+    set path [writeLines tone2high.txt [twoToneRecord 0.075 [expr {1.05 * 0.075}] -40 -46]]
+    failure [runIm3 [list $path]] {*5.5e+06 Hz is 157.5 mVpp, +* % from 150 mVpp*}
+} -result {1 1 0 1}
+
+test im3-3.4 {15 mVpp tones with products at -60 dBc} -body {
+    set path [writeLines small.txt [twoToneRecord 0.0075 0.0075 -80 -80]]
+    failure [runIm3 [list $path]] {*tone at 5e+06 Hz is*15*mVpp*}
+} -result {1 1 0 1}
+
+test im3-3.5 {tones off-bin at 5.1 and 5.6 MHz, set so in the deck} -body {
+    set path [writeLines offbin.txt [twoToneRecord 0.075 0.075 -40 -46 2.5e-6 5.1e6 5.6e6] \
+        {f1 5.1e6 f2 5.6e6}]
+    failure [runIm3 [list $path]] {*5.1e+06 Hz is not on a bin: 10.2000 cycles*}
+} -result {1 1 0 1}
+
+test im3-3.6 {tones at 5.1 and 5.6 MHz where the deck says 5 and 5.5 MHz} -body {
+    set path [writeLines offbin_record.txt [twoToneRecord 0.075 0.075 -40 -46 2.5e-6 5.1e6 5.6e6]]
+    failure [runIm3 [list $path]] {*5e+06 Hz is*% from 150 mVpp*}
+} -result {1 1 0 1}
+
+test im3-3.7 {tone 2 missing} -body {
+    set path [writeLines notwo.txt [makeRecord [list [list 5e6 0.075 0.3] \
+        [list 4.5e6 [belowTone 0.075 -40] 2.0]] 0.013]]
+    failure [runIm3 [list $path]] {*5.5e+06 Hz is missing*}
+} -result {1 1 0 1}
+
+test im3-3.8 {tone 1 missing, tone 2 alone} -body {
+    set path [writeLines noone.txt [makeRecord [list [list 5.5e6 0.075 1.1]] 0.013]]
+    failure [runIm3 [list $path]] {*5e+06 Hz is missing*}
+} -result {1 1 0 1}
+
+test im3-3.9 {no settings beside the record} -body {
+    set path [writeFile [file join $scratch lonely.txt] [twoToneRecord 0.075 0.075 -40 -46]]
+    failure [runIm3 [list $path]] {*no tone settings*}
+} -result {1 1 0 1}
+
+test im3-3.10 {settings without tone 2's level} -body {
+    set path [writeLines nolevel.txt [twoToneRecord 0.075 0.075 -40 -46]]
+    set tones [file join $scratch nolevel_tones.txt]
+    writeFile $tones [lsearch -all -inline -not [toneLines] tone2_mvpp*]
+    failure [runIm3 [list $path]] {*holds no tone2_mvpp*}
+} -result {1 1 0 1}
+
+test im3-3.11 {garbled setting} -body {
+    set path [writeLines garbledtones.txt [twoToneRecord 0.075 0.075 -40 -46] {f1 5meg}]
+    failure [runIm3 [list $path]] {*f1 is not a finite number*}
+} -result {1 1 0 1}
+
+test im3-3.12 {settings given as the second argument} -body {
+    set path [writeLines named.txt [twoToneRecord 0.075 0.075 -40 -46]]
+    set tones [writeFile [file join $scratch other_settings.txt] [toneLines {f1 5.1e6 f2 5.6e6}]]
+    failure [runIm3 [list $path $tones]] {*not on a bin*}
+} -result {1 1 0 1}
 
 # Remove the scratch folder
 file delete -force $scratch

@@ -3,14 +3,16 @@
 .include ../../build/cells/gmcell.spice
 .include ../../build/cells/capbank.spice
 .include ../blocks/bias.inc
-.param code=0
+.param code=0 f1=5meg f2=5.5meg
+.csparam tone_f1={f1}
+.csparam tone_f2={f2}
 .option method=gear reltol=1e-4 itl1=100 klu
 
 * two tones of 86 mV peak differential each, around VCM
 * The tones are cosines ramped in over 1 ns after the operating point, so
 * that the integrating load carries no differential offset.
-BP INP VCM v = 43m*(cos(2*pi*5meg*time) + cos(2*pi*5.5meg*time))*min(1, time/1n)
-BN INN VCM v = -43m*(cos(2*pi*5meg*time) + cos(2*pi*5.5meg*time))*min(1, time/1n)
+BP INP VCM v = 43m*(cos(2*pi*f1*time) + cos(2*pi*f2*time))*min(1, time/1n)
+BN INN VCM v = -43m*(cos(2*pi*f1*time) + cos(2*pi*f2*time))*min(1, time/1n)
 
 * cell into a wide-range bank
 XGM INP INN OUTP OUTN VBP CTN T1 T1B T2 T2B AVDD 0 gmcell
@@ -85,9 +87,29 @@ print out_pp_mv
 * take the output current as the bank's dV/dt on a uniform grid
 * The bank is a linear MIM load, so its dV/dt has the current's spectrum.
 * Dividing by the mean tone frequency keeps the tones near their voltages.
+* Two equal tones swing twice a tone's peak-to-peak, and the current
+* shape scales each tone by f over the mean frequency, so the levels that
+* im3.tcl checks are estimates, held to 5 %.
+let tone_mean = (tone_f1 + tone_f2)/2
+let tone1_mvpp = out_pp_mv/2*tone_f1/tone_mean
+let tone2_mvpp = out_pp_mv/2*tone_f2/tone_mean
+set tone_mean = $&tone_mean
+set tone1_mvpp = $&tone1_mvpp
+set tone2_mvpp = $&tone2_mvpp
+set tone_f1 = $&tone_f1
+set tone_f2 = $&tone_f2
 linearize vout
-let current_shape = deriv(vout)/(2*pi*5.25e6)
+let current_shape = deriv(vout)/(2*pi*$tone_mean)
 wrdata im3.txt current_shape
 wrdata vout.txt vout
+
+* write the settings that im3.tcl judges the record by
+echo f1 = $tone_f1 > im3_tones.txt
+echo f2 = $tone_f2 >> im3_tones.txt
+echo start = 3e-6 >> im3_tones.txt
+echo stop = 5e-6 >> im3_tones.txt
+echo tone1_mvpp = $tone1_mvpp >> im3_tones.txt
+echo tone2_mvpp = $tone2_mvpp >> im3_tones.txt
+echo tolerance_pct = 5 >> im3_tones.txt
 .endc
 .end
