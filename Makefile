@@ -82,7 +82,7 @@ signoff: cells extract
 # run each block's deck at the crossings of the corners (outside CI)
 # Earlier results are cleared, because runs.tcl reuses a finished run's
 # figures and would keep those of cells since changed.
-corners: cells
+corners: cells extract
 	rm -rf build/corners
 	tclsh scripts/runs.tcl corners build/corners 4
 	cp build/corners/corners.md doc/crossings.md

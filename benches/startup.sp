@@ -1,7 +1,8 @@
 * startup: settling from an AVDD ramp, both ranges, fast and slow ramps
 .include cells.inc
 .include channel.inc
-.param supply_start=0 ramp=1u
+.param supply_start=0 ramp=1u slow=1
+.csparam slowl={slow}
 .option method=gear reltol=1e-4 itl1=100 klu
 
 .control
@@ -9,7 +10,12 @@
 set settle_worst = 0
 set watched = ( outp outn xdut.vinp xdut.vinn xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.vcm xdut.vcp xdut.vcn xdut.vbp xdut.vbn xdut.xcore.ctn1 xdut.xcore.ctn2 xdut.xcore.ctn3 xdut.xcore.ctp1 xdut.xcore.ctp2 xdut.xcore.ctp3 xdut.xpreamp.cmo )
 
-foreach ramp_us 1 100
+* take the slow ramp too unless slow=0
+set ramps = ( 1 100 )
+if slowl = 0
+  set ramps = ( 1 )
+end
+foreach ramp_us $ramps
   foreach range 0 1
     * set RANGE and the ramp through their parameters
     * A transient takes the RANGE source's pulse levels, so an alter of its
