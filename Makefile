@@ -152,3 +152,12 @@ blocks: cells
 	        >build/blocks/$$name/figures.txt || exit 1; \
 	    cat build/blocks/$$name/figures.txt; \
 	done
+
+# split the IM3 by block on the extracted core at TRIM 0 (outside CI)
+SPLIT_CORNER ?= ff_cold
+.PHONY: im3split
+im3split: cells extract
+	rm -rf build/review/im3_split_$(SPLIT_CORNER)
+	tclsh scripts/deck.tcl benches/review/im3_split.sp $(SPLIT_CORNER) build/review/im3_split_$(SPLIT_CORNER) \
+	    core=extracted code=0 >/dev/null
+	tclsh benches/review/im3_split.tcl build/review/im3_split_$(SPLIT_CORNER) $(SPLIT_CORNER)

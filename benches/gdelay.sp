@@ -35,16 +35,21 @@ destroy all
 ac lin 201 4meg 6meg
 .include plot_check.inc
 .include delay.inc
-let change_wide_pct = 100*abs($delay_s/$delay0_wide_s - 1)
+set delay_base_s = $delay0_wide_s
+set delay_boost_s = $delay_s
+.include delay_change.inc
+let change_wide_pct = delay_change_pct
 print change_wide_pct
-set change_wide = $&change_wide_pct
 alter vrg dc = $&vsup
 set delay_at = 1.25e6
 destroy all
 ac lin 201 1meg 1.5meg
 .include plot_check.inc
 .include delay.inc
-let change_narrow_pct = 100*abs($delay_s/$delay0_narrow_s - 1)
+set delay_base_s = $delay0_narrow_s
+set delay_boost_s = $delay_s
+.include delay_change.inc
+let change_narrow_pct = delay_change_pct
 print change_narrow_pct
 
 * repeat the wide change with the bridge held at +37.5 mV
@@ -66,7 +71,10 @@ destroy all
 ac lin 201 4meg 6meg
 .include plot_check.inc
 .include delay.inc
-let change_wide_held_pct = 100*abs($delay15_held_s/$delay_s - 1)
+set delay_base_s = $delay_s
+set delay_boost_s = $delay15_held_s
+.include delay_change.inc
+let change_wide_held_pct = delay_change_pct
 print change_wide_held_pct
 .endc
 .end

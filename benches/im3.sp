@@ -19,12 +19,14 @@ set im3_settle = $&im3_settle
 .include trim_search.inc
 
 * size each tone from the small-signal gain
+* ngspice 45 runs ac lin 2 at its start frequency alone, so three points
+* are taken and the middle one is unused.
 destroy all
-ac lin 2 $im3_f1 $im3_f2
+ac lin 3 $im3_f1 $im3_f2
 .include plot_check.inc
 let gain = mag(v(outp)-v(outn))
 let amp_first = $im3_tone/1000/gain[0]
-let amp_second = $im3_tone/1000/gain[1]
+let amp_second = $im3_tone/1000/gain[2]
 alterparam amp1 = $&amp_first
 alterparam amp2 = $&amp_second
 reset

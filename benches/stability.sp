@@ -30,77 +30,99 @@ CHOLD5 xdut.xpreamp.cmo 0 1e-18
 
 .control
 .include trim_search.inc
+set trim_chosen = $trim_best
 set pm_least = 180
-set pm_list = ( )
-alter vsigp acmag = 0
-alter vsign acmag = 0
 
-foreach range 0 1
-  let range_volts = vsup*$range
-  alter vrg dc = $&range_volts
-  foreach loop 1 2 3 4
-
-    * pick the injection and the holder: CMFB at V1, V2, V3, then the preamp
-    if $loop = 1
-      set inject = ( iv1p iv1n )
-      set holders = ( chold1 chold1p )
-      set node_p = xdut.xcore.v1p
-      set node_n = xdut.xcore.v1n
-    end
-    if $loop = 2
-      set inject = ( iv2p iv2n )
-      set holders = ( chold2 chold2p )
-      set node_p = xdut.xcore.v2p
-      set node_n = xdut.xcore.v2n
-    end
-    if $loop = 3
-      set inject = ( iv3p iv3n )
-      set holders = ( chold3 chold4 )
-      set node_p = outp
-      set node_n = outn
-    end
-    if $loop = 4
-      set inject = ( ipap ipan )
-      set holders = ( chold5 )
-      set node_p = xdut.vinp
-      set node_n = xdut.vinn
-    end
-    foreach source $inject
-      alter $source acmag = 1
-    end
-
-    * impedance with the loop working
-    destroy all
-    ac dec 20 10k 1g
-    .include plot_check.inc
-    let zloop = (v($node_p) + v($node_n))/4
-    set plot_loop = $curplot
-
-    * impedance with the loop held
-    foreach holder $holders
-      alter $holder = 1
-    end
-    ac dec 20 10k 1g
-    strcmp check_dead $curplot $plot_loop
-    if $check_dead = 0
-      echo Error: the held-loop analysis found no operating point
-      quit
-    end
-    .include stability_margin.inc
-    echo loop $loop range $range ugf $&ugf margin $&pm
-    if pm < $pm_least
-      set pm_least = $&pm
-    end
-
-    * restore
-    foreach holder $holders
-      alter $holder = 1e-18
-    end
-    foreach source $inject
-      alter $source acmag = 0
-    end
+* judge TRIM 0, 7 and the chosen code
+set codes = ( 0 7 )
+if $trim_chosen > 0
+  if $trim_chosen < 7
+    set codes = ( 0 $trim_chosen 7 )
   end
 end
+foreach code $codes
+
+  * apply the code
+  * The reset also drops every alter, so the bridge's AC drive is taken
+  * off again at each code.
+  let trim_code = $code
+  .include trim_apply.inc
+  alter vsigp acmag = 0
+  alter vsign acmag = 0
+  set pm_code = 180
+
+  foreach range 0 1
+    let range_volts = vsup*$range
+    alter vrg dc = $&range_volts
+
+    * loops: CMFB at V1, V2 and V3, then the preamp's CM loop
+    * A further loop is added as one more number here and a block below
+    * that names its injection, its node and its holders (for the boost
+    * control's replica loop: node xdut.xboostctl.vbu, held at the replica
+    * gates xdut.xboostctl.vrp and xdut.xboostctl.vrn).
+    foreach loop 1 2 3 4
+
+      * pick the injection and the holders
+      if $loop = 1
+        set inject = ( iv1p iv1n )
+        set holders = ( chold1 chold1p )
+        set node_p = xdut.xcore.v1p
+        set node_n = xdut.xcore.v1n
+      end
+      if $loop = 2
+        set inject = ( iv2p iv2n )
+        set holders = ( chold2 chold2p )
+        set node_p = xdut.xcore.v2p
+        set node_n = xdut.xcore.v2n
+      end
+      if $loop = 3
+        set inject = ( iv3p iv3n )
+        set holders = ( chold3 chold4 )
+        set node_p = outp
+        set node_n = outn
+      end
+      if $loop = 4
+        set inject = ( ipap ipan )
+        set holders = ( chold5 )
+        set node_p = xdut.vinp
+        set node_n = xdut.vinn
+      end
+      foreach source $inject
+        alter $source acmag = 1
+      end
+
+      * impedance with the loop working
+      destroy all
+      ac dec 20 10k 1g
+      .include plot_check.inc
+      let zloop = (v($node_p) + v($node_n))/4
+      set plot_loop = $curplot
+
+      * impedance with the loop held
+      foreach holder $holders
+        alter $holder = 1
+      end
+      ac dec 20 10k 1g
+      strcmp check_dead $curplot $plot_loop
+      if $check_dead = 0
+        echo Error: the held-loop analysis found no operating point
+        quit
+      end
+      .include stability_margin.inc
+      echo loop $loop code $code range $range ugf $&ugf margin $&pm
+
+      * restore
+      foreach holder $holders
+        alter $holder = 1e-18
+      end
+      foreach source $inject
+        alter $source acmag = 0
+      end
+    end
+  end
+  echo pm_code$code = $pm_code
+end
+echo trim_chosen = $trim_chosen
 echo pm_min_deg = $pm_least
 .endc
 .end

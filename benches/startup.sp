@@ -34,15 +34,25 @@ foreach ramp_us $ramps
     set plot_op = $curplot
 
     * ramp AVDD from zero and watch for 60 us after the ramp
-    * A transient's operating point takes VDD's dc value, not the ramp's
-    * start, so the dc value is zero for the ramp and restored afterwards.
+    * A transient's operating point takes each source's dc value, not its
+    * ramp's start, so the dc values are zero for the ramp. The reset at the
+    * next setting brings them back.
     alter vdd dc = 0
+
+    * ramp IREF, the bridge excitation and the control pins with AVDD
+    * Each goes from zero to its operating level over the same ramp.
+    foreach source iref vex vt0 vt1 vt2 vrg vb0 vb1 vb2 vb3
+      let ramp_level = @{$source}[dc]
+      alter @{$source}[pwl] = [ 0 0 $&ramp_s $&ramp_level ]
+      alter $source dc = 0
+    end
+
+    * run the transient
     * The largest step is 20 ns for the fast ramp and 100 ns for the slow
     * one. A 50 ns step read the fast ramp's settling as 0.9 us short.
     let stop_time = ramp_s + 60e-6
     let tran_max = 20e-9 + 80e-9*($ramp_us - 1)/99
     tran 20n $&stop_time 0 $&tran_max
-    alter vdd dc = $&vsup
     strcmp check_tran $curplot $plot_op
     if $check_tran = 0
       echo Error: the start-up transient did not run
@@ -50,11 +60,7 @@ foreach ramp_us $ramps
     end
     set settle_from = $&ramp_s
     .include settle.inc
-    let settle_us = 1e6*settle_s
     echo startup ramp $ramp_us us range $range settles $&settle_us us after the ramp
-    if settle_us > $settle_worst
-      set settle_worst = $&settle_us
-    end
   end
 end
 echo settle_us = $settle_worst

@@ -30,6 +30,14 @@ test peak-window {a window above the resonance reads the loss there, not the pea
     expr {[dict get [measure peak_from=20e6 peak_to=40e6] peak_found_db] < -10}
 } -result 1
 
+test peak-window-outside {a window above the sweep fails the run rather than reading zero} -body {
+    measure peak_from=200e6 peak_to=300e6
+} -returnCodes error -match glob -result {*lies outside the sweep*}
+
+test peak-low-outside {a DC point below the sweep fails the run} -body {
+    measure peak_low=1e3
+} -returnCodes error -match glob -result {*lies outside the sweep*}
+
 ::standin::cleanup
 cleanupTests
 }

@@ -43,6 +43,25 @@ test stability-less-margin {four times the gain leaves less margin} -body {
     list [::standin::near [dict get $figures pm_found] $pm 0.5] [expr {$pm < 40}]
 } -result {1 1}
 
+test stability-least-second {the least margin is kept when the worse loop comes second} -body {
+    set figures [measure gm_next=0.4]
+    lassign [expected 0.4 1.5915e-12] f pm
+    list [::standin::near [dict get $figures pm_least_found] $pm 0.5] \
+        [::standin::near [dict get $figures pm_code_found] $pm 0.5]
+} -result {1 1}
+
+test stability-least-first {the least margin is kept when the worse loop comes first} -body {
+    set figures [measure gm=0.4 gm_next=0.1]
+    lassign [expected 0.4 1.5915e-12] f pm
+    list [::standin::near [dict get $figures pm_least_found] $pm 0.5] \
+        [::standin::near [dict get $figures pm_code_found] $pm 0.5] \
+        [::standin::near [dict get $figures pm_next_found] 52.6 0.5]
+} -result {1 1 1}
+
+test stability-below-unity {a return ratio that never reaches 1 fails the run} -body {
+    measure gm=0.0005
+} -returnCodes error -match glob -result {*never falls through 1*}
+
 test stability-no-node {a loop node that the deck lacks fails} -body {
     ::standin::run stability_nonode.sp
 } -returnCodes error -match glob -result {*ngspice reported errors*}

@@ -1,8 +1,9 @@
 * settle pick: watched nodes with known settling times
-.param with_c=0 reverse=0 with_missing=0
+.param with_c=0 reverse=0 with_missing=0 again=0
 .csparam with_c={with_c}
 .csparam reverse={reverse}
 .csparam with_missing={with_missing}
+.csparam again={again}
 
 * A enters the band at 3 us and stays
 VA A 0 dc 1 pwl(0 0 2u 0.98 4u 1)
@@ -15,6 +16,7 @@ RB B 0 1k
 RC C 0 1k
 
 .control
+set settle_worst = 0
 if reverse = 1
   set watched = ( b a )
 else
@@ -30,8 +32,22 @@ op
 set plot_op = $curplot
 tran 10n 10u
 set settle_from = 1e-6
+
+* with again=1, A alone before the full list; with again=2, after it
+set watched_all = ( $watched )
+if again = 1
+  set watched = ( a )
+  .include ../../benches/settle.inc
+  echo settle_first_us = $&settle_us
+  set watched = ( $watched_all )
+end
 .include ../../benches/settle.inc
-let settle_us = 1e6*settle_s
 echo settle_us = $&settle_us
+if again = 2
+  set watched = ( a )
+  .include ../../benches/settle.inc
+  echo settle_second_us = $&settle_us
+end
+echo settle_worst_us = $settle_worst
 .endc
 .end

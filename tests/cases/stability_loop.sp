@@ -2,8 +2,10 @@
 * Node X has r1 = 1 kohm and 159.15 pF to ground, a pole at 1 MHz; a
 * buffer and 1 kohm with c2 to ground give C a lag at f2; GFB takes
 * gm*v(C) out of X. The loop gain is gm*r1/((1 + jf/1 MHz)(1 + jf/f2)),
-* and CHOLD at C, set to 1 F, holds the loop.
-.param gm=0.1 c2=1.5915p
+* and CHOLD at C, set to 1 F, holds the loop. With gm_next set, a second
+* loop gain is measured after the first, as the bench takes its codes.
+.param gm=0.1 c2=1.5915p gm_next=0
+.csparam gm_next={gm_next}
 IINJ 0 X dc 0 ac 1
 R1 X 0 1k
 C1 X 0 159.15p
@@ -14,8 +16,14 @@ GFB X 0 C 0 {gm}
 CHOLD C 0 1e-18
 
 .control
+let next_value = gm_next
+set gm_next = $&next_value
+set pm_least = 180
+set pm_code = 180
 set node_p = x
 set node_n = x
+
+* measure the first loop
 ac dec 50 10k 10g
 let zloop = (v($node_p) + v($node_n))/4
 set plot_loop = $curplot
@@ -24,5 +32,20 @@ ac dec 50 10k 10g
 .include ../../benches/stability_margin.inc
 echo ugf_found = $&ugf
 echo pm_found = $&pm
+
+* measure the second loop
+if $gm_next > 0
+  alterparam gm = $gm_next
+  reset
+  ac dec 50 10k 10g
+  let zloop = (v($node_p) + v($node_n))/4
+  set plot_loop = $curplot
+  alter chold = 1
+  ac dec 50 10k 10g
+  .include ../../benches/stability_margin.inc
+  echo pm_next_found = $&pm
+end
+echo pm_code_found = $pm_code
+echo pm_least_found = $pm_least
 .endc
 .end

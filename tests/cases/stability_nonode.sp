@@ -14,6 +14,8 @@ GFB X 0 C 0 {gm}
 CHOLD C 0 1e-18
 
 .control
+set pm_least = 180
+set pm_code = 180
 set node_p = x
 set node_n = y
 ac dec 50 10k 10g

@@ -1,0 +1,212 @@
+# IM3 split by block
+
+package require Tcl 8.6
+
+proc fail {message} {
+    puts stderr "im3_split.tcl: $message"
+    exit 1
+}
+
+proc progress {message} {
+    puts stderr "im3_split.tcl: $message"
+}
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set numberPattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+
+# Read NAME = VALUE figures from a script's output
+proc figures {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc need {figures name source} {
+    if {![dict exists $figures $name]} {
+        fail "$source printed no $name"
+    }
+    set value [dict get $figures $name]
+    if {![regexp $::numberPattern $value]} {
+        fail "$source printed $name as \"$value\""
+    }
+    return $value
+}
+
+proc readRows {path} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set row [regexp -all -inline {\S+} $line]
+        foreach value $row {
+            if {![regexp $::numberPattern $value]} {
+                fail "$path: not a number: \"$value\""
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 100} {
+        fail "$path holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# Take one component's amplitude from a window of a record
+# The record is resampled onto 8192 uniform points over the window, which
+# holds a whole number of cycles of every component taken.
+proc amplitude {times values start stop frequency} {
+    set points 8192
+    set span [expr {$stop - $start}]
+    set index 0
+    set count [llength $times]
+    set real 0.0
+    set imaginary 0.0
+    set step [expr {2.0 * acos(-1) * $frequency * $span / $points}]
+    for {set k 0} {$k < $points} {incr k} {
+        set time [expr {$start + $span * $k / $points}]
+        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        set sample [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        set real [expr {$real + $sample * cos($step * $k)}]
+        set imaginary [expr {$imaginary - $sample * sin($step * $k)}]
+    }
+    expr {2.0 * hypot($real, $imaginary) / $points}
+}
+
+# Read the arguments
+# FOLDER is the channel run of im3_split.sp; the Gilbert cells run in a
+# folder of their own inside it.
+if {[llength $argv] != 2} {
+    fail "usage: tclsh im3_split.tcl FOLDER CORNER"
+}
+lassign $argv channelDir corner
+set channelDir [file normalize $channelDir]
+set gilbertDir [file join $channelDir gilbert]
+file delete -force $gilbertDir
+
+# Read the channel's figures from its log
+set logPath [file join $channelDir run.log]
+if {![file isfile $logPath]} {
+    fail "no channel run in $channelDir"
+}
+set handle [open $logPath r]
+set channel {}
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [regexp $numberPattern $value]} {
+        dict set channel $name $value
+    }
+}
+close $handle
+set code [need $channel split_code "the channel run"]
+
+# Judge each node's record
+foreach record {out pre node1 node2} {
+    if {[catch {
+        exec tclsh [file join $root benches im3.tcl] [file join $channelDir $record.txt]
+    } text]} {
+        fail "im3.tcl failed on $record: $text"
+    }
+    dict set nodes $record [figures $text]
+}
+
+# Read the window
+set handle [open [file join $channelDir out_tones.txt]]
+foreach line [split [string trim [read $handle]] \n] {
+    if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+        set tone($name) $value
+    }
+}
+close $handle
+foreach name {f1 f2 start stop} {
+    if {![info exists tone($name)] || ![regexp $numberPattern $tone($name)]} {
+        fail "out_tones.txt holds no number for $name"
+    }
+}
+
+# Drive the Gilbert cells with the channel's terminals
+# ngspice writes each vector with its own time column, and filesource
+# takes one time column and then the levels.
+set rows [readRows [file join $channelDir terminals.txt]]
+set lines {}
+foreach row $rows {
+    if {[llength $row] != 32} {
+        fail "terminals.txt: expected 32 columns, got [llength $row]"
+    }
+    set line [list [lindex $row 0]]
+    for {set column 1} {$column < 32} {incr column 2} {
+        lappend line [lindex $row $column]
+    }
+    lappend lines [join $line " "]
+}
+file mkdir $gilbertDir
+set handle [open [file join $gilbertDir terminals.dat] w]
+puts $handle [join $lines \n]
+close $handle
+progress "running the Gilbert cells at $corner"
+if {[catch {
+    exec tclsh [file join $root scripts deck.tcl] [file join $root benches review gil_residue.sp] \
+        $corner $gilbertDir stop=$tone(stop) 2>@stderr
+} text]} {
+    fail "the Gilbert run failed: $text"
+}
+
+# Carry the Gilbert products to the output
+set rows [readRows [file join $gilbertDir gil_current.txt]]
+set times [lmap row $rows {lindex $row 0}]
+set currents [lmap row $rows {lindex $row 1}]
+set out [dict get $nodes out]
+set reference [expr {min([need $out tone1_mvpp out], [need $out tone2_mvpp out]) / 2000.0}]
+set f1 $tone(f1)
+set f2 $tone(f2)
+foreach {product frequency} [list low [expr {2 * $f1 - $f2}] high [expr {2 * $f2 - $f1}] \
+        sum [expr {$f1 + $f2}] difference [expr {abs($f2 - $f1)}] tone1 $f1 tone2 $f2] {
+    set current [amplitude $times $currents $tone(start) $tone(stop) $frequency]
+    set impedance [need $channel zout_${product}_ohm "the channel run"]
+    set gilbert($product) [expr {20.0 * log10(max($current * $impedance, 1e-15) / $reference)}]
+}
+
+# Report the terms
+# The preamp's products at its output go to the channel output through the
+# filter's shape. Whatever the preamp and the Gilbert cells leave of the
+# total, added in phase, is the gmcells' and CMFB's part.
+puts "split_code = $code"
+foreach record {out pre node1 node2} words {output preamp node1 node2} {
+    set figures [dict get $nodes $record]
+    foreach name {im2_sum_dbc im2_difference_dbc im3_low_dbc im3_high_dbc} {
+        puts [format "%s_%s = %.2f" $words $name [need $figures $name $record]]
+    }
+}
+set pre [dict get $nodes pre]
+foreach side {low high} {
+    set total [need $out im3_${side}_dbc out]
+    set preamp [expr {[need $pre im3_${side}_dbc pre] + [need $channel shape_${side}_db "the channel run"]}]
+    set rest [expr {pow(10, $total / 20.0) - pow(10, $preamp / 20.0) - pow(10, $gilbert($side) / 20.0)}]
+    puts [format "total_%s_dbc = %.2f" $side $total]
+    puts [format "preamp_%s_dbc = %.2f" $side $preamp]
+    puts [format "gilbert_%s_dbc = %.2f" $side $gilbert($side)]
+    if {$rest > 0} {
+        puts [format "gmcells_%s_dbc = %.2f" $side [expr {20.0 * log10($rest)}]]
+    } else {
+        puts "gmcells_${side}_dbc = none: the preamp and Gilbert terms exceed the total"
+    }
+}
+foreach product {sum difference} {
+    puts [format "gilbert_im2_%s_dbc = %.2f" $product $gilbert($product)]
+}
+foreach product {tone1 tone2} {
+    puts [format "gilbert_%s_db = %.2f" $product $gilbert($product)]
+}
