@@ -160,4 +160,6 @@ im3split: cells extract
 	rm -rf build/review/im3_split_$(SPLIT_CORNER)
 	tclsh scripts/deck.tcl benches/review/im3_split.sp $(SPLIT_CORNER) build/review/im3_split_$(SPLIT_CORNER) \
 	    core=extracted code=0 >/dev/null
-	tclsh benches/review/im3_split.tcl build/review/im3_split_$(SPLIT_CORNER) $(SPLIT_CORNER)
+	tclsh scripts/deck.tcl benches/review/gil_residue.sp $(SPLIT_CORNER) build/review/im3_split_$(SPLIT_CORNER)/gilbert \
+	    >/dev/null
+	tclsh benches/review/im3_split.tcl build/review/im3_split_$(SPLIT_CORNER)

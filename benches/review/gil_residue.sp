@@ -4,13 +4,12 @@
 .param stop=2.5u
 
 * drive every terminal from the channel's two-tone run
-* terminals.dat in the run folder holds time and the sixteen levels in the
-* order of the ports below, written by im3_split.tcl from the channel's
-* record.
+* The deck runs in a folder inside the channel's run folder, whose
+* terminals.dat holds time and the sixteen levels in the order below.
 VDD AVDD 0 {vdd}
 ATERM %vd([VINP 0 VINN 0 V1P 0 V1N 0 V2P 0 V2N 0 OUTPD 0 OUTND 0
 + VCP 0 VCN 0 VBN 0 CTP 0 T1 0 T1B 0 T2 0 T2B 0]) terminals
-.model terminals filesource (file="terminals.dat" amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
+.model terminals filesource (file="../terminals.dat" amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
 + amplscale=[1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
 * sense the output currents

@@ -133,7 +133,8 @@ wrdata pre.txt vpre
 wrdata node1.txt vnode1
 wrdata node2.txt vnode2
 
-* write the Gilbert cells' terminals for their own deck
+* write the Gilbert cells' terminals for gil_residue.sp
+* One time column and then the levels, as filesource reads them.
 let gil_vinp = v(xdut.vinp)
 let gil_vinn = v(xdut.vinn)
 let gil_v1p = v(xdut.xcore.v1p)
@@ -150,7 +151,9 @@ let gil_t1 = v(xdut.t1)
 let gil_t1b = v(xdut.t1b)
 let gil_t2 = v(xdut.t2)
 let gil_t2b = v(xdut.t2b)
-wrdata terminals.txt gil_vinp gil_vinn gil_v1p gil_v1n gil_v2p gil_v2n gil_outp gil_outn gil_vcp gil_vcn gil_vbn gil_ctp gil_t1 gil_t1b gil_t2 gil_t2b
+set wr_singlescale
+wrdata terminals.dat gil_vinp gil_vinn gil_v1p gil_v1n gil_v2p gil_v2n gil_outp gil_outn gil_vcp gil_vcn gil_vbn gil_ctp gil_t1 gil_t1b gil_t2 gil_t2b
+unset wr_singlescale
 
 * write the settings that im3.tcl judges each record by
 echo f1 = $split_f1 > out_tones.txt

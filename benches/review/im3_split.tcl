@@ -7,10 +7,6 @@ proc fail {message} {
     exit 1
 }
 
-proc progress {message} {
-    puts stderr "im3_split.tcl: $message"
-}
-
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set numberPattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
@@ -88,15 +84,13 @@ proc amplitude {times values start stop frequency} {
 }
 
 # Read the arguments
-# FOLDER is the channel run of im3_split.sp; the Gilbert cells run in a
-# folder of their own inside it.
-if {[llength $argv] != 2} {
-    fail "usage: tclsh im3_split.tcl FOLDER CORNER"
+# FOLDER is the channel run of im3_split.sp, and FOLDER/gilbert the run of
+# gil_residue.sp on its terminals.
+if {[llength $argv] != 1} {
+    fail "usage: tclsh im3_split.tcl FOLDER"
 }
-lassign $argv channelDir corner
-set channelDir [file normalize $channelDir]
+set channelDir [file normalize [lindex $argv 0]]
 set gilbertDir [file join $channelDir gilbert]
-file delete -force $gilbertDir
 
 # Read the channel's figures from its log
 set logPath [file join $channelDir run.log]
@@ -124,7 +118,9 @@ foreach record {out pre node1 node2} {
 }
 
 # Read the window
-set handle [open [file join $channelDir out_tones.txt]]
+if {[catch {open [file join $channelDir out_tones.txt]} handle]} {
+    fail "cannot read the output's tone settings: $handle"
+}
 foreach line [split [string trim [read $handle]] \n] {
     if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
         set tone($name) $value
@@ -137,37 +133,14 @@ foreach name {f1 f2 start stop} {
     }
 }
 
-# Drive the Gilbert cells with the channel's terminals
-# ngspice writes each vector with its own time column, and filesource
-# takes one time column and then the levels.
-set rows [readRows [file join $channelDir terminals.txt]]
-set lines {}
-foreach row $rows {
-    if {[llength $row] != 32} {
-        fail "terminals.txt: expected 32 columns, got [llength $row]"
-    }
-    set line [list [lindex $row 0]]
-    for {set column 1} {$column < 32} {incr column 2} {
-        lappend line [lindex $row $column]
-    }
-    lappend lines [join $line " "]
-}
-file mkdir $gilbertDir
-set handle [open [file join $gilbertDir terminals.dat] w]
-puts $handle [join $lines \n]
-close $handle
-progress "running the Gilbert cells at $corner"
-if {[catch {
-    exec tclsh [file join $root scripts deck.tcl] [file join $root benches review gil_residue.sp] \
-        $corner $gilbertDir stop=$tone(stop) 2>@stderr
-} text]} {
-    fail "the Gilbert run failed: $text"
-}
-
 # Carry the Gilbert products to the output
 set rows [readRows [file join $gilbertDir gil_current.txt]]
 set times [lmap row $rows {lindex $row 0}]
 set currents [lmap row $rows {lindex $row 1}]
+if {[lindex $times 0] > $tone(start) || [lindex $times end] < $tone(stop)} {
+    fail [format "the Gilbert record runs from %g to %g s, not over the window %g to %g s" \
+        [lindex $times 0] [lindex $times end] $tone(start) $tone(stop)]
+}
 set out [dict get $nodes out]
 set reference [expr {min([need $out tone1_mvpp out], [need $out tone2_mvpp out]) / 2000.0}]
 set f1 $tone(f1)
@@ -182,7 +155,8 @@ foreach {product frequency} [list low [expr {2 * $f1 - $f2}] high [expr {2 * $f2
 # Report the terms
 # The preamp's products at its output go to the channel output through the
 # filter's shape. Whatever the preamp and the Gilbert cells leave of the
-# total, added in phase, is the gmcells' and CMFB's part.
+# total, added in phase, is the gmcells' and CMFB's part; terms that partly
+# cancel would hide more than that, so it is the least that part can be.
 puts "split_code = $code"
 foreach record {out pre node1 node2} words {output preamp node1 node2} {
     set figures [dict get $nodes $record]
