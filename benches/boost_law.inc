@@ -27,8 +27,6 @@ while boost_code < 16
     set dc_off = $peak_base_db
   else
     * A rise under 0.01 dB is rounding, not a step, so it counts as flat.
-    * The comparison is spelt le, because ngspice reads < and > in a
-    * command as redirections.
     let boost_previous = boost_code - 1
     if boost_peaks[$&boost_code] le boost_peaks[$&boost_previous] + 0.01
       let boost_monotonic = 0
