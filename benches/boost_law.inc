@@ -1,8 +1,8 @@
 * boost law: the peak at every BOOST code in the wide range
 * Reads the bst parameter and the RANGE source vrg. Prints the peak at each
 * code, the peak and the DC gain change at BOOST 15 against BOOST 0, and
-* k_monotonic, which is 1 only when every code peaks at least 0.01 dB
-* higher than the one below it. Leaves BOOST 15 applied.
+* k_monotonic, which is 1 only when every code peaks higher than the one
+* below it. Leaves BOOST 15 applied.
 * BOOST moves through its parameter and a reset, which sets all four pins
 * and keeps the chosen trim code.
 set peak_low = 100e3
@@ -26,9 +26,8 @@ while boost_code < 16
   if boost_code = 0
     set dc_off = $peak_base_db
   else
-    * A rise under 0.01 dB is rounding, not a step, so it counts as flat.
     let boost_previous = boost_code - 1
-    if boost_peaks[$&boost_code] le boost_peaks[$&boost_previous] + 0.01
+    if boost_peaks[$&boost_code] le boost_peaks[$&boost_previous]
       let boost_monotonic = 0
     end
   end

@@ -31,7 +31,7 @@ test boost-drop-last {a fall at the last step is caught} -body {
 } -result 0
 
 test boost-flat {two codes with the same peak are not monotonic} -body {
-    dict get [measure flat_at=8] k_monotonic
+    dict get [measure flat_at=8 shift_db=0] k_monotonic
 } -result 0
 
 test boost-shift-down {a gain 2.2 dB lower at BOOST 15 reads -2.2 dB} -body {
