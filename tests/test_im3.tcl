@@ -336,6 +336,11 @@ test im3-3.7 {tone 2 missing} -body {
     failure [runIm3 [list $path]] {*5.5e+06 Hz is missing*}
 } -result {1 1 0 1}
 
+test im3-3.7f {tone 2 at 10 mVpp, under a tenth of its level, is missing} -body {
+    set path [writeLines faint.txt [twoToneRecord 0.075 0.005 -40 -46]]
+    failure [runIm3 [list $path]] {*5.5e+06 Hz is missing: 10*mVpp against 150 mVpp*}
+} -result {1 1 0 1}
+
 test im3-3.8 {tone 1 missing, tone 2 alone} -body {
     set path [writeLines noone.txt [makeRecord [list [list 5.5e6 0.075 1.1]] 0.013]]
     failure [runIm3 [list $path]] {*5e+06 Hz is missing*}
