@@ -129,17 +129,18 @@ spiceprefix=X}
 T {1 Mohm, 0.1 % of Gm
 across the node} 60 90 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 260 100 0 0 {name=CS1
-w=6u
-l=6u
+w=8u
+l=8u
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 340 100 0 0 {name=CS2
-w=6u
-l=6u
+w=8u
+l=8u
 model=cap_cmim
 spiceprefix=X}
-T {zero near the CTN
-pole} 270 170 0 0 0.2 0.2 {layer=8}
+T {96 fF: bypass the
+rhigh sense above
+its own RC} 270 170 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rhigh.sym} 400 100 0 0 {name=RS2
 w=0.5u
 l=368u
@@ -179,21 +180,22 @@ sig_type=std_logic
 lab=AVSS}
 T {matches MNB} 610 120 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -40 0 0 {name=MA
-w=40u
-l=1u
-ng=4
+w=6u
+l=0.5u
+ng=2
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -40 0 1 {name=l8
 sig_type=std_logic
 lab=CT}
-T {wide pair, own well:
-keeps CT 0.4 V
-below AVDD at ss_hot} 450 -30 0 0 0.2 0.2 {layer=8}
+T {short pair, own well:
+its small gate load on SNS
+keeps 50 deg in the V1 loop
+at TRIM 7, hot, passives bcs} 450 -30 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -40 0 1 {name=MB
-w=40u
-l=1u
-ng=4
+w=6u
+l=0.5u
+ng=2
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -40 0 0 {name=l9

@@ -484,24 +484,24 @@ proc draw_cmfb {} {
 
     # place the P half of the sense network
     set x [res RS1 rhigh 0.5 368 16 $x P SNS AVSS]
-    set x [cap CS1 6 6 $x P SNS]
+    set x [cap CS1 8 8 $x P SNS]
     set x [mos MIP sg13_hv_pmos 3 1 1 $x P CTP AVDD AVDD]
     set x [mos MNC sg13_hv_nmos 3 1 1 $x CTP XA AVSS AVSS]
     set x [mos MNA sg13_hv_nmos 7.5 1 1 $x XA XA AVSS AVSS]
 
     # place the error amplifier, pair A B B A inside the tail halves
     set x [mos MT1 sg13_hv_pmos 6.5 1 2 $x CT VBP AVDD AVDD]
-    set x [mos MA1 sg13_hv_pmos 10 1 2 $x XA SNS CT CT]
-    set x [mos MB1 sg13_hv_pmos 10 1 2 $x CTN VCM CT CT]
-    set x [mos MB2 sg13_hv_pmos 10 1 2 $x CTN VCM CT CT]
-    set x [mos MA2 sg13_hv_pmos 10 1 2 $x XA SNS CT CT]
+    set x [mos MA1 sg13_hv_pmos 3 0.5 1 $x XA SNS CT CT]
+    set x [mos MB1 sg13_hv_pmos 3 0.5 1 $x CTN VCM CT CT]
+    set x [mos MB2 sg13_hv_pmos 3 0.5 1 $x CTN VCM CT CT]
+    set x [mos MA2 sg13_hv_pmos 3 0.5 1 $x XA SNS CT CT]
     set x [mos MT2 sg13_hv_pmos 6.5 1 2 $x CT VBP AVDD AVDD]
 
     # place the N half of the sense network
     set x [mos MNB sg13_hv_nmos 7.5 1 1 $x CTN CTN AVSS AVSS]
     set x [mos MPC sg13_hv_pmos 3 1 1 $x CTP CTP AVDD AVDD]
     set x [mos MIN sg13_hv_pmos 3 1 1 $x N CTP AVDD AVDD]
-    set x [cap CS2 6 6 $x N SNS]
+    set x [cap CS2 8 8 $x N SNS]
     set x [res RS2 rhigh 0.5 368 16 $x SNS N AVSS]
 
     finish {P N VCM CTN CTP VBP AVDD AVSS} {P N SNS VCM CT XA CTN CTP VBP AVDD AVSS}
