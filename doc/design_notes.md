@@ -2,6 +2,10 @@
 
 Each entry is a failure met while the channel was brought up, with its cause and the fix that went in. The second cut, which rebuilt every leaf for the corners, comes first. Figures are from schematic runs at tt unless a corner is named.
 
+## Corner crossings
+
+**The V1 common-mode loop kept only 38.8° at ss, 3.0 V, 125 °C with the passives at bcs (code 4), and 35.7° there at TRIM 7.** `make corners` at commit f3a65ae found it; every locked corner had kept at least 47.6°. The sense network is 1 MΩ of rhigh a side with a 54 fF MIM bypass, and the error pair (40/1 µm) loaded the sense node with about 0.2 pF. The pole and zero of that divider sit a few MHz up, and with rhigh low (bcs, hot) they reach the loop's 5.7 to 7 MHz crossover. Degenerating the pair to halve the crossover gained only 7°. The pair is now 6/0.5 µm and the bypass 8 × 8 µm (96 fF a side), which gives 51.9° at that crossing over TRIM 0, 7 and the chosen code and 52.0° at ff, 3.0 V, 125 °C with bcs passives (stability bench, extracted core). CT rises by about 0.12 V with the shorter pair and the tail keeps 0.48 V above its Vdsat at ss_hot. The larger bypass adds 42 fF of MIM to each side of V1, V2 and V3.
+
 ## Model
 
 **The DC gain rises by 0.44 dB from BOOST 0 to 15, which leaves little room for mismatch (open).** The Gilbert block deck gives each cell 10.2 µS of output conductance at BOOST 0, where balanced steering leaves the quad without cascode gain, and 0.76 µS at full steer (tt, code 4). The three cells on V3 thus shed 28 µS, 5.8 % of the gmcell Gm of about 0.49 mS, and with V3's other losses near 7 % of Gm (the model bench fits 0.066 at BOOST 0) the DC gain rises by 20·log10(1 + 0.058/1.07), +0.46 dB, against +0.44 dB from the boost bench. Under mismatch the shift spreads by about ±0.2 dB (`doc/mismatch_runs.md`). Lengthening the steering devices would lower the conductance at BOOST 0 but takes the internal pole below 200 MHz; no fix has been tried yet.
@@ -13,6 +17,10 @@ Each entry is a failure met while the channel was brought up, with its cause and
 **A tanh boost law missed k at BOOST 4 by a factor of 1.6.** k rises linearly with the DAC code and stops where the steering is complete (1.75, 3.07, 3.17 and 3.18 at codes 4, 8, 12 and 15 at tt), which k_full·tanh(x·code/15)/tanh(x) cannot follow. The law is now k_sat·u/(1 + u^n)^(1/n) with u = code/c_sat, which meets the fitted k within 0.012 at every code and corner.
 
 ## Drawn core
+
+**The drawn core makes sum and difference products of −42.3 and −46.6 dBc at ff_cold (open).** The schematic core gives −76.3 and −99.8 dBc there (im3 bench, code 1). The extraction couples V1N, V2N and OUTN into VBP, the gmcells' shared PMOS bias, by 190, 106 and 54 fF, and the P sides by nothing, so VBP carries the signal and modulates every cell's current. OUTP and OUTN couple unequally into VCP and VCN as well. Grounding those couplings in a scratch copy of the run deck moved the sum product to −58.8 dBc and the difference product to −51.7 dBc, and left IM3 at −39.9 dBc. The fix is in the layout: VBP, VCP and VCN routed symmetrically between the halves, or shielded.
+
+**IM3 at ff_cold, TRIM 0 reads −36.2 dBc on the drawn core against −42.2 dBc on the schematic (open).** V1 swings 99 and 111 mVpp on the extracted core against 61 and 68 mVpp on the schematic with the same tones at the output, so the gmcells' part, what is left of the total in phase, is −36.9 dBc against its −39 dBc budget (`make im3split`). Grounding every coupling from V1 and V2 left V1 at 108 mVpp, so the cause is not the coupling; the wiring capacitance that is not MIM on V1 and V2 is suspected and is not proven.
 
 **The guard rings of the kit's MOS generator broke pSD.j1 and pSD.i1.** With the gate contact at one end only, the ring sits 0.3 µm from the bare gate end of a thick-oxide device, where the deck wants 0.4 µm. Gate contacts at both ends move the ring out, so `mos` draws them both and takes the gate from the lower strip.
 
@@ -122,5 +130,15 @@ Each entry is a failure met while the channel was brought up, with its cause and
 **The Gilbert deck's input-range points found no operating point at ss_cold and ff_cold.** Each point was a fresh operating point with the inputs 1.2 V apart, and at 0.6 V apart one failed at tt as well. The range now comes from a DC sweep of INP, each point starting from the last.
 
 **The CMFB deck stopped at ff, 3.6 V, −40 °C with res and cap wcs.** Its nodesets put the CMFB's own tail node at a fixed 2.1 V; without guesses on the CMFB's inner nodes it converges at every locked corner and crossing, with the same figures where it ran before.
+
+**The im3 bench found both tones missing at ff_cold once it sized them itself.** ngspice 45 runs `ac lin 2 f1 f2` at f1 alone. The sizing now runs `ac lin 3` and takes the first and last points.
+
+**The peak measure read 0 dB for a window above the sweep.** A stand-in then gave a peak of −12.04 dB without an error. `benches/peak.inc` now stops the deck when its window or its low point lies outside the sweep.
+
+**Comparisons inside `let` were read as redirections.** ngspice takes `>` there as output to a file. The measures spell them `gt` and `lt`.
+
+**The boost law's top codes rise by only a few thousandths of a dB.** At tt, codes 10 to 15 add 0.04 dB in all and single steps 0.006 dB, so a floor of 0.01 dB on each step read the law as not monotonic. The check keeps the strict rise, and its flat stand-in gives the same peak twice.
+
+**The delay change and its swapped ratio read nearly the same at ωτ = 1.** Its stand-in moved to τ = 10 ns, where they read 34.9 % and 25.9 %.
 
 **Trim search results vanished between analyses.** Each ngspice analysis opens a new plot, and vectors from `meas` belong to it. The search keeps its results in shell variables and moves the TRIM and RANGE pins with `alter`, which saves a reset and a new parse for each code. Each operating point still starts from the nodesets, not from the previous solution.
