@@ -7,7 +7,13 @@ E {}
 T {preamp} 60 -680 0 0 0.6 0.6 {}
 T {Folded PMOS preamp. The pair's drains sit near 0.8 V on degenerated NMOS sinks and feed the
 NMOS cascodes, whose drains carry the rppd loads. MPL feeds both loads from TOP, so its noise is
-common mode, and the CM loop (MA, MB, MDA) sets its current so that the outputs sit at VCM.} 60 -630 0 0 0.2 0.2 {layer=8}
+common mode, and the CM loop (MA, MB, MDA) sets its current so that the outputs sit at VCM.
+Every current is mirrored from a constant-gm cell (MGA, MGK, RB), so gm x RS holds over
+temperature and the rppd corner, and so does the gain.} 60 -630 0 0 0.2 0.2 {layer=8}
+N -1120 -440 -980 -440 {lab=AVDD}
+N -980 -440 -800 -440 {lab=AVDD}
+N -800 -440 -620 -440 {lab=AVDD}
+N -620 -440 60 -440 {lab=AVDD}
 N 60 -440 220 -440 {lab=AVDD}
 N 220 -440 360 -440 {lab=AVDD}
 N 360 -440 500 -440 {lab=AVDD}
@@ -18,41 +24,86 @@ N 1720 -440 1880 -440 {lab=AVDD}
 N 1880 -440 2120 -440 {lab=AVDD}
 N 220 -440 220 -410 {lab=AVDD}
 N 360 -440 360 -410 {lab=AVDD}
+N -1120 -440 -1120 -410 {lab=AVDD}
+N -980 -440 -980 -410 {lab=AVDD}
+N -800 -440 -800 -410 {lab=AVDD}
+N -620 -440 -620 -410 {lab=AVDD}
+N -1120 -350 -1120 -290 {lab=IBIAS}
+N -1120 -290 -1120 -240 {lab=IBIAS}
+N -1020 -380 -1060 -380 {lab=IBIAS}
+N -1060 -380 -1060 -290 {lab=IBIAS}
+N -1060 -290 -1120 -290 {lab=IBIAS}
+N -980 -350 -980 -320 {lab=GD}
+N -840 -380 -840 -320 {lab=PG}
+N -840 -320 -800 -320 {lab=PG}
+N -800 -350 -800 -320 {lab=PG}
+N -800 -320 -800 -300 {lab=PG}
+N -800 -300 -800 70 {lab=PG}
+N -800 -300 -660 -300 {lab=PG}
+N -620 -350 -620 -340 {lab=GS}
+N -620 -340 -620 -330 {lab=GS}
+N -620 -300 -590 -300 {lab=GS}
+N -590 -300 -590 -340 {lab=GS}
+N -590 -340 -620 -340 {lab=GS}
+N -620 -270 -620 40 {lab=GD}
+N -620 40 -620 70 {lab=GD}
+N -660 100 -660 40 {lab=GD}
+N -660 40 -620 40 {lab=GD}
+N -760 100 -660 100 {lab=GD}
+N -620 40 -540 40 {lab=GD}
+N -540 40 -540 100 {lab=GD}
+N -540 100 -520 100 {lab=GD}
+N -480 70 -480 -310 {lab=PB}
+N -480 -310 100 -310 {lab=PB}
+N -800 130 -800 280 {lab=AVSS}
+N -620 130 -620 280 {lab=AVSS}
+N -480 130 -480 280 {lab=AVSS}
 N 500 -440 500 -410 {lab=AVDD}
 N 640 -440 640 -410 {lab=AVDD}
 N 1300 -440 1300 -410 {lab=AVDD}
 N 1720 -440 1720 -410 {lab=AVDD}
 N 1880 -440 1880 -410 {lab=AVDD}
 N 2120 -440 2120 -410 {lab=AVDD}
-N 100 -310 180 -310 {lab=IBIAS}
-N 180 -310 220 -310 {lab=IBIAS}
-N 220 -310 320 -310 {lab=IBIAS}
-N 320 -310 460 -310 {lab=IBIAS}
-N 460 -310 600 -310 {lab=IBIAS}
-N 600 -310 1260 -310 {lab=IBIAS}
-N 180 -380 180 -310 {lab=IBIAS}
-N 320 -380 320 -310 {lab=IBIAS}
-N 460 -380 460 -310 {lab=IBIAS}
-N 600 -380 600 -310 {lab=IBIAS}
-N 1260 -380 1260 -310 {lab=IBIAS}
-N 220 -350 220 -310 {lab=IBIAS}
+N 100 -310 180 -310 {lab=PB}
+N 180 -310 220 -310 {lab=PB}
+N 220 -310 320 -310 {lab=PB}
+N 320 -310 460 -310 {lab=PB}
+N 460 -310 600 -310 {lab=PB}
+N 600 -310 1260 -310 {lab=PB}
+N 180 -380 180 -310 {lab=PB}
+N 320 -380 320 -310 {lab=PB}
+N 460 -380 460 -310 {lab=PB}
+N 600 -380 600 -310 {lab=PB}
+N 1260 -380 1260 -310 {lab=PB}
+N 220 -350 220 -310 {lab=PB}
 N 360 -350 360 40 {lab=NB}
 N 360 40 360 70 {lab=NB}
 N 320 100 320 40 {lab=NB}
 N 320 40 360 40 {lab=NB}
 N 360 130 360 170 {lab=NBS}
 N 360 230 360 280 {lab=AVSS}
-N 500 -350 500 40 {lab=CG}
-N 500 40 500 70 {lab=CG}
-N 460 100 460 40 {lab=CG}
-N 460 40 500 40 {lab=CG}
-N 500 130 500 170 {lab=CGS}
+N 500 -350 500 -20 {lab=CG}
+N 500 -20 500 10 {lab=CG}
+N 460 40 460 -20 {lab=CG}
+N 460 -20 500 -20 {lab=CG}
+N 500 70 500 75 {lab=CGS}
+N 500 75 500 80 {lab=CGS}
+N 500 110 530 110 {lab=CGS}
+N 530 110 530 75 {lab=CGS}
+N 530 75 500 75 {lab=CGS}
+N 460 110 460 150 {lab=CGL}
+N 460 150 500 150 {lab=CGL}
+N 500 140 500 150 {lab=CGL}
+N 500 150 500 170 {lab=CGL}
 N 500 230 500 280 {lab=AVSS}
 N 640 -350 640 40 {lab=NT}
 N 640 40 640 70 {lab=NT}
 N 600 100 600 40 {lab=NT}
 N 600 40 640 40 {lab=NT}
 N 640 130 640 280 {lab=AVSS}
+N -800 280 -620 280 {lab=AVSS}
+N -620 280 -480 280 {lab=AVSS}
+N -480 280 60 280 {lab=AVSS}
 N 60 280 360 280 {lab=AVSS}
 N 360 280 500 280 {lab=AVSS}
 N 500 280 640 280 {lab=AVSS}
@@ -133,7 +184,7 @@ sim_pinnumber=3}
 C {devices/iopin.sym} 920 -180 0 1 {name=p4
 lab=OUTN
 sim_pinnumber=4}
-C {devices/iopin.sym} 100 -310 0 1 {name=p5
+C {devices/iopin.sym} -1120 -240 0 1 {name=p5
 lab=IBIAS
 sim_pinnumber=5}
 C {devices/iopin.sym} 1800 -150 0 1 {name=p6
@@ -154,8 +205,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 220 -380 0 1 {name=l1
 sig_type=std_logic
 lab=AVDD}
-T {holds IBIAS,
-20 uA at Vsg 1.0 V} 120 -480 0 0 0.2 0.2 {layer=8}
+T {takes 2 x the cell's
+current, 16 uA at tt} 120 -480 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -380 0 0 {name=MPB1
 w=10u
 l=1u
@@ -165,7 +216,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 360 -380 0 1 {name=l2
 sig_type=std_logic
 lab=AVDD}
-T {20 uA to
+T {1 x MPD to
 the sink
 reference} 370 -290 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -380 0 0 {name=MPB2
@@ -177,7 +228,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 500 -380 0 1 {name=l3
 sig_type=std_logic
 lab=AVDD}
-T {20 uA to
+T {1 x MPD to
 the cascode
 reference} 510 -290 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -380 0 0 {name=MPB3
@@ -189,8 +240,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 640 -380 0 1 {name=l4
 sig_type=std_logic
 lab=AVDD}
-T {10 uA to the
-error-amp
+T {1/2 x MPD to
+the error-amp
 tail reference} 650 -290 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 0 {name=MNB
 w=18u
@@ -201,36 +252,44 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 360 100 0 1 {name=l5
 sig_type=std_logic
 lab=AVSS}
-T {1/20.5 of a sink
+T {1/24 of a sink
 at its density} 210 130 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RNB
 w=1u
-l=86u
+l=69.3u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {22.3 kohm,
-20.5 x RN1} 250 200 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 100 0 0 {name=MCB
-w=22u
+T {24 x RN1} 270 200 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 40 0 0 {name=MCB
+w=20u
 l=0.5u
 ng=2
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 500 100 0 1 {name=l6
+C {devices/lab_pin.sym} 500 40 0 1 {name=l6
 sig_type=std_logic
 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 110 0 0 {name=MFP
+w=40u
+l=0.4u
+ng=2
+model=sg13_hv_pmos
+spiceprefix=X}
+T {2 fingers of the pair
+at its density: its Vsg
+tracks the pair's} 540 90 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RCB
 w=1u
-l=144u
+l=38u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {replica of a cascode at its density;
-37 kohm puts F1 and F2 at 0.75 V,
-between the pair and sink limits} 420 300 0 0 0.2 0.2 {layer=8}
+T {F1 = Vsg of the pair + 0.15 V:
+0.70-0.91 V, inside the pair and
+sink limits at every corner} 420 300 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MNT
 w=5u
 l=1u
@@ -240,29 +299,30 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l7
 sig_type=std_logic
 lab=AVSS}
-T {10 uA
+T {8 uA
 reference} 720 80 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -380 0 0 {name=MPT
-w=320u
+w=400u
 l=1u
-ng=32
+ng=40
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -380 0 1 {name=l8
 sig_type=std_logic
 lab=AVDD}
-T {32 x MPD, 640 uA tail} 1320 -340 0 0 0.2 0.2 {layer=8}
+T {40 x MPD: the pair at
+the density of MGA} 1320 -340 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1180 -210 0 0 {name=RS1
 w=4u
-l=5.88u
+l=4.37u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {400 ohm, 3 x 1/gm} 1040 -205 0 0 0.2 0.2 {layer=8}
+T {300 ohm, 1.35 x 1/gm} 1020 -205 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1420 -210 0 0 {name=RS2
 w=4u
-l=5.88u
+l=4.37u
 b=0
 model=rppd
 body=AVSS
@@ -274,10 +334,10 @@ l=0.4u
 ng=40
 model=sg13_hv_pmos
 spiceprefix=X}
-T {gm/I 14 at 320 uA; own well at
+T {gm/I 14 at 310 uA; own well at
 S1, so no body effect on the
-degeneration and 0.26 V headroom
-to F1 at input CM 0.55 V} 1220 20 0 0 0.2 0.2 {layer=8}
+degeneration, and the same
+density as MGA} 1220 20 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -120 0 1 {name=M2
 w=800u
 l=0.4u
@@ -287,18 +347,17 @@ spiceprefix=X}
 T {matches M1} 1440 -70 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 -250 0 0 {name=RL1
 w=1.2u
-l=11.9u
+l=9.85u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {2.6 kohm = 4.2 x the
-degeneration: 12.4 dB,
-covers the filter's loss;
-sets the output pole} 790 -300 0 0 0.2 0.2 {layer=8}
+T {2.15 kohm = 4.0 x RS + 1/gm:
+12.0 dB, covers the filter's
+loss; sets the output pole} 760 -300 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1600 -250 0 0 {name=RL2
 w=1.2u
-l=11.9u
+l=9.85u
 b=0
 model=rppd
 body=AVSS
@@ -316,8 +375,8 @@ lab=CG}
 C {devices/lab_pin.sym} 1000 -100 0 1 {name=l10
 sig_type=std_logic
 lab=AVSS}
-T {90 uA, wide so F1 moves
-30 mV at full scale} 820 -60 0 0 0.2 0.2 {layer=8}
+T {57 uA, wide so F1 moves
+40 mV at full scale} 820 -60 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -100 0 1 {name=MC2
 w=100u
 l=0.5u
@@ -332,9 +391,9 @@ sig_type=std_logic
 lab=AVSS}
 T {matches MC1} 1660 -80 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 100 0 0 {name=MN1
-w=369u
+w=432u
 l=1u
-ng=41
+ng=48
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l13
@@ -343,21 +402,21 @@ lab=NB}
 C {devices/lab_pin.sym} 1000 100 0 1 {name=l14
 sig_type=std_logic
 lab=AVSS}
-T {410 uA sink, wide
+T {370 uA sink, wide
 for Vdsat 0.2 V} 1070 150 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=RN1
 w=4u
-l=16.5u
+l=11.55u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {1.09 kohm, 0.45 V:
+T {760 ohm, 0.28-0.35 V:
 sink noise near 4kT/R} 1120 200 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 100 0 1 {name=MN2
-w=369u
+w=432u
 l=1u
-ng=41
+ng=48
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 100 0 1 {name=l15
@@ -369,7 +428,7 @@ lab=AVSS}
 T {matches MN1} 1660 120 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RN2
 w=4u
-l=16.5u
+l=11.55u
 b=0
 model=rppd
 body=AVSS
@@ -384,10 +443,10 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -380 0 0 {name=l17
 sig_type=std_logic
 lab=AVDD}
-T {185 uA into both loads,
-18 x MDA} 1730 -260 0 0 0.2 0.2 {layer=8}
+T {115 uA into both loads,
+14.3 x MDA} 1730 -260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -380 0 0 {name=MDA
-w=3.3u
+w=4.2u
 l=0.5u
 ng=1
 model=sg13_hv_pmos
@@ -398,7 +457,7 @@ lab=AVDD}
 T {short L keeps the
 CMO pole above 150 MHz} 1900 -335 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -380 0 0 {name=MDB
-w=3.3u
+w=4.2u
 l=0.5u
 ng=1
 model=sg13_hv_pmos
@@ -440,7 +499,7 @@ lab=NT}
 C {devices/lab_pin.sym} 2000 -20 0 1 {name=l23
 sig_type=std_logic
 lab=AVSS}
-T {20 uA, 2 x MNT;
+T {16 uA, 2 x MNT;
 0.12 V spare at VCM 1.2 V} 2040 30 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rhigh.sym} 2260 -220 0 0 {name=RC1
 w=0.5u
@@ -484,10 +543,10 @@ lab=NB}
 C {devices/lab_wire.sym} 360 170 0 0 {name=l27
 sig_type=std_logic
 lab=NBS}
-C {devices/lab_wire.sym} 460 40 0 0 {name=l28
+C {devices/lab_wire.sym} 460 -20 0 0 {name=l28
 sig_type=std_logic
 lab=CG}
-C {devices/lab_wire.sym} 500 170 0 0 {name=l29
+C {devices/lab_wire.sym} 530 75 0 0 {name=l29
 sig_type=std_logic
 lab=CGS}
 C {devices/lab_wire.sym} 600 40 0 0 {name=l30
@@ -529,3 +588,108 @@ lab=ES}
 C {devices/lab_wire.sym} 2260 -150 0 0 {name=l42
 sig_type=std_logic
 lab=CMS}
+C {devices/lab_wire.sym} 500 160 0 0 {name=l43
+sig_type=std_logic
+lab=CGL}
+T {constant-gm cell} -1180 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 -380 0 0 {name=MGA
+w=20u
+l=0.4u
+ng=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -800 -380 0 1 {name=l44
+sig_type=std_logic
+lab=AVDD}
+T {one finger of the pair
+at its density, 8 uA} -960 -500 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} -620 -380 0 0 {name=RB
+w=4u
+l=192u
+b=0
+model=rppd
+body=AVSS
+spiceprefix=X}
+T {12.5 kohm, RS's width:
+gm(MGA) = 1.4 / RB} -580 -420 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} -640 -300 0 0 {name=MGK
+w=80u
+l=0.4u
+ng=4
+model=sg13_hv_pmos
+spiceprefix=X}
+T {4 x MGA, own well
+at GS like the pair} -580 -280 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} -640 100 0 0 {name=MNG
+w=4u
+l=2u
+ng=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -620 100 0 1 {name=l45
+sig_type=std_logic
+lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -780 100 0 1 {name=MNM
+w=4u
+l=2u
+ng=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -800 100 0 0 {name=l46
+sig_type=std_logic
+lab=AVSS}
+T {equal currents in
+both branches; L 2 um
+for their ratio} -760 150 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 100 0 0 {name=MNO
+w=8u
+l=2u
+ng=2
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -480 100 0 1 {name=l47
+sig_type=std_logic
+lab=AVSS}
+T {2 x MNG into MPD} -460 150 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1140 -380 0 0 {name=MSK
+w=40u
+l=0.4u
+ng=2
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -1160 -380 0 0 {name=l48
+sig_type=std_logic
+lab=PG}
+C {devices/lab_pin.sym} -1120 -380 0 1 {name=l49
+sig_type=std_logic
+lab=AVDD}
+T {start-up: 2 x MGA outruns the
+5 uA IBIAS sink once the cell
+runs, so IBIAS rises near AVDD
+and turns MSU off} -1200 -180 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -380 0 0 {name=MSU
+w=1u
+l=2u
+ng=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -980 -380 0 1 {name=l50
+sig_type=std_logic
+lab=AVDD}
+C {devices/lab_pin.sym} -980 -320 0 1 {name=l51
+sig_type=std_logic
+lab=GD}
+T {feeds GD while the
+cell is off} -960 -300 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} -800 -300 0 0 {name=l52
+sig_type=std_logic
+lab=PG}
+C {devices/lab_wire.sym} -590 -340 0 0 {name=l53
+sig_type=std_logic
+lab=GS}
+C {devices/lab_wire.sym} -540 40 0 0 {name=l54
+sig_type=std_logic
+lab=GD}
+C {devices/lab_wire.sym} -200 -310 0 0 {name=l55
+sig_type=std_logic
+lab=PB}

@@ -22,10 +22,10 @@ VSIGQ IPX BP dc 0 sin(0 0 5.5meg)
 VSIGN BN INX dc {0.6-incm} ac 0.5 sin(0 0 5meg)
 VSIGM INX INN dc 0 sin(0 0 5.5meg)
 
-* IBIAS sink: 10 uA into a 1:2 NMOS mirror
+* start-up sink: 10 uA into a 2:1 NMOS mirror, as biasgen's 5 uA
 IREF BVDD NREF 10u
 XMR1 NREF NREF 0 0 sg13_hv_nmos w=5u l=2u ng=1
-XMR2 IBIAS NREF 0 0 sg13_hv_nmos w=10u l=2u ng=2
+XMR2 IBIAS NREF 0 0 sg13_hv_nmos w=2.5u l=2u ng=1
 
 * common-mode reference
 VVCM VCM 0 {vcm}
@@ -63,16 +63,16 @@ CHOLD XPRE.CMO 0 1e-18
 * generic starting levels
 * The guesses sit at the slow, cold end. A device that starts below its
 * threshold throws Newton off at -40 C, so every device starts a little on.
-.nodeset v(nref)=0.96 v(ibias)={vdd-1.1} v(vbp)={vdd-0.95}
-.nodeset v(xpre.nb)=1.47 v(xpre.nbs)=0.45 v(xpre.cg)=1.79 v(xpre.cgs)=0.75 v(xpre.nt)=0.89
+.nodeset v(nref)=0.96 v(xpre.pb)={vdd-1.1} v(vbp)={vdd-0.95}
+.nodeset v(xpre.nb)=1.47 v(xpre.nbs)=0.45 v(xpre.cg)=1.75 v(xpre.cgs)=0.9 v(xpre.cgl)=0.15 v(xpre.nt)=0.89
 .nodeset v(xpre.tail)=1.57 v(xpre.s1)=1.43 v(xpre.s2)=1.43 v(xpre.f1)=0.75 v(xpre.f2)=0.75
 .nodeset v(xpre.sn1)=0.45 v(xpre.sn2)=0.45
 .nodeset v(outp)={vcm} v(outn)={vcm} v(xpre.cms)={vcm} v(xpre.top)={vcm+0.23}
 .nodeset v(xpre.cmo)={vdd-1.05} v(xpre.db)={vdd-1.05} v(xpre.es)=0.40
 
 .control
-set pmos_list = ( xmpd xmpt xm1 xm2 xmpb1 xmpb2 xmpb3 xmpl xmda xmdb )
-set nmos_list = ( xmnb xmn1 xmn2 xmcb xmc1 xmc2 xma xmb xmet xmnt )
+set pmos_list = ( xmga xmgk xmfp xmpd xmpt xm1 xm2 xmpb1 xmpb2 xmpb3 xmpl xmda xmdb )
+set nmos_list = ( xmng xmnm xmno xmnb xmn1 xmn2 xmcb xmc1 xmc2 xma xmb xmet xmnt )
 
 * solve the operating point by Newton alone, stop if it fails
 optran 1 0 0 0 0 0
@@ -96,6 +96,14 @@ let top_v = v(xpre.top)
 let cmo_v = v(xpre.cmo)
 print out_cm_err_mv supply_ma
 print tail_ua sink_ua cascode_ua fold_v top_v cmo_v
+
+* read the constant-gm law
+* RS is read from its own drop, so gm_rs is the real ratio at this corner.
+let cell_ua = 1e6*abs(@n.xpre.xmga.nsg13_hv_pmos[ids])
+let rs_ohm = abs((v(xpre.tail) - v(xpre.s1))/@n.xpre.xm1.nsg13_hv_pmos[ids])
+let gm_rs = @n.xpre.xm1.nsg13_hv_pmos[gm]*rs_ohm
+let startup_v = v(ibias)
+print cell_ua rs_ohm gm_rs startup_v
 
 * sweep the gain
 ac dec 20 100k 2g
