@@ -65,13 +65,12 @@ N 1020 -330 1050 -330 {lab=AVSS}
 N 1020 -300 1020 -285 {lab=VR}
 N 1020 -285 1020 -270 {lab=VR}
 N 1020 -285 1060 -285 {lab=VR}
-N 1020 -210 1020 -190 {lab=VO}
-N 1020 -190 1020 -170 {lab=VO}
-N 1020 -190 1060 -190 {lab=VO}
+N 1020 -210 1020 -110 {lab=SF}
 N 1020 -110 1020 -60 {lab=SF}
 N 1020 -60 1100 -60 {lab=SF}
 N 1100 -60 1200 -60 {lab=SF}
 N 1020 -60 1020 -10 {lab=SF}
+N 1020 20 1050 20 {lab=AVSS}
 N 1020 50 1020 400 {lab=AVSS}
 N 1200 -150 1200 -700 {lab=AVDD}
 N 1200 -90 1200 -60 {lab=SF}
@@ -229,14 +228,15 @@ C {devices/lab_pin.sym} 610 300 0 1 {name=l3 sig_type=std_logic lab=AVSS}
 T {0.23 of MT: s0 = 1.23
 steps the gmcell Gm by 1.106} 520 440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MPRE
-w=16u
+w=4u
 l=4u
-ng=8
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 930 300 0 1 {name=l4 sig_type=std_logic lab=AVSS}
-T {20 uA for the preamp, untrimmed} 820 440 0 0 0.2 0.2 {layer=8}
+T {5 uA start-up sink of the
+preamp's constant-gm cell} 820 440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MBP
 w=13.2u
 l=1u
@@ -314,31 +314,23 @@ C {sg13g2_pr/rppd.sym} 1020 -240 0 0 {name=RR
 w=1.74u
 l=20u
 model=rppd
-body=VO
-spiceprefix=X
-b=0
-m=1}
-T {RN1 at the same density} 840 -250 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 1060 -190 0 1 {name=l12 sig_type=std_logic lab=VO}
-C {sg13g2_pr/rppd.sym} 1020 -140 0 0 {name=RO
-w=1u
-l=57.4u
-model=rppd
 body=SF
 spiceprefix=X
 b=0
 m=1}
-T {15 kohm: the 0.15 V margin} 840 -150 0 0 0.2 0.2 {layer=8}
+T {RN1 at the same density} 840 -250 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l13 sig_type=std_logic lab=SF}
-C {sg13g2_pr/rppd.sym} 1020 20 0 0 {name=RK
-w=1u
-l=38u
-model=rppd
-body=AVSS
-spiceprefix=X
-b=0
-m=1}
-T {biases MF near I_T} 860 30 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=MK
+w=16.66u
+l=1u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 980 20 0 0 {name=l32 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1050 20 0 1 {name=l33 sig_type=std_logic lab=AVSS}
+T {2 x MBN: takes the string's I_T,
+so MF runs at I_T} 780 60 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -120 0 0 {name=MF
 w=8.34u
 l=1u
@@ -347,8 +339,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1230 -120 0 1 {name=l14 sig_type=std_logic lab=AVSS}
-T {gmcell tail density: SF = G1 - Vgs
-tracks the tail Vdsat} 1240 -20 0 0 0.2 0.2 {layer=8}
+T {gmcell tail density at I_T:
+SF = G1 - Vgs = Vdsat,tail + margin} 1240 -20 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=MPD
 w=13.2u
 l=1u
@@ -357,15 +349,16 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -300 0 0 {name=MD1
-w=2.08u
-l=1u
+w=1u
+l=1.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 -300 0 1 {name=l15 sig_type=std_logic lab=AVSS}
-T {quarter tail density:
-G1 = Vth + 2 Vov} 1360 -260 0 0 0.2 0.2 {layer=8}
+T {1/14 of MF's density: the
+0.15 V margin (0.11 V cold,
+0.19 V hot) as a Vgs step} 1360 -260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -300 0 0 {name=MO
 w=20u
 l=1u

@@ -36,6 +36,7 @@ setplot const
 let gm_us = vector(8)
 let bias_ua = vector(8)
 let vcm_volts = vector(8)
+let tail_mv = vector(8)
 let code_now = 0
 while code_now < 8
 
@@ -88,6 +89,9 @@ while code_now < 8
   end
   let const.bias_ua[const.code_now] = -1e6*i(vbias)
   let const.vcm_volts[const.code_now] = v(vcm)
+  let tail_now = 1e3*(@n.xgm.x0.xmnt.nsg13_hv_nmos[vds] - @n.xgm.x0.xmnt.nsg13_hv_nmos[vdss])
+  let const.tail_mv[const.code_now] = tail_now
+  echo biasgen code $&const.code_now tail_mv $&tail_now
 
   * take the load's transconductance
   ac lin 1 100k 100k
@@ -119,8 +123,9 @@ let vcm_v = vcm_volts[4]
 let vcm_trim0_v = vcm_volts[5]
 let supply_ua = bias_ua[4]
 let supply_max_ua = vecmax(bias_ua)
+let tail_margin_mv = vecmin(tail_mv)
 print gm0_ms gm1_ms gm2_ms gm3_ms gm4_ms gm5_ms gm6_ms gm7_ms
 print steps
-print span step_error_pct vcm_v vcm_trim0_v supply_ua supply_max_ua
+print span step_error_pct vcm_v vcm_trim0_v supply_ua supply_max_ua tail_margin_mv
 .endc
 .end

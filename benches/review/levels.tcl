@@ -15,6 +15,7 @@ set exempt {
     {xdut.xbias.xmi* xdut.xbias.xmj* xdut.xboostctl.xma* xdut.xboostctl.xmb* xdut.xcore.xcap*.xmi*} "logic inverter"
     {xdut.xbias.xmsd xdut.xbias.xmst} "TRIM0 leg steering switch"
     {xdut.xcore.xcap*.xms* xdut.xcore.xcap*.xmh*} "bank switch or idle-bank hold"
+    {xdut.xpreamp.xmsk} "preamp start-up sense, held in triode so that its start-up device stays off"
 }
 
 # Read the run log
