@@ -64,6 +64,7 @@ CHOLD XPRE.CMO 0 1e-18
 * The guesses sit at the slow, cold end. A device that starts below its
 * threshold throws Newton off at -40 C, so every device starts a little on.
 .nodeset v(nref)=0.96 v(xpre.pb)={vdd-1.1} v(vbp)={vdd-0.95}
+.nodeset v(ibias)={vdd-0.05} v(xpre.pg)={vdd-1.0} v(xpre.gs)={vdd-0.1} v(xpre.gd)=0.8
 .nodeset v(xpre.nb)=1.47 v(xpre.nbs)=0.45 v(xpre.cg)=1.75 v(xpre.cgs)=0.9 v(xpre.cgl)=0.15 v(xpre.nt)=0.89
 .nodeset v(xpre.tail)=1.57 v(xpre.s1)=1.43 v(xpre.s2)=1.43 v(xpre.f1)=0.75 v(xpre.f2)=0.75
 .nodeset v(xpre.sn1)=0.45 v(xpre.sn2)=0.45
