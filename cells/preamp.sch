@@ -277,9 +277,10 @@ l=0.4u
 ng=2
 model=sg13_hv_pmos
 spiceprefix=X}
-T {2 fingers of the pair
-at its density: its Vsg
-tracks the pair's} 540 90 0 0 0.2 0.2 {layer=8}
+T {MFP: 2 fingers of
+the pair at its
+density, so its Vsg
+tracks the pair's} 380 -170 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RCB
 w=1u
 l=38u
@@ -476,7 +477,7 @@ C {devices/lab_pin.sym} 1880 -150 0 1 {name=l20
 sig_type=std_logic
 lab=AVSS}
 T {error pair,
-10 uA a side} 1760 -60 0 0 0.2 0.2 {layer=8}
+7.5 uA a side} 1760 -60 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -150 0 1 {name=MB
 w=10u
 l=1u
@@ -619,7 +620,7 @@ ng=4
 model=sg13_hv_pmos
 spiceprefix=X}
 T {4 x MGA, own well
-at GS like the pair} -580 -280 0 0 0.2 0.2 {layer=8}
+at GS like the pair} -600 -230 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} -640 100 0 0 {name=MNG
 w=8u
 l=4u
