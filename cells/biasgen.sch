@@ -329,8 +329,8 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 980 20 0 0 {name=l32 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1050 20 0 1 {name=l33 sig_type=std_logic lab=AVSS}
-T {2 x MBN: takes the string's I_T,
-so MF runs at I_T} 780 60 0 0 0.2 0.2 {layer=8}
+T {2 x MBN: takes the string's
+I_T, so MF runs at I_T} 790 -40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -120 0 0 {name=MF
 w=8.34u
 l=1u
@@ -356,9 +356,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 -300 0 1 {name=l15 sig_type=std_logic lab=AVSS}
-T {1/14 of MF's density: the
-0.15 V margin (0.11 V cold,
-0.19 V hot) as a Vgs step} 1360 -260 0 0 0.2 0.2 {layer=8}
+T {1/13 of MF's density: a Vgs
+step sets the tail margin, 0.14 V
+at 27 C, 0.12 V cold, 0.20 V hot} 1360 -260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -300 0 0 {name=MO
 w=20u
 l=1u
