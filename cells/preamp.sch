@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 220 -380 0 1 {name=l1
 sig_type=std_logic
 lab=AVDD}
 T {takes 2 x the cell's
-current, 15 uA at tt} 120 -480 0 0 0.2 0.2 {layer=8}
+current, 16 uA at tt} 120 -480 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -380 0 0 {name=MPB1
 w=10u
 l=1u
@@ -289,7 +289,7 @@ model=rppd
 body=AVSS
 spiceprefix=X}
 T {F1 = Vsg of the pair + 0.15 V:
-0.69-0.90 V, inside the pair and
+0.71-0.91 V, inside the pair and
 sink limits at every corner} 420 300 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MNT
 w=5u
@@ -300,7 +300,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 640 100 0 1 {name=l7
 sig_type=std_logic
 lab=AVSS}
-T {7.5 uA
+T {8 uA
 reference} 720 80 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -380 0 0 {name=MPT
 w=400u
@@ -320,7 +320,7 @@ b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {300 ohm, 1.3 x 1/gm} 1020 -205 0 0 0.2 0.2 {layer=8}
+T {300 ohm, 1.4 x 1/gm} 1020 -205 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1420 -210 0 0 {name=RS2
 w=4u
 l=4.37u
@@ -335,7 +335,7 @@ l=0.4u
 ng=40
 model=sg13_hv_pmos
 spiceprefix=X}
-T {gm/I 14 at 300 uA; own well at
+T {gm/I 14 at 320 uA; own well at
 S1, so no body effect on the
 degeneration, and the same
 density as MGA} 1220 20 0 0 0.2 0.2 {layer=8}
@@ -348,17 +348,17 @@ spiceprefix=X}
 T {matches M1} 1440 -70 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 -250 0 0 {name=RL1
 w=1.2u
-l=10.1u
+l=9.9u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {2.2 kohm = 4.1 x (RS + 1/gm):
-12.2 dB at tt, covers the
+T {2.15 kohm = 4.0 x (RS + 1/gm):
+12.1 dB at tt, covers the
 filter's loss; sets the output pole} 760 -300 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1600 -250 0 0 {name=RL2
 w=1.2u
-l=10.1u
+l=9.9u
 b=0
 model=rppd
 body=AVSS
@@ -376,7 +376,7 @@ lab=CG}
 C {devices/lab_pin.sym} 1000 -100 0 1 {name=l10
 sig_type=std_logic
 lab=AVSS}
-T {54 uA, wide so F1 moves
+T {58 uA, wide so F1 moves
 40 mV at full scale} 820 -60 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -100 0 1 {name=MC2
 w=100u
@@ -403,7 +403,7 @@ lab=NB}
 C {devices/lab_pin.sym} 1000 100 0 1 {name=l14
 sig_type=std_logic
 lab=AVSS}
-T {350 uA sink, wide
+T {375 uA sink, wide
 for Vdsat 0.2 V} 1070 150 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=RN1
 w=4u
@@ -412,8 +412,9 @@ b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {760 ohm, 0.27-0.35 V:
-sink noise near 4kT/R} 1120 200 0 0 0.2 0.2 {layer=8}
+T {760 ohm, 0.29 V at tt and
+0.36 V hot: sink noise
+near 4kT/R} 1120 200 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 100 0 1 {name=MN2
 w=432u
 l=1u
@@ -444,7 +445,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -380 0 0 {name=l17
 sig_type=std_logic
 lab=AVDD}
-T {110 uA into both loads,
+T {115 uA into both loads,
 14.3 x MDA} 1730 -260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -380 0 0 {name=MDA
 w=4.2u
@@ -477,7 +478,7 @@ C {devices/lab_pin.sym} 1880 -150 0 1 {name=l20
 sig_type=std_logic
 lab=AVSS}
 T {error pair,
-7.5 uA a side} 1760 -60 0 0 0.2 0.2 {layer=8}
+8 uA a side} 1760 -60 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -150 0 1 {name=MB
 w=10u
 l=1u
@@ -500,7 +501,7 @@ lab=NT}
 C {devices/lab_pin.sym} 2000 -20 0 1 {name=l23
 sig_type=std_logic
 lab=AVSS}
-T {15 uA, 2 x MNT;
+T {16 uA, 2 x MNT;
 0.12 V spare at VCM 1.2 V} 2040 30 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rhigh.sym} 2260 -220 0 0 {name=RC1
 w=0.5u
@@ -603,23 +604,23 @@ C {devices/lab_pin.sym} -800 -380 0 1 {name=l44
 sig_type=std_logic
 lab=AVDD}
 T {one finger of the pair
-at its density, 7.5 uA} -960 -500 0 0 0.2 0.2 {layer=8}
+at its density, 8 uA} -960 -500 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} -620 -380 0 0 {name=RB
 w=4u
-l=192u
+l=245u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {12.5 kohm, RS's width:
-gm(MGA) = 1.36 / RB} -580 -420 0 0 0.2 0.2 {layer=8}
+T {16 kohm, RS's width:
+gm(MGA) = 1.8 / RB} -580 -420 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} -640 -300 0 0 {name=MGK
-w=80u
+w=160u
 l=0.4u
-ng=4
+ng=8
 model=sg13_hv_pmos
 spiceprefix=X}
-T {4 x MGA, own well
+T {8 x MGA, own well
 at GS like the pair} -600 -230 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} -640 100 0 0 {name=MNG
 w=8u

@@ -103,8 +103,10 @@ print tail_ua sink_ua cascode_ua fold_v top_v cmo_v
 let cell_ua = 1e6*abs(@n.xpre.xmga.nsg13_hv_pmos[ids])
 let rs_ohm = abs((v(xpre.tail) - v(xpre.s1))/@n.xpre.xm1.nsg13_hv_pmos[ids])
 let gm_rs = @n.xpre.xm1.nsg13_hv_pmos[gm]*rs_ohm
+let rb_ohm = abs((v(avdd) - v(xpre.gs))/@n.xpre.xmgk.nsg13_hv_pmos[ids])
+let cell_gm_rb = @n.xpre.xmga.nsg13_hv_pmos[gm]*rb_ohm
 let startup_v = v(ibias)
-print cell_ua rs_ohm gm_rs startup_v
+print cell_ua rs_ohm gm_rs rb_ohm cell_gm_rb startup_v
 
 * sweep the gain
 ac dec 20 100k 2g
