@@ -27,7 +27,7 @@ set preamp {
     f1 0.8 f2 0.8 sn1 0.49 sn2 0.49 cms 1.35 top 1.58 cmo {vdd-1.02} db {vdd-1.02} es 0.42
 }
 set bias {
-    xbias.vgo 2.45 xbias.vgi 1.34 xbias.sf 0.16 xbias.g1 0.97 xbias.vo 0.32
+    xbias.vgo 2.45 xbias.vgi 1.34 xbias.sf 0.16 xbias.g1 0.97
     xboostctl.vbpd {vdd-1.03} xboostctl.vnr 0.83 xboostctl.vsteer 1.75
     xboostctl.rz 0.5 xboostctl.str 0.46 xboostctl.net1 {vdd-2.0}
 }
