@@ -6,6 +6,20 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The V1 common-mode loop kept only 38.8° at ss, 3.0 V, 125 °C with the passives at bcs (code 4), and 35.7° there at TRIM 7.** `make corners` at commit f3a65ae found it; every locked corner had kept at least 47.6°. The sense network is 1 MΩ of rhigh a side with a 54 fF MIM bypass, and the error pair (40/1 µm) loaded the sense node with about 0.2 pF. The pole and zero of that divider sit a few MHz up, and with rhigh low (bcs, hot) they reach the loop's 5.7 to 7 MHz crossover. Degenerating the pair to halve the crossover gained only 7°. The pair is now 6/0.5 µm and the bypass 8 × 8 µm (96 fF a side), which gives 51.9° at that crossing over TRIM 0, 7 and the chosen code and 52.0° at ff, 3.0 V, 125 °C with bcs passives (stability bench, extracted core). CT rises by about 0.12 V with the shorter pair and the tail keeps 0.48 V above its Vdsat at ss_hot. The larger bypass adds 42 fF of MIM to each side of V1, V2 and V3.
 
+**The preamp gain fell with temperature and did not follow the rppd corner (C1).** Its tail was a fixed multiple of IREF, and 1/gm (about 240 Ω) was not small against RS, so the preamp gave 11.22 dB alone at ss, 3.0 V, 125 °C with bcs passives. A constant-gm cell now sets every preamp current: MGA is one finger at the pair's density, MGK eight of them in their own well, and RB is 16 kΩ of rppd at RS's width. The tail carries 636 µA at tt and 893 µA at that crossing. The preamp block deck gives 11.82 to 12.39 dB over the four corners and six crossings (schematic).
+
+**The constant-gm currents moved the fold level (Q3).** A cascode replica made of I·R took the fold level from 0.68 V at tt to 0.84 V hot, which put the pair 40 mV into triode at ss, 3.0 V, 125 °C, bcs and left it 9 mV at ff, 3.0 V, 125 °C, bcs. A PMOS diode at the pair's density (MFP) now sits under the replica, so the level tracks the pair's Vsg (0.71 to 0.91 V) and pair and sinks keep at least 113 mV.
+
+**With RS at 400 Ω the preamp noise reached 7.35 to 7.42 nV/√Hz at ss, 3.0 V, 125 °C, bcs.** RS gave 31 % of it, the sink degeneration 27 % and the pair 23 %. RS is now 300 Ω (gm·RS 1.37 at tt), the load scaled to keep the gain, and the cascode current cut to 58 µA, which gives 6.56 nV/√Hz there. The preamp's IM3 rose from −70 to −75 dBc to −59 to −64 dBc, against its −56 dBc share.
+
+**The output CM error reached 28 to 43 mV after the cascode current was cut.** The load mirror kept its ratio of 18 while the error pair's current fell. MDA and MDB are now 4.2 µm wide, a ratio of 14.3.
+
+**The gain drifted by ±7 % over temperature with the cell's own gm·RB.** The cell's gm·RB reads 1.83 at tt, 1.75 at ss, 3.0 V, 125 °C, bcs and 1.93 at ff, 3.6 V, −40 °C, wcs. A ratio of 4 left 0.82 dB of spread over the corners and crossings, 4 µm NMOS mirrors 0.68 dB, a PMOS diode to equalise MGK's Vds 0.64 dB, a ratio of 6 0.61 dB, and a ratio of 8 0.57 dB, which is kept. Ratios of 2 and 3, and MGA at twice or four times the pair's density, were worse.
+
+**The preamp deck found no operating point at ss, 3.0 V, −40 °C, bcs once the cell was added.** The tail node stood at 56 V in the failure dump. Generic guesses for the cell's nodes (`ibias`, `pg`, `gs`, `gd`) in the block deck cured it. The channel converged without new guesses.
+
+**VCM's margin term followed the rppd corner (C5).** It was IREF·rppd, so the gmcell tail kept 106 mV at res bcs against 154 mV at res wcs. The term is now the Vgs step between MF at I_T and MD1 at 1/13 of its density, with MF's current from an NMOS sink (MK) rather than a resistor. The step grows from about 0.12 V cold to 0.20 V hot, and the tail keeps 116 to 119 mV at the cold corners, whatever the res corner, and 191 to 204 mV hot (levels deck, schematic). VCM then lies between 1.19 and 1.48 V.
+
 ## Model
 
 **The DC gain rises by 0.44 dB from BOOST 0 to 15, which leaves little room for mismatch (open).** The Gilbert block deck gives each cell 10.2 µS of output conductance at BOOST 0, where balanced steering leaves the quad without cascode gain, and 0.76 µS at full steer (tt, code 4). The three cells on V3 thus shed 28 µS, 5.8 % of the gmcell Gm of about 0.49 mS, and with V3's other losses near 7 % of Gm (the model bench fits 0.066 at BOOST 0) the DC gain rises by 20·log10(1 + 0.058/1.07), +0.46 dB, against +0.44 dB from the boost bench. Under mismatch the shift spreads by about ±0.2 dB (`doc/mismatch_runs.md`). Lengthening the steering devices would lower the conductance at BOOST 0 but takes the internal pole below 200 MHz; no fix has been tried yet.
