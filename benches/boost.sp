@@ -38,12 +38,20 @@ while boost_code < 16
   let boost_code = boost_code + 1
 end
 
+* read the steer at full boost from the replica steering pair in boostctl
+* The pair shares its source, so a change of tail current divides as
+* gm + gmb; the steer is the on side's share less the off side's.
+let share_on = @n.xdut.xboostctl.xmqp.nsg13_hv_nmos[gm] + @n.xdut.xboostctl.xmqp.nsg13_hv_nmos[gmb]
+let share_off = @n.xdut.xboostctl.xmqn.nsg13_hv_nmos[gm] + @n.xdut.xboostctl.xmqn.nsg13_hv_nmos[gmb]
+let steer_pct = 100*(share_on - share_off)/(share_on + share_off)
+
 * report full boost in the wide range
 let peak_wide_db = $peak_db
 let dc_shift_db = $peak_base_db - $dc_off
 echo peak_wide_db = $&peak_wide_db
 echo dc_shift_db = $&dc_shift_db
 echo k_monotonic = $&boost_monotonic
+echo steer_pct = $&steer_pct
 
 * measure the narrow range
 alter vrg dc = $&vsup

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {boostctl} -200 -160 0 0 0.6 0.6 {}
-T {VSTEER from a Gilbert input and steering replica at VCM; VC = VCP - VCN from unit current sources, 1:2:4:8} -200 -100 0 0 0.25 0.25 {}
+T {VSTEER from a Gilbert input and steering replica at VCM; VC = VCP - VCN from unit current sources, 1:2:4:8;
+a replica steering pair held at 98 % steer sets the unit current} -200 -100 0 0 0.25 0.25 {}
 N 120 70 120 90 {lab=AVDD}
 N 120 120 140 120 {lab=AVDD}
 N 120 150 120 180 {lab=VBPD}
@@ -18,7 +19,7 @@ N 120 250 140 250 {lab=AVSS}
 N 120 280 120 300 {lab=AVSS}
 N 260 70 260 90 {lab=AVDD}
 N 260 120 280 120 {lab=AVDD}
-N 200 120 220 120 {lab=VBPD}
+N 200 120 220 120 {lab=VBU}
 N 260 150 260 180 {lab=VNR}
 N 260 180 260 220 {lab=VNR}
 N 220 250 200 250 {lab=VNR}
@@ -92,7 +93,7 @@ N 740 1060 760 1060 {lab=AVSS}
 N 680 880 700 880 {lab=AVSS}
 N 620 880 640 880 {lab=VNR}
 N 780 880 760 880 {lab=AVDD}
-N 820 880 840 880 {lab=VBPD}
+N 820 880 840 880 {lab=VBU}
 N 940 1010 980 1010 {lab=BOOST1}
 N 980 960 980 1010 {lab=BOOST1}
 N 980 1010 980 1060 {lab=BOOST1}
@@ -120,7 +121,7 @@ N 1140 1060 1160 1060 {lab=AVSS}
 N 1080 880 1100 880 {lab=AVSS}
 N 1020 880 1040 880 {lab=VNR}
 N 1180 880 1160 880 {lab=AVDD}
-N 1220 880 1240 880 {lab=VBPD}
+N 1220 880 1240 880 {lab=VBU}
 N 1340 1010 1380 1010 {lab=BOOST2}
 N 1380 960 1380 1010 {lab=BOOST2}
 N 1380 1010 1380 1060 {lab=BOOST2}
@@ -148,7 +149,7 @@ N 1540 1060 1560 1060 {lab=AVSS}
 N 1480 880 1500 880 {lab=AVSS}
 N 1420 880 1440 880 {lab=VNR}
 N 1580 880 1560 880 {lab=AVDD}
-N 1620 880 1640 880 {lab=VBPD}
+N 1620 880 1640 880 {lab=VBU}
 N 1740 1010 1780 1010 {lab=BOOST3}
 N 1780 960 1780 1010 {lab=BOOST3}
 N 1780 1010 1780 1060 {lab=BOOST3}
@@ -176,7 +177,38 @@ N 1940 1060 1960 1060 {lab=AVSS}
 N 1880 880 1900 880 {lab=AVSS}
 N 1820 880 1840 880 {lab=VNR}
 N 1980 880 1960 880 {lab=AVDD}
-N 2020 880 2040 880 {lab=VBPD}
+N 2020 880 2040 880 {lab=VBU}
+N 1060 130 1060 150 {lab=AVDD}
+N 1060 180 1080 180 {lab=AVDD}
+N 1000 180 1020 180 {lab=VBU}
+N 1060 210 1060 250 {lab=VRP}
+N 1040 340 1060 340 {lab=VSTEER}
+N 1060 310 1060 340 {lab=VSTEER}
+N 1060 340 1060 370 {lab=VSTEER}
+N 1060 430 1060 460 {lab=VRN}
+N 1000 490 1020 490 {lab=VNR}
+N 1060 490 1080 490 {lab=AVSS}
+N 1060 520 1060 540 {lab=AVSS}
+N 1260 250 1260 270 {lab=AVDD}
+N 1200 300 1220 300 {lab=VRP}
+N 1260 300 1280 300 {lab=AVSS}
+N 1340 300 1360 300 {lab=AVSS}
+N 1400 300 1420 300 {lab=VRN}
+N 1260 330 1260 360 {lab=RQ}
+N 1360 330 1360 360 {lab=RQ}
+N 1260 360 1310 360 {lab=RQ}
+N 1310 360 1360 360 {lab=RQ}
+N 1310 360 1310 390 {lab=RQ}
+N 1250 420 1270 420 {lab=VBN}
+N 1310 420 1330 420 {lab=AVSS}
+N 1310 450 1310 470 {lab=AVSS}
+N 1360 150 1360 170 {lab=AVDD}
+N 1300 200 1320 200 {lab=VBPD}
+N 1360 200 1380 200 {lab=AVDD}
+N 1360 230 1360 250 {lab=VBU}
+N 1360 250 1360 270 {lab=VBU}
+N 1360 250 1480 250 {lab=VBU}
+N 1480 170 1480 190 {lab=AVDD}
 C {devices/iopin.sym} 540 1010 0 1 {name=p1 lab=BOOST0
 sim_pinnumber=1}
 C {devices/iopin.sym} 940 1010 0 1 {name=p2 lab=BOOST1
@@ -236,7 +268,7 @@ model=sg13_hv_nmos
 spiceprefix=X}
 T {four PMOS units into four NMOS units:
 the NMOS units copy the PMOS unit current} 180 320 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 200 120 0 0 {name=l7 lab=VBPD}
+C {devices/lab_pin.sym} 200 120 0 0 {name=l7 lab=VBU}
 C {devices/lab_pin.sym} 260 70 0 0 {name=l8 lab=AVDD}
 C {devices/lab_pin.sym} 280 120 0 1 {name=l9 lab=AVDD}
 C {devices/lab_pin.sym} 280 250 0 1 {name=l10 lab=AVSS}
@@ -266,16 +298,16 @@ C {devices/lab_pin.sym} 520 260 0 1 {name=l16 lab=AVSS}
 C {devices/lab_wire.sym} 620 200 0 0 {name=l17 lab=VSTEER}
 C {sg13g2_pr/rppd.sym} 500 350 0 0 {name=RX
 w=1u
-l=14u
+l=28u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {3.7 kohm: centres VSTEER in the headroom window} 300 340 0 1 0.2 0.2 {layer=8}
+T {7.4 kohm: centres DA between the input and steering margins} 300 340 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 1 {name=MRI
-w=6.1u
+w=19.8u
 l=0.5u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -306,20 +338,20 @@ C {devices/lab_pin.sym} 520 500 0 1 {name=l22 lab=AVSS}
 C {devices/lab_pin.sym} 500 550 0 0 {name=l23 lab=AVSS}
 C {sg13g2_pr/rppd.sym} 760 140 0 0 {name=RHP
 w=1u
-l=107u
+l=53.5u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 760 260 0 0 {name=RHN
 w=1u
-l=107u
+l=160.5u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {28 kohm each: VC_full = 0.54 V with 15 units a side,
-enough to steer fully at ss_hot} 800 220 0 0 0.2 0.2 {layer=8}
+T {14 and 42 kohm: VCP takes a quarter of VC and VCN the rest,
+so the on device's source, DA, stays where it sits at BOOST 0} 800 220 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 960 0 0 {name=MA0P
 w=8u
 l=0.5u
@@ -374,7 +406,7 @@ C {devices/lab_pin.sym} 760 1060 0 1 {name=l31 lab=AVSS}
 C {devices/lab_pin.sym} 700 880 0 1 {name=l32 lab=AVSS}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l33 lab=VNR}
 C {devices/lab_pin.sym} 760 880 0 0 {name=l34 lab=AVDD}
-C {devices/lab_pin.sym} 840 880 0 1 {name=l35 lab=VBPD}
+C {devices/lab_pin.sym} 840 880 0 1 {name=l35 lab=VBU}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 960 0 0 {name=MA1P
 w=8u
 l=0.5u
@@ -429,7 +461,7 @@ C {devices/lab_pin.sym} 1160 1060 0 1 {name=l43 lab=AVSS}
 C {devices/lab_pin.sym} 1100 880 0 1 {name=l44 lab=AVSS}
 C {devices/lab_pin.sym} 1020 880 0 0 {name=l45 lab=VNR}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l46 lab=AVDD}
-C {devices/lab_pin.sym} 1240 880 0 1 {name=l47 lab=VBPD}
+C {devices/lab_pin.sym} 1240 880 0 1 {name=l47 lab=VBU}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 960 0 0 {name=MA2P
 w=8u
 l=0.5u
@@ -484,7 +516,7 @@ C {devices/lab_pin.sym} 1560 1060 0 1 {name=l55 lab=AVSS}
 C {devices/lab_pin.sym} 1500 880 0 1 {name=l56 lab=AVSS}
 C {devices/lab_pin.sym} 1420 880 0 0 {name=l57 lab=VNR}
 C {devices/lab_pin.sym} 1560 880 0 0 {name=l58 lab=AVDD}
-C {devices/lab_pin.sym} 1640 880 0 1 {name=l59 lab=VBPD}
+C {devices/lab_pin.sym} 1640 880 0 1 {name=l59 lab=VBU}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 960 0 0 {name=MA3P
 w=8u
 l=0.5u
@@ -530,7 +562,7 @@ spiceprefix=X}
 T {bit 3: eight units} 1760 1140 0 0 0.2 0.2 {layer=8}
 T {inverters sized for eight units on their outputs, 1 mV drop;
 the units' sources sit on the bit lines, so an idle unit is cut off
-by its own source and no analog switch touches VBPD or VNR} 560 1180 0 0 0.2 0.2 {layer=8}
+by its own source and no analog switch touches VBU or VNR} 560 1180 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1820 910 0 0 {name=l60 lab=AVDD}
 C {devices/lab_pin.sym} 1840 960 0 1 {name=l61 lab=AVDD}
 C {devices/lab_pin.sym} 1820 1110 0 0 {name=l62 lab=AVSS}
@@ -542,7 +574,7 @@ C {devices/lab_pin.sym} 1960 1060 0 1 {name=l67 lab=AVSS}
 C {devices/lab_pin.sym} 1900 880 0 1 {name=l68 lab=AVSS}
 C {devices/lab_pin.sym} 1820 880 0 0 {name=l69 lab=VNR}
 C {devices/lab_pin.sym} 1960 880 0 0 {name=l70 lab=AVDD}
-C {devices/lab_pin.sym} 2040 880 0 1 {name=l71 lab=VBPD}
+C {devices/lab_pin.sym} 2040 880 0 1 {name=l71 lab=VBU}
 C {devices/lab_wire.sym} 650 1010 0 0 {name=l72 lab=B0B}
 C {devices/lab_wire.sym} 760 1010 0 0 {name=l73 lab=B0}
 C {devices/lab_wire.sym} 1050 1010 0 0 {name=l74 lab=B1B}
@@ -552,3 +584,100 @@ C {devices/lab_wire.sym} 1560 1010 0 0 {name=l77 lab=B2}
 C {devices/lab_wire.sym} 1850 1010 0 0 {name=l78 lab=B3B}
 C {devices/lab_wire.sym} 1960 1010 0 0 {name=l79 lab=B3}
 C {devices/lab_wire.sym} 500 305 0 0 {name=l80 lab=RZ}
+T {steering loop} 1000 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 180 0 0 {name=MFP
+w=1u
+l=2u
+ng=1
+m=15
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1060 280 0 0 {name=RFP
+w=1u
+l=53.5u
+b=0
+model=rppd
+body=AVSS
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1060 400 0 0 {name=RFN
+w=1u
+l=160.5u
+b=0
+model=rppd
+body=AVSS
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 490 0 0 {name=MFN
+w=1u
+l=2u
+ng=1
+m=15
+model=sg13_hv_nmos
+spiceprefix=X}
+T {a full-code side: 15 units
+into copies of RHP and RHN} 860 560 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l83 lab=AVDD}
+C {devices/lab_pin.sym} 1080 180 0 1 {name=l84 lab=AVDD}
+C {devices/lab_pin.sym} 1000 180 0 0 {name=l85 lab=VBU}
+C {devices/lab_pin.sym} 1040 340 0 0 {name=l86 lab=VSTEER}
+C {devices/lab_pin.sym} 1000 490 0 0 {name=l87 lab=VNR}
+C {devices/lab_pin.sym} 1080 490 0 1 {name=l88 lab=AVSS}
+C {devices/lab_pin.sym} 1060 540 0 0 {name=l89 lab=AVSS}
+C {devices/lab_wire.sym} 1060 230 0 0 {name=l90 lab=VRP}
+C {devices/lab_wire.sym} 1060 445 0 0 {name=l91 lab=VRN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 300 0 0 {name=MQP
+w=38.9u
+l=2u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 300 0 1 {name=MQN
+w=38.9u
+l=2u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {replica steering pair at the slices' density:
+50 uA over 38.9 um as 86 uA over 70 um} 1440 320 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1260 250 0 0 {name=l92 lab=AVDD}
+C {devices/lab_pin.sym} 1200 300 0 0 {name=l93 lab=VRP}
+C {devices/lab_pin.sym} 1280 300 0 1 {name=l94 lab=AVSS}
+C {devices/lab_pin.sym} 1340 300 0 0 {name=l95 lab=AVSS}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=l96 lab=VRN}
+C {devices/lab_wire.sym} 1285 360 0 0 {name=l97 lab=RQ}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1290 420 0 0 {name=MQT
+w=41.65u
+l=1u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {tail: five times the VBN diode,
+so it follows TRIM[0]} 1350 440 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1250 420 0 0 {name=l100 lab=VBN}
+C {devices/lab_pin.sym} 1330 420 0 1 {name=l101 lab=AVSS}
+C {devices/lab_pin.sym} 1310 470 0 0 {name=l102 lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 200 0 0 {name=MQR
+w=1u
+l=20u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+T {a unit at ten times its length from VBPD, about 0.1 % of the tail:
+VBU settles where the off side carries that much. In weak inversion the off
+side has about four times the on side's gm per current, so the slices keep
+98 % of the full-steer gm with some margin for their lower Vds} 1500 130 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1360 150 0 0 {name=l103 lab=AVDD}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l104 lab=VBPD}
+C {devices/lab_pin.sym} 1380 200 0 1 {name=l105 lab=AVDD}
+C {sg13g2_pr/cap_cmim.sym} 1480 220 0 0 {name=CB
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+T {sets the loop's dominant pole} 1500 200 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1480 170 0 0 {name=l106 lab=AVDD}
+C {devices/lab_wire.sym} 1420 250 0 0 {name=l107 lab=VBU}

@@ -230,21 +230,22 @@ return 97 % of the tail and CTP the rest} 260 840 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 240 850 0 1 {name=l52 lab=AVDD}
 C {devices/lab_wire.sym} 190 920 0 0 {name=l53 lab=VBPL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MBI1
-w=3.06u
+w=9.44u
 l=0.5u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 1000 0 1 {name=MBI2
-w=3.06u
+w=9.44u
 l=0.5u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 T {input pair at 1/18: holds the replica tail
-at the Vds of the slice tails} 380 980 0 0 0.2 0.2 {layer=8}
+at the Vds of the slice tails; the 13 mV
+across their degeneration is left out} 380 980 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 160 1000 0 0 {name=l54 lab=INP}
 C {devices/lab_pin.sym} 360 1000 0 1 {name=l55 lab=INN}
 C {devices/lab_pin.sym} 240 1000 0 1 {name=l56 lab=AVSS}

@@ -80,21 +80,21 @@ N 540 760 580 760 {lab=INP}
 N 1060 760 1100 760 {lab=INN}
 N 620 760 640 760 {lab=AVSS}
 N 1020 760 1000 760 {lab=AVSS}
-N 620 790 620 820 {lab=ST}
-N 1020 790 1020 820 {lab=ST}
-N 620 820 700 820 {lab=ST}
-N 700 820 800 820 {lab=ST}
-N 800 820 820 820 {lab=ST}
-N 820 820 1020 820 {lab=ST}
-N 700 790 700 820 {lab=ST}
-N 800 790 800 820 {lab=ST}
+N 620 790 620 800 {lab=SA}
+N 1020 790 1020 800 {lab=SB}
+N 620 860 700 860 {lab=ST}
+N 700 860 800 860 {lab=ST}
+N 800 860 820 860 {lab=ST}
+N 820 860 1020 860 {lab=ST}
+N 700 790 700 860 {lab=ST}
+N 800 790 800 860 {lab=ST}
 N 700 710 700 730 {lab=AVDD}
 N 800 710 800 730 {lab=AVDD}
 N 700 760 720 760 {lab=AVDD}
 N 800 760 820 760 {lab=AVDD}
-N 820 820 820 850 {lab=ST}
-N 820 880 840 880 {lab=AVSS}
-N 820 910 820 940 {lab=AVSS}
+N 820 860 820 890 {lab=ST}
+N 820 920 840 920 {lab=AVSS}
+N 820 950 820 980 {lab=AVSS}
 N 200 640 200 670 {lab=VBN}
 N 140 700 160 700 {lab=EA}
 N 200 700 220 700 {lab=AVSS}
@@ -110,6 +110,7 @@ N 200 830 200 880 {lab=GN}
 N 200 880 400 880 {lab=GN}
 N 400 880 580 880 {lab=GN}
 N 580 880 780 880 {lab=GN}
+N 780 880 780 920 {lab=GN}
 N 340 910 360 910 {lab=EAB}
 N 400 910 420 910 {lab=AVSS}
 N 400 940 400 960 {lab=AVSS}
@@ -297,21 +298,21 @@ C {devices/lab_pin.sym} 1280 660 0 0 {name=l32 lab=AVDD}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l33 lab=EA}
 C {devices/lab_pin.sym} 1340 660 0 1 {name=l34 lab=EB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 760 0 0 {name=MI1
-w="\{55u*scale\}"
+w="\{170u*scale\}"
 l=0.5u
-ng=8
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 760 0 1 {name=MI2
-w="\{55u*scale\}"
+w="\{170u*scale\}"
 l=0.5u
-ng=8
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {input pair: gm 1.2 mS at 86 uA,
-2 Id/gm = 0.14 V} 1120 780 0 0 0.2 0.2 {layer=8}
+T {input pair: gm 1.7 mS at 86 uA, 1.31 mS degenerated;
+the width buys the gm, so the current and its noise stay} 1120 760 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 640 760 0 1 {name=l35 lab=AVSS}
 C {devices/lab_pin.sym} 1000 760 0 0 {name=l36 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 760 0 0 {name=MCS1
@@ -335,16 +336,34 @@ C {devices/lab_pin.sym} 700 710 0 0 {name=l39 lab=AVDD}
 C {devices/lab_pin.sym} 800 710 0 0 {name=l40 lab=AVDD}
 C {devices/lab_pin.sym} 720 760 0 1 {name=l41 lab=AVDD}
 C {devices/lab_pin.sym} 820 760 0 1 {name=l42 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 880 0 0 {name=MT
+C {sg13g2_pr/rppd.sym} 620 830 0 0 {name=RS1
+w="\{17.5u*scale\}"
+l=10u
+b=0
+model=rppd
+body=ST
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1020 830 0 0 {name=RS2
+w="\{17.5u*scale\}"
+l=10u
+b=0
+model=rppd
+body=ST
+spiceprefix=X}
+T {152 ohm: 1/gm is 3.8 times the degeneration,
+as in the gmcell, so k is a ratio of like transconductors} 1060 820 0 0 0.2 0.2 {layer=8}
+C {devices/lab_wire.sym} 620 800 0 1 {name=l65 lab=SA}
+C {devices/lab_wire.sym} 1020 800 0 0 {name=l66 lab=SB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 920 0 0 {name=MT
 w="\{150u*scale\}"
 l=1u
 ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {tail: 18 times the VBN diode, 172 uA at 10 uA} 860 900 0 0 0.2 0.2 {layer=8}
-C {devices/lab_pin.sym} 840 880 0 1 {name=l43 lab=AVSS}
-C {devices/lab_pin.sym} 820 940 0 0 {name=l44 lab=AVSS}
+T {tail: 18 times the VBN diode, 172 uA at 10 uA} 860 940 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 840 920 0 1 {name=l43 lab=AVSS}
+C {devices/lab_pin.sym} 820 980 0 0 {name=l44 lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 700 0 0 {name=MSW1
 w=1u
 l=0.6u
@@ -398,7 +417,7 @@ C {devices/lab_pin.sym} 600 910 0 1 {name=l56 lab=AVSS}
 C {devices/lab_pin.sym} 580 960 0 0 {name=l57 lab=AVSS}
 C {devices/lab_wire.sym} 620 710 0 0 {name=l58 lab=DA}
 C {devices/lab_wire.sym} 1020 710 0 1 {name=l59 lab=DB}
-C {devices/lab_wire.sym} 900 820 0 0 {name=l60 lab=ST}
+C {devices/lab_wire.sym} 900 860 0 0 {name=l60 lab=ST}
 C {devices/lab_wire.sym} 680 880 0 0 {name=l61 lab=GN}
 C {devices/lab_wire.sym} 1000 160 0 0 {name=l62 lab=Q}
 C {devices/lab_wire.sym} 820 75 0 0 {name=l63 lab=MIDP}

@@ -651,18 +651,22 @@ proc draw_gilslice {name scale} {
     set x [mosw ML2 $p [expr {60.0 * $scale}] 1.0 20 $x OUTN VBPL net1 AVDD]
 
     # Place the steering quad, input pair and tail as one mirrored block: halves of MS1..MS4 in
-    # ABCD DCBA and of MI1/MI2 in ABBA, the tail in the middle.
+    # ABCD DCBA and of MI1/MI2 in ABBA, the tail in the middle between the degeneration resistors.
+    # The resistor rings tie to AVSS, as in the gmcell slice.
     set ws [expr {35.0 * $scale}]
-    set wi [expr {27.5 * $scale}]
+    set wi [expr {85.0 * $scale}]
+    set wr [lindex [fingers [expr {17.5 * $scale}] 100] 0]
     set x [mosw MS1a $n $ws 2.0 20 $x OUTN VCP DA AVSS]
     set x [mosw MS2a $n $ws 2.0 20 $x OUTP VCN DA AVSS]
     set x [mosw MS3a $n $ws 2.0 20 $x OUTN VCN DB AVSS]
     set x [mosw MS4a $n $ws 2.0 20 $x OUTP VCP DB AVSS]
-    set x [mosw MI1a $n $wi 0.5 20 $x DA INP ST AVSS]
-    set x [mosw MI2a $n $wi 0.5 20 $x DB INN ST AVSS]
+    set x [mosw MI1a $n $wi 0.5 20 $x DA INP SA AVSS]
+    set x [mosw MI2a $n $wi 0.5 20 $x DB INN SB AVSS]
+    set x [res RS1 rppd $wr 10 1 $x SA ST AVSS]
     set x [mosw MT $n [expr {150.0 * $scale}] 1.0 20 $x ST GN AVSS AVSS]
-    set x [mosw MI2b $n $wi 0.5 20 $x DB INN ST AVSS]
-    set x [mosw MI1b $n $wi 0.5 20 $x DA INP ST AVSS]
+    set x [res RS2 rppd $wr 10 1 $x SB ST AVSS]
+    set x [mosw MI2b $n $wi 0.5 20 $x DB INN SB AVSS]
+    set x [mosw MI1b $n $wi 0.5 20 $x DA INP SA AVSS]
     set x [mosw MS4b $n $ws 2.0 20 $x OUTP VCP DB AVSS]
     set x [mosw MS3b $n $ws 2.0 20 $x OUTN VCN DB AVSS]
     set x [mosw MS2b $n $ws 2.0 20 $x OUTP VCN DA AVSS]
@@ -725,10 +729,10 @@ proc draw_gilbert {} {
     set x [mos MBS2 $p 1.6 0.5 1 $x net2 AVSS net1 AVDD]
     set x [res RBL rppd 1.0 166.25 8 $x net2 net3 AVSS]
     set x [mos MBL $p 6.86 1.0 1 $x VBPL VBPL net3 AVDD]
-    set x [mos MBI1a $n 1.53 0.5 1 $x VBPL INP net4 AVSS]
-    set x [mos MBI2a $n 1.53 0.5 1 $x VBPL INN net4 AVSS]
-    set x [mos MBI2b $n 1.53 0.5 1 $x VBPL INN net4 AVSS]
-    set x [mos MBI1b $n 1.53 0.5 1 $x VBPL INP net4 AVSS]
+    set x [mos MBI1a $n 4.72 0.5 1 $x VBPL INP net4 AVSS]
+    set x [mos MBI2a $n 4.72 0.5 1 $x VBPL INN net4 AVSS]
+    set x [mos MBI2b $n 4.72 0.5 1 $x VBPL INN net4 AVSS]
+    set x [mos MBI1b $n 4.72 0.5 1 $x VBPL INP net4 AVSS]
     set x [mos MBT $n 8.33 1.0 1 $x net4 VBN AVSS AVSS]
 
     finish $ports

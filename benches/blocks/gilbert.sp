@@ -8,7 +8,9 @@
 .csparam vcml={vcm}
 .csparam trim={code}
 .csparam swingl={swing}
-.option method=gear reltol=1e-4 itl1=100
+* The steering loop node is held only by two output conductances, so
+* direct Newton takes many small steps there.
+.option method=gear reltol=1e-4 itl1=2000
 * ngspice runs noise only on its sparse solver
 .option sparse
 
@@ -87,6 +89,8 @@ let out_cm_ua = 0
 let vsteer_v = 0
 let vc_mv = 0
 let margin_min_mv = 1e3
+let margin_rest_mv = 1e3
+let steer_pct = 0
 echo gilbert: code $&trim vcm $&vcml
 
 * sweep the boost code
@@ -201,6 +205,14 @@ let out_cm_ua = 1e6*(i(voutp) + i(voutn))/2
 let vsteer_v = (v(vcp) + v(vcn))/2
 let vc_mv = 1000*(v(vcp) - v(vcn))
 
+* read the base slice's steer at rest
+* Both steering pairs share their source, so a change of the input
+* current divides as gm + gmb; the steer is the on side's share less the
+* off side's.
+let share_on = @n.xg.xbase.xms1.nsg13_hv_nmos[gm] + @n.xg.xbase.xms1.nsg13_hv_nmos[gmb]
+let share_off = @n.xg.xbase.xms2.nsg13_hv_nmos[gm] + @n.xg.xbase.xms2.nsg13_hv_nmos[gmb]
+let steer_pct = 100*(share_on - share_off)/(share_on + share_off)
+
 * list the active slices
 set slices = ( xbase )
 if trim - 4*floor(trim/4) >= 2
@@ -213,10 +225,11 @@ if trim >= 6
   set slices = ( $slices xcross )
 end
 
-* find the least Vds - Vdsat at full boost with the inputs swung
-* Both inputs up, both down (the cross-wired cells), then apart (the V1 cell).
+* find the least Vds - Vdsat with the inputs at rest, at full and no boost
+* At full boost also with the inputs swung: both up, both down (the
+* cross-wired cells), then apart (the V1 cell).
 set margin_device = none
-foreach swing_case 1 2 3
+foreach swing_case 0 1 2 3 4
   let vpos = vcml + swingl
   let vneg = vcml + swingl
   set swing_name = up
@@ -228,6 +241,20 @@ foreach swing_case 1 2 3
   if $swing_case = 3
     let vneg = vcml - swingl
     set swing_name = apart
+  end
+  if $swing_case = 0
+    let vpos = vcml
+    let vneg = vcml
+    set swing_name = "at rest"
+  end
+  if $swing_case = 4
+    let vpos = vcml
+    let vneg = vcml
+    set swing_name = "at rest, no boost"
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+    alter vb3 dc = 0
   end
   alter vinp dc = $&vpos
   alter vinn dc = $&vneg
@@ -248,6 +275,7 @@ foreach swing_case 1 2 3
       end
       if margin_now < case_min
         let case_min = margin_now
+        set case_device = {$slice}.{$device}
       end
     end
     foreach device xml1 xml2
@@ -258,6 +286,7 @@ foreach swing_case 1 2 3
       end
       if margin_now < case_min
         let case_min = margin_now
+        set case_device = {$slice}.{$device}
       end
     end
   end
@@ -266,7 +295,12 @@ foreach swing_case 1 2 3
     let margin_min_mv = margin_now
     set margin_device = "xmbt inputs $swing_name"
   end
-  echo gilbert: inputs $swing_name least margin $&case_min mV
+  echo gilbert: inputs $swing_name least margin $&case_min mV at $case_device
+  if $swing_case = 0 or $swing_case = 4
+    if case_min < margin_rest_mv
+      let margin_rest_mv = case_min
+    end
+  end
 end
 echo gilbert: least margin at $margin_device
 
@@ -318,5 +352,7 @@ echo out_cm_ua = $&out_cm_ua
 echo vsteer_v = $&vsteer_v
 echo vc_mv = $&vc_mv
 echo margin_min_mv = $&margin_min_mv
+echo margin_rest_mv = $&margin_rest_mv
+echo steer_pct = $&steer_pct
 .endc
 .end
