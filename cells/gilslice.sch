@@ -117,6 +117,8 @@ N 400 940 400 960 {lab=AVSS}
 N 520 910 540 910 {lab=EBB}
 N 580 910 600 910 {lab=AVSS}
 N 580 940 580 960 {lab=AVSS}
+N 1520 860 1540 860 {lab=AVSS}
+N 1660 860 1680 860 {lab=AVSS}
 C {devices/iopin.sym} -100 -40 0 0 {name=p1 lab=AVDD}
 C {devices/iopin.sym} -100 1000 0 0 {name=p2 lab=AVSS}
 C {devices/iopin.sym} -100 1040 0 0 {name=p3 lab=EA}
@@ -422,3 +424,30 @@ C {devices/lab_wire.sym} 680 880 0 0 {name=l61 lab=GN}
 C {devices/lab_wire.sym} 1000 160 0 0 {name=l62 lab=Q}
 C {devices/lab_wire.sym} 820 75 0 0 {name=l63 lab=MIDP}
 C {devices/lab_wire.sym} 250 750 0 0 {name=l64 lab=MIDN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 860 0 0 {name=MX1
+w="\{max(1u, 2.36u*scale)\}"
+l="\{max(1u, 2.36u*scale)/(2.36*scale)\}"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 860 0 1 {name=MX2
+w="\{max(1u, 2.36u*scale)\}"
+l="\{max(1u, 2.36u*scale)/(2.36*scale)\}"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+T {output feedback beside the input pair, 0.7 % of its gm,
+at least 1 um wide (longer in the small slices):
+steered with it, it loads the outputs with k times a small
+conductance that stands in for the quad's, which the steer
+removes, so the DC gain holds over BOOST} 1420 940 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 1480 860 0 0 {name=l67 lab=OUTN}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l68 lab=DA}
+C {devices/lab_pin.sym} 1520 890 0 0 {name=l69 lab=SA}
+C {devices/lab_pin.sym} 1540 860 0 1 {name=l70 lab=AVSS}
+C {devices/lab_pin.sym} 1720 860 0 1 {name=l71 lab=OUTP}
+C {devices/lab_pin.sym} 1680 830 0 1 {name=l72 lab=DB}
+C {devices/lab_pin.sym} 1680 890 0 1 {name=l73 lab=SB}
+C {devices/lab_pin.sym} 1660 860 0 0 {name=l74 lab=AVSS}
