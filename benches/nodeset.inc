@@ -25,7 +25,7 @@
 * bias generator and boost control
 .nodeset v(xdut.xbias.vgo)=2.45 v(xdut.xbias.vgi)=1.34 v(xdut.xbias.sf)=0.16 v(xdut.xbias.g1)=0.97
 .nodeset v(xdut.xbias.vo)=0.32 v(xdut.xboostctl.vbpd)={vdd-1.03} v(xdut.xboostctl.vnr)=0.83 v(xdut.xboostctl.vsteer)=1.75
-.nodeset v(xdut.xboostctl.rz)=0.5 v(xdut.xboostctl.str)=0.46 v(xdut.xboostctl.net1)={vdd-2.0}
+.nodeset v(xdut.xboostctl.rz)=0.65 v(xdut.xboostctl.str)=0.46 v(xdut.xboostctl.net1)={vdd-2.0}
 
 * the core: schematic names (tree=1) or the flat extraction's
 .if (tree == 1)

@@ -203,7 +203,7 @@ N 1250 420 1270 420 {lab=VBN}
 N 1310 420 1330 420 {lab=AVSS}
 N 1310 450 1310 470 {lab=AVSS}
 N 1360 150 1360 170 {lab=AVDD}
-N 1300 200 1320 200 {lab=VBPD}
+N 1300 200 1320 200 {lab=VBU}
 N 1360 200 1380 200 {lab=AVDD}
 N 1360 230 1360 250 {lab=VBU}
 N 1360 250 1360 270 {lab=VBU}
@@ -660,17 +660,17 @@ C {devices/lab_pin.sym} 1330 420 0 1 {name=l101 lab=AVSS}
 C {devices/lab_pin.sym} 1310 470 0 0 {name=l102 lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 200 0 0 {name=MQR
 w=1u
-l=20u
+l=15u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-T {a unit at ten times its length from VBPD, about 0.1 % of the tail:
-VBU settles where the off side carries that much. In weak inversion the off
-side has about four times the on side's gm per current, so the slices keep
-98 % of the full-steer gm with some margin for their lower Vds} 1500 130 0 0 0.2 0.2 {layer=8}
+T {diode at 7.5 times a unit's length: the units copy about 7 times
+the off side's current, so VC settles where the off side carries about
+0.1 % of the tail. In weak inversion the off side has about four times
+the on side's gm per current, so the slices keep 98 % of the full-steer gm} 1500 130 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1360 150 0 0 {name=l103 lab=AVDD}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=l104 lab=VBPD}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l104 lab=VBU}
 C {devices/lab_pin.sym} 1380 200 0 1 {name=l105 lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 1480 220 0 0 {name=CB
 model=cap_cmim

@@ -5,9 +5,7 @@
 .param itrim={10u*(1 + 0.2*(code - 2*floor(code/2)))}
 .csparam vsup={vdd}
 .csparam vcml={vcm}
-* The steering loop node is held only by two output conductances, so
-* direct Newton takes many small steps there.
-.option method=gear reltol=1e-4 itl1=2000 klu
+.option method=gear reltol=1e-4 itl1=100 klu
 
 * set up the supplies
 * The DAC has a source of its own so that the deck can read its current.
@@ -42,8 +40,10 @@ CHOLDN xctl.vrn 0 1e-18
 
 .control
 
-* allow direct Newton only
-optran 1 0 0 0 0 0
+* allow direct Newton and gmin stepping, as the channel benches do
+* The transient fallback stays off, so a failed operating point still
+* shows up as a missing vector and stops the deck.
+optran 1 1 0 0 0 0
 setplot const
 let vc_mv = vector(16)
 let op_ok = 0

@@ -8,9 +8,7 @@
 .csparam vcml={vcm}
 .csparam trim={code}
 .csparam swingl={swing}
-* The steering loop node is held only by two output conductances, so
-* direct Newton takes many small steps there.
-.option method=gear reltol=1e-4 itl1=2000
+.option method=gear reltol=1e-4 itl1=400
 * ngspice runs noise only on its sparse solver
 .option sparse
 
@@ -57,10 +55,10 @@ HSNN NSN 0 VOUTN 1
 
 .control
 
-* allow direct Newton only
-* Gmin and source stepping and the transient fallback are off, so a
-* failed operating point shows up as a missing vector and stops the deck.
-optran 1 0 0 0 0 0
+* allow direct Newton and gmin stepping, as the channel benches do
+* Source stepping and the transient fallback are off, so a failed
+* operating point shows up as a missing vector and stops the deck.
+optran 1 1 0 0 0 0
 setplot const
 let gm_ms = vector(16)
 let gm_ref_ms = 0.503*1.106^(trim - 4)
