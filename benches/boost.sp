@@ -9,6 +9,14 @@
 * sweep the boost law in the wide range
 .include boost_law.inc
 
+* read the steer at full boost from the replica steering pair in boostctl
+* The pair shares its source, so a change of tail current divides as
+* gm + gmb; the steer is the on side's share less the off side's.
+let share_on = @n.xdut.xboostctl.xmqp.nsg13_hv_nmos[gm] + @n.xdut.xboostctl.xmqp.nsg13_hv_nmos[gmb]
+let share_off = @n.xdut.xboostctl.xmqn.nsg13_hv_nmos[gm] + @n.xdut.xboostctl.xmqn.nsg13_hv_nmos[gmb]
+let steer_pct = 100*(share_on - share_off)/(share_on + share_off)
+echo steer_pct = $&steer_pct
+
 * measure the narrow range
 alter vrg dc = $&vsup
 set peak_from = 250e3

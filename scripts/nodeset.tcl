@@ -29,7 +29,7 @@ set preamp {
 set bias {
     xbias.vgo 2.45 xbias.vgi 1.34 xbias.sf 0.16 xbias.g1 0.97
     xboostctl.vbpd {vdd-1.03} xboostctl.vnr 0.83 xboostctl.vsteer 1.75
-    xboostctl.rz 0.5 xboostctl.str 0.46 xboostctl.net1 {vdd-2.0}
+    xboostctl.rz 0.65 xboostctl.str 0.46 xboostctl.net1 {vdd-2.0}
 }
 set cmfb {ctn 0.86 ctp {vdd-1.05} sns 1.35 xa 0.86 ct 2.1 bp 1.35 bn 1.35}
 set gmslice {
