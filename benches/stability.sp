@@ -2,7 +2,7 @@
 * Each loop's return ratio follows from Blackman's formula at its node:
 * T = Zdead/Zloop - 1, where Zdead is the common-mode impedance with the
 * loop's control node held by a 1 F capacitor and Zloop the normal one.
-* The boost control has no loop: VCP and VCN come open loop from a replica.
+* The boost control's loop holds its replica steering pair at 98 % steer.
 .include cells.inc
 .include channel.inc
 .option method=gear reltol=1e-4 itl1=100 klu
@@ -16,6 +16,7 @@ IV3P 0 outp dc 0 ac 0
 IV3N 0 outn dc 0 ac 0
 IPAP 0 xdut.vinp dc 0 ac 0
 IPAN 0 xdut.vinn dc 0 ac 0
+IVBU 0 xdut.xboostctl.vbu dc 0 ac 0
 
 * loop holders, open until a loop is measured
 * Each CMFB acts through CTN on the NMOS tails and through CTP on its
@@ -27,6 +28,8 @@ CHOLD2P xdut.xcore.ctp2 0 1e-18
 CHOLD3 xdut.xcore.ctn3 0 1e-18
 CHOLD4 xdut.xcore.ctp3 0 1e-18
 CHOLD5 xdut.xpreamp.cmo 0 1e-18
+CHOLD6 xdut.xboostctl.vrp 0 1e-18
+CHOLD7 xdut.xboostctl.vrn 0 1e-18
 
 .control
 .include trim_search.inc
@@ -55,12 +58,10 @@ foreach code $codes
     let range_volts = vsup*$range
     alter vrg dc = $&range_volts
 
-    * loops: CMFB at V1, V2 and V3, then the preamp's CM loop
-    * A further loop is added as one more number here and a block below
-    * that names its injection, its node and its holders (for the boost
-    * control's replica loop: node xdut.xboostctl.vbu, held at the replica
-    * gates xdut.xboostctl.vrp and xdut.xboostctl.vrn).
-    foreach loop 1 2 3 4
+    * loops: CMFB at V1, V2 and V3, the preamp's CM loop, the steer loop
+    * The steer loop is single-ended, so its node is named twice; the scale
+    * of Zloop and Zdead cancels in the ratio.
+    foreach loop 1 2 3 4 5
 
       * pick the injection and the holders
       if $loop = 1
@@ -86,6 +87,12 @@ foreach code $codes
         set holders = ( chold5 )
         set node_p = xdut.vinp
         set node_n = xdut.vinn
+      end
+      if $loop = 5
+        set inject = ( ivbu )
+        set holders = ( chold6 chold7 )
+        set node_p = xdut.xboostctl.vbu
+        set node_n = xdut.xboostctl.vbu
       end
       foreach source $inject
         alter $source acmag = 1

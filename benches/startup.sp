@@ -8,7 +8,7 @@
 .control
 .include trim_search.inc
 set settle_worst = 0
-set watched = ( outp outn xdut.vinp xdut.vinn xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.vcm xdut.vcp xdut.vcn xdut.vbp xdut.vbn xdut.xcore.ctn1 xdut.xcore.ctn2 xdut.xcore.ctn3 xdut.xcore.ctp1 xdut.xcore.ctp2 xdut.xcore.ctp3 xdut.xpreamp.cmo xdut.xpreamp.pg xdut.xpreamp.gd xdut.ibpre )
+set watched = ( outp outn xdut.vinp xdut.vinn xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.vcm xdut.vcp xdut.vcn xdut.vbp xdut.vbn xdut.xcore.ctn1 xdut.xcore.ctn2 xdut.xcore.ctn3 xdut.xcore.ctp1 xdut.xcore.ctp2 xdut.xcore.ctp3 xdut.xpreamp.cmo xdut.xpreamp.pg xdut.xpreamp.gd xdut.ibpre xdut.xboostctl.vbu xdut.xboostctl.vrp xdut.xboostctl.vrn xdut.xboostctl.vsteer )
 
 * take the slow ramp too unless slow=0
 set ramps = ( 1 100 )
