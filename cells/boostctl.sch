@@ -298,12 +298,12 @@ C {devices/lab_pin.sym} 520 260 0 1 {name=l16 lab=AVSS}
 C {devices/lab_wire.sym} 620 200 0 0 {name=l17 lab=VSTEER}
 C {sg13g2_pr/rppd.sym} 500 350 0 0 {name=RX
 w=1u
-l=56u
+l=30u
 b=0
 model=rppd
 body=AVSS
 spiceprefix=X}
-T {14.8 kohm: centres DA between the input and steering margins} 300 340 0 1 0.2 0.2 {layer=8}
+T {7.9 kohm: centres DA between the input and steering margins at the hot 3.0 V crossings} 300 340 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 1 {name=MRI
 w=19.8u
 l=0.5u
