@@ -20,6 +20,16 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **VCM's margin term followed the rppd corner (C5).** It was IREF·rppd, so the gmcell tail kept 106 mV at res bcs against 154 mV at res wcs. The term is now the Vgs step between MF at I_T and MD1 at 1/13 of its density, with MF's current from an NMOS sink (MK) rather than a resistor. The step grows from about 0.12 V cold to 0.20 V hot, and the tail keeps 116 to 119 mV at the cold corners, whatever the res corner, and 191 to 204 mV hot (levels deck, schematic). VCM then lies between 1.19 and 1.48 V.
 
+**The peak at BOOST 15 fell to 8.92 dB at ss, 3.0 V, 125 °C with bcs passives, still rising at code 15 (C2, C3).** k was the ratio of an undegenerated Gilbert pair to an rppd-degenerated gmcell, and VC_full was an IREF·rppd drop, so the steer was incomplete where the rppd was low. The Gilbert input pair now carries 152 Ω of rppd at the gmcell's density, with its width raised 3.09 times to keep its gm at the same current, and a replica steering pair in `boostctl` (MQP, MQN, MQT) is held at 98 % steer by a loop on VBU, which sets the DAC's unit current. The boost bench on the extracted core reads 10.07 dB wide and 10.19 dB narrow at that crossing with 99.0 % steer, and 9.76 to 10.22 dB wide at the other corners and crossings that were run.
+
+**The Gilbert Cout change reached 7 % at ss_hot.** The on-device's source (DA) rose about 80 mV at full steer and brought the device near triode, which raised its drain capacitance. VCP now takes a quarter of VC and VCN the rest (14 and 42 kΩ), which holds DA where it sits at BOOST 0, and the Cout change reads 1.3 to 4.5 % at the four corners (gcap, schematic cell).
+
+**The DC gain rose by 0.67 dB from BOOST 0 to 15 once VSTEER was raised (C4, Q1).** Each quad's output conductance falls from about 14 µS to 1 µS over the steer, against 0.5 mS of gm5. A small steered pair in each slice (MX1, MX2, about 0.7 % of the input pair, gates on the outputs) adds back what the steer removes, and follows the trim because it sits in the slice. The boost bench reads +0.03 dB at tt and −0.28 to +0.38 dB over ten mismatch samples, against +0.44 dB and two samples outside ±0.5 dB before. The conductance now stays at about 14 µS at every code, which costs about 0.2 dB of gain at BOOST 0.
+
+**The boost control's loop did not converge from direct Newton at tt and ss_hot, and the channel's operating point failed at ss, 3.0 V, −40 °C and at tt with code 6.** VBU was held only by two output conductances, and the RZ guess (0.5 V) was stale. The loop's setpoint is now a diode on VBU (MQR), the RZ guess is 0.65 V, and the block decks may step gmin as the channel benches do. The loop keeps 90.8 to 92.6° at 0.39 to 0.67 MHz in the block deck and 91.5° in the channel's stability bench at tt.
+
+**With VSTEER raised for the input pair's swing, the steering devices kept only 26 mV at BOOST 15 at ff, 3.0 V, 125 °C with bcs passives.** The stack below the output has room for about 0.2 V over both Vdsats there, and an offset of 14.8 kΩ gave nearly all of it to the input pair. The offset is now 7.9 kΩ, which leaves 99.0 mV on the steering devices there and 97.6 mV on the input devices at ss, 3.0 V, 125 °C, bcs (levels deck, schematic core). Both are under the 0.1 V asked, and no offset serves both crossings.
+
 ## Model
 
 **The DC gain rises by 0.44 dB from BOOST 0 to 15, which leaves little room for mismatch (open).** The Gilbert block deck gives each cell 10.2 µS of output conductance at BOOST 0, where balanced steering leaves the quad without cascode gain, and 0.76 µS at full steer (tt, code 4). The three cells on V3 thus shed 28 µS, 5.8 % of the gmcell Gm of about 0.49 mS, and with V3's other losses near 7 % of Gm (the model bench fits 0.066 at BOOST 0) the DC gain rises by 20·log10(1 + 0.058/1.07), +0.46 dB, against +0.44 dB from the boost bench. Under mismatch the shift spreads by about ±0.2 dB (`doc/mismatch_runs.md`). Lengthening the steering devices would lower the conductance at BOOST 0 but takes the internal pole below 200 MHz; no fix has been tried yet.
