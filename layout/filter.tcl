@@ -652,13 +652,17 @@ proc draw_gilslice {name scale} {
 
     # Place the steering quad, input pair and tail as one mirrored block: halves of MS1..MS4 in
     # ABCD DCBA and of MI1/MI2 in ABBA, the tail in the middle between the degeneration resistors
-    # and the output feedback devices MX1/MX2.
+    # and the output feedback devices MX1/MX2, the cross-coupled MY1/MY2 and
+    # their rhigh degeneration beside the tail.
     # The resistor rings tie to AVSS, as in the gmcell slice.
     set ws [expr {35.0 * $scale}]
     set wi [expr {85.0 * $scale}]
     set wr [lindex [fingers [expr {17.5 * $scale}] 100] 0]
     set wx [expr {max(1.0, 2.36 * $scale)}]
     set lx [format %.2f [expr {$wx / (2.36 * $scale)}]]
+    set wy [expr {15.0 * $scale}]
+    set ly [expr {32.0 / $scale}]
+    set ny [expr {max(1, round($ly / 23.0))}]
     set x [mosw MS1a $n $ws 2.0 20 $x OUTN VCP DA AVSS]
     set x [mosw MS2a $n $ws 2.0 20 $x OUTP VCN DA AVSS]
     set x [mosw MS3a $n $ws 2.0 20 $x OUTN VCN DB AVSS]
@@ -667,7 +671,11 @@ proc draw_gilslice {name scale} {
     set x [mosw MI2a $n $wi 0.5 20 $x DB INN SB AVSS]
     set x [mosw MX1 $n $wx $lx 20 $x DA OUTN SA AVSS]
     set x [res RS1 rppd $wr 10 1 $x SA ST AVSS]
+    set x [mosw MY1 $n $wy 1.0 20 $x OUTP OUTN YA AVSS]
+    set x [res RY1 rhigh 0.5 $ly $ny $x YA ST AVSS]
     set x [mosw MT $n [expr {150.0 * $scale}] 1.0 20 $x ST GN AVSS AVSS]
+    set x [res RY2 rhigh 0.5 $ly $ny $x ST YB AVSS]
+    set x [mosw MY2 $n $wy 1.0 20 $x OUTN OUTP YB AVSS]
     set x [res RS2 rppd $wr 10 1 $x SB ST AVSS]
     set x [mosw MX2 $n $wx $lx 20 $x DB OUTP SB AVSS]
     set x [mosw MI2b $n $wi 0.5 20 $x DB INN SB AVSS]

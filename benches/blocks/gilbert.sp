@@ -265,7 +265,7 @@ foreach swing_case 0 1 2 3 4
   end
   let case_min = 1e3
   foreach slice $slices
-    foreach device xmt xmi1 xmi2 xmx1 xmx2 xms1 xms2 xms3 xms4
+    foreach device xmt xmi1 xmi2 xmx1 xmx2 xmy1 xmy2 xms1 xms2 xms3 xms4
       let margin_now = 1e3*(@n.xg.{$slice}.{$device}.nsg13_hv_nmos[vds] - @n.xg.{$slice}.{$device}.nsg13_hv_nmos[vdss])
       if margin_now < margin_min_mv
         let margin_min_mv = margin_now
