@@ -153,11 +153,12 @@ C {sg13g2_pr/cap_cmim.sym} 1100 -220 0 0 {name=CBP5
 model=cap_cmim
 w=21.46e-6
 l=21.46e-6
-m=4
+m=7
 spiceprefix=X}
-T {28 unit MIMs of 21.46 um (19.3 pF):
-narrow/wide = 4.00
-with the switch's own capacitance} 700 -130 0 0 0.2 0.2 {layer=8}
+T {31 unit MIMs of 21.46 um (21.4 pF):
+narrow/wide = 4.00 with the switch's
+own capacitance and the Gilbert inputs
+and wiring that are on the node in both ranges} 700 -130 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 1160 -150 0 1 {name=l6 sig_type=std_logic lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -340 0 0 {name=MHNP
 w=2u
@@ -238,7 +239,7 @@ C {sg13g2_pr/cap_cmim.sym} 1100 340 0 0 {name=CBN5
 model=cap_cmim
 w=21.46e-6
 l=21.46e-6
-m=4
+m=7
 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 410 0 1 {name=l16 sig_type=std_logic lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 220 0 0 {name=MHNN

@@ -333,17 +333,17 @@ proc cap {inst w l x top bottom} {
 # Unit array, top row first. Lower case is the P side (a XP, p P, b BP), capitals the N side and d
 # a dummy. Each N unit mirrors a P unit about the vertical axis. The P and N units share a row
 # centroid, BP and BN share a centroid 0.14 rows below the centre, and the three X units of a side
-# sit in the middle. Six of the inner units are dummies, because the node's wiring stands in for them.
+# sit in the middle. The dummies are on the array's edge: the inner units all belong to the bank.
 # Rows are paired about a channel that holds the top plate contacts of both rows.
 set capbank_map {
     D b B d D b B d
-    b B b d D B b B
-    B d P b B p D b
+    b B b b B B b B
+    B b P b B p B b
     b B a B b A b B
     B b B b B b B b
     b B b A a B b B
     B b A b B a B b
-    b D p B b P d B
+    b B p B b P b B
     B b B p P b B b
     d B b B b B b D
 }
