@@ -5,6 +5,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [file normalize [info script]]] tone.tcl]
+
 proc isFinite {value} {
     expr {[string is double -strict $value] && $value == $value
         && abs($value) <= 1.7976931348623157e308}
@@ -165,39 +167,8 @@ if {$inWindow < 100} {
     fail "only $inWindow points in the window, need at least 100"
 }
 
-# Resample onto a uniform grid
-set uniform {}
-set index 0
-set count [llength $times]
-for {set k 0} {$k < $points} {incr k} {
-    set time [expr {$start + $k * $span / $points}]
-    while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] <= $time} {
-        incr index
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times [expr {$index + 1}]]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values [expr {$index + 1}]]
-    set sample [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-    lappend uniform $sample
-}
-
-# Measure each component
-proc amplitude {samples frequency span} {
-    set points [llength $samples]
-    set step [expr {2.0 * acos(-1) * $frequency * $span / $points}]
-    set real 0.0
-    set imaginary 0.0
-    set k 0
-    foreach sample $samples {
-        set angle [expr {$step * $k}]
-        set real [expr {$real + $sample * cos($angle)}]
-        set imaginary [expr {$imaginary - $sample * sin($angle)}]
-        incr k
-    }
-    expr {2.0 * hypot($real, $imaginary) / $points}
-}
-
+# Resample onto a uniform grid and measure each component
+set uniform [resample $times $values $start $span $points]
 set tone1 [amplitude $uniform $f1 $span]
 set tone2 [amplitude $uniform $f2 $span]
 set low [amplitude $uniform [expr {2 * $f1 - $f2}] $span]

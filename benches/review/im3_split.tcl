@@ -59,28 +59,10 @@ proc readRows {path} {
 # Take one component's amplitude from a window of a record
 # The record is resampled onto 8192 uniform points over the window, which
 # holds a whole number of cycles of every component taken.
-proc amplitude {times values start stop frequency} {
-    set points 8192
+source [file join [file dirname [file normalize [info script]]] .. tone.tcl]
+proc windowAmplitude {times values start stop frequency} {
     set span [expr {$stop - $start}]
-    set index 0
-    set count [llength $times]
-    set real 0.0
-    set imaginary 0.0
-    set step [expr {2.0 * acos(-1) * $frequency * $span / $points}]
-    for {set k 0} {$k < $points} {incr k} {
-        set time [expr {$start + $span * $k / $points}]
-        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $time} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        set sample [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        set real [expr {$real + $sample * cos($step * $k)}]
-        set imaginary [expr {$imaginary - $sample * sin($step * $k)}]
-    }
-    expr {2.0 * hypot($real, $imaginary) / $points}
+    amplitude [resample $times $values $start $span 8192] $frequency $span
 }
 
 # Read the arguments
@@ -147,7 +129,7 @@ set f1 $tone(f1)
 set f2 $tone(f2)
 foreach {product frequency} [list low [expr {2 * $f1 - $f2}] high [expr {2 * $f2 - $f1}] \
         sum [expr {$f1 + $f2}] difference [expr {abs($f2 - $f1)}] tone1 $f1 tone2 $f2] {
-    set current [amplitude $times $currents $tone(start) $tone(stop) $frequency]
+    set current [windowAmplitude $times $currents $tone(start) $tone(stop) $frequency]
     set impedance [need $channel zout_${product}_ohm "the channel run"]
     set gilbert($product) [expr {20.0 * log10(max($current * $impedance, 1e-15) / $reference)}]
 }
