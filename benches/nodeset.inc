@@ -93,44 +93,56 @@
 .nodeset v(xdut.xcore.xboost0.net4)=0.47
 .nodeset v(xdut.xcore.xboost0.xbase.midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost0.xbase.q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost0.xbase.net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost0.xbase.net2)={(vdd-0.55)*(1)}
 .nodeset v(xdut.xcore.xboost0.xbase.da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0.xbase.db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0.xbase.st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost0.xbase.gn)={0.86*(1)}
-.nodeset v(xdut.xcore.xboost0.xbase.midn)={0.86*(1)} v(xdut.xcore.xboost0.xbase.ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost0.xbase.yb)={vdd-(vdd-0.5)*(1)}
+.nodeset v(xdut.xcore.xboost0.xbase.midn)={0.86*(1)} v(xdut.xcore.xboost0.xbase.ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost0.xbase.yb)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost0.xbase.sa)={vdd-(vdd-0.46)*(1)}
+.nodeset v(xdut.xcore.xboost0.xbase.sb)={vdd-(vdd-0.46)*(1)}
 .nodeset v(xdut.xcore.xboost0.xtrim1.midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost0.xtrim1.q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost0.xtrim1.net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost0.xtrim1.net2)={(vdd-0.55)*(bit1)}
 .nodeset v(xdut.xcore.xboost0.xtrim1.da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0.xtrim1.db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0.xtrim1.st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost0.xtrim1.gn)={0.86*(bit1)}
-.nodeset v(xdut.xcore.xboost0.xtrim1.midn)={0.86*(bit1)} v(xdut.xcore.xboost0.xtrim1.ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost0.xtrim1.yb)={vdd-(vdd-0.5)*(bit1)}
+.nodeset v(xdut.xcore.xboost0.xtrim1.midn)={0.86*(bit1)} v(xdut.xcore.xboost0.xtrim1.ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost0.xtrim1.yb)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost0.xtrim1.sa)={vdd-(vdd-0.46)*(bit1)}
+.nodeset v(xdut.xcore.xboost0.xtrim1.sb)={vdd-(vdd-0.46)*(bit1)}
 .nodeset v(xdut.xcore.xboost0.xtrim2.midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost0.xtrim2.q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost0.xtrim2.net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost0.xtrim2.net2)={(vdd-0.55)*(bit2)}
 .nodeset v(xdut.xcore.xboost0.xtrim2.da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0.xtrim2.db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0.xtrim2.st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost0.xtrim2.gn)={0.86*(bit2)}
-.nodeset v(xdut.xcore.xboost0.xtrim2.midn)={0.86*(bit2)} v(xdut.xcore.xboost0.xtrim2.ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost0.xtrim2.yb)={vdd-(vdd-0.5)*(bit2)}
+.nodeset v(xdut.xcore.xboost0.xtrim2.midn)={0.86*(bit2)} v(xdut.xcore.xboost0.xtrim2.ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost0.xtrim2.yb)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost0.xtrim2.sa)={vdd-(vdd-0.46)*(bit2)}
+.nodeset v(xdut.xcore.xboost0.xtrim2.sb)={vdd-(vdd-0.46)*(bit2)}
 .nodeset v(xdut.xcore.xboost0.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost0.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.gn)={0.86*(bit1*bit2)}
-.nodeset v(xdut.xcore.xboost0.xcross.midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.yb)={vdd-(vdd-0.5)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0.xcross.midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.yb)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost0.xcross.sa)={vdd-(vdd-0.46)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0.xcross.sb)={vdd-(vdd-0.46)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost1.vbpl)={vdd-2.0} v(xdut.xcore.xboost1.net1)={vdd-0.04} v(xdut.xcore.xboost1.net2)={vdd-0.08} v(xdut.xcore.xboost1.net3)={vdd-0.55}
 .nodeset v(xdut.xcore.xboost1.net4)=0.47
 .nodeset v(xdut.xcore.xboost1.xbase.midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost1.xbase.q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost1.xbase.net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost1.xbase.net2)={(vdd-0.55)*(1)}
 .nodeset v(xdut.xcore.xboost1.xbase.da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1.xbase.db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1.xbase.st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost1.xbase.gn)={0.86*(1)}
-.nodeset v(xdut.xcore.xboost1.xbase.midn)={0.86*(1)} v(xdut.xcore.xboost1.xbase.ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost1.xbase.yb)={vdd-(vdd-0.5)*(1)}
+.nodeset v(xdut.xcore.xboost1.xbase.midn)={0.86*(1)} v(xdut.xcore.xboost1.xbase.ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost1.xbase.yb)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost1.xbase.sa)={vdd-(vdd-0.46)*(1)}
+.nodeset v(xdut.xcore.xboost1.xbase.sb)={vdd-(vdd-0.46)*(1)}
 .nodeset v(xdut.xcore.xboost1.xtrim1.midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost1.xtrim1.q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost1.xtrim1.net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost1.xtrim1.net2)={(vdd-0.55)*(bit1)}
 .nodeset v(xdut.xcore.xboost1.xtrim1.da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1.xtrim1.db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1.xtrim1.st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost1.xtrim1.gn)={0.86*(bit1)}
-.nodeset v(xdut.xcore.xboost1.xtrim1.midn)={0.86*(bit1)} v(xdut.xcore.xboost1.xtrim1.ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost1.xtrim1.yb)={vdd-(vdd-0.5)*(bit1)}
+.nodeset v(xdut.xcore.xboost1.xtrim1.midn)={0.86*(bit1)} v(xdut.xcore.xboost1.xtrim1.ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost1.xtrim1.yb)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost1.xtrim1.sa)={vdd-(vdd-0.46)*(bit1)}
+.nodeset v(xdut.xcore.xboost1.xtrim1.sb)={vdd-(vdd-0.46)*(bit1)}
 .nodeset v(xdut.xcore.xboost1.xtrim2.midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost1.xtrim2.q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost1.xtrim2.net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost1.xtrim2.net2)={(vdd-0.55)*(bit2)}
 .nodeset v(xdut.xcore.xboost1.xtrim2.da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1.xtrim2.db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1.xtrim2.st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost1.xtrim2.gn)={0.86*(bit2)}
-.nodeset v(xdut.xcore.xboost1.xtrim2.midn)={0.86*(bit2)} v(xdut.xcore.xboost1.xtrim2.ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost1.xtrim2.yb)={vdd-(vdd-0.5)*(bit2)}
+.nodeset v(xdut.xcore.xboost1.xtrim2.midn)={0.86*(bit2)} v(xdut.xcore.xboost1.xtrim2.ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost1.xtrim2.yb)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost1.xtrim2.sa)={vdd-(vdd-0.46)*(bit2)}
+.nodeset v(xdut.xcore.xboost1.xtrim2.sb)={vdd-(vdd-0.46)*(bit2)}
 .nodeset v(xdut.xcore.xboost1.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost1.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.gn)={0.86*(bit1*bit2)}
-.nodeset v(xdut.xcore.xboost1.xcross.midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.yb)={vdd-(vdd-0.5)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1.xcross.midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.yb)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost1.xcross.sa)={vdd-(vdd-0.46)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1.xcross.sb)={vdd-(vdd-0.46)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost2.vbpl)={vdd-2.0} v(xdut.xcore.xboost2.net1)={vdd-0.04} v(xdut.xcore.xboost2.net2)={vdd-0.08} v(xdut.xcore.xboost2.net3)={vdd-0.55}
 .nodeset v(xdut.xcore.xboost2.net4)=0.47
 .nodeset v(xdut.xcore.xboost2.xbase.midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost2.xbase.q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost2.xbase.net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost2.xbase.net2)={(vdd-0.55)*(1)}
 .nodeset v(xdut.xcore.xboost2.xbase.da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2.xbase.db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2.xbase.st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost2.xbase.gn)={0.86*(1)}
-.nodeset v(xdut.xcore.xboost2.xbase.midn)={0.86*(1)} v(xdut.xcore.xboost2.xbase.ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost2.xbase.yb)={vdd-(vdd-0.5)*(1)}
+.nodeset v(xdut.xcore.xboost2.xbase.midn)={0.86*(1)} v(xdut.xcore.xboost2.xbase.ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost2.xbase.yb)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost2.xbase.sa)={vdd-(vdd-0.46)*(1)}
+.nodeset v(xdut.xcore.xboost2.xbase.sb)={vdd-(vdd-0.46)*(1)}
 .nodeset v(xdut.xcore.xboost2.xtrim1.midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost2.xtrim1.q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost2.xtrim1.net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost2.xtrim1.net2)={(vdd-0.55)*(bit1)}
 .nodeset v(xdut.xcore.xboost2.xtrim1.da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2.xtrim1.db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2.xtrim1.st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost2.xtrim1.gn)={0.86*(bit1)}
-.nodeset v(xdut.xcore.xboost2.xtrim1.midn)={0.86*(bit1)} v(xdut.xcore.xboost2.xtrim1.ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost2.xtrim1.yb)={vdd-(vdd-0.5)*(bit1)}
+.nodeset v(xdut.xcore.xboost2.xtrim1.midn)={0.86*(bit1)} v(xdut.xcore.xboost2.xtrim1.ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost2.xtrim1.yb)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost2.xtrim1.sa)={vdd-(vdd-0.46)*(bit1)}
+.nodeset v(xdut.xcore.xboost2.xtrim1.sb)={vdd-(vdd-0.46)*(bit1)}
 .nodeset v(xdut.xcore.xboost2.xtrim2.midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost2.xtrim2.q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost2.xtrim2.net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost2.xtrim2.net2)={(vdd-0.55)*(bit2)}
 .nodeset v(xdut.xcore.xboost2.xtrim2.da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2.xtrim2.db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2.xtrim2.st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost2.xtrim2.gn)={0.86*(bit2)}
-.nodeset v(xdut.xcore.xboost2.xtrim2.midn)={0.86*(bit2)} v(xdut.xcore.xboost2.xtrim2.ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost2.xtrim2.yb)={vdd-(vdd-0.5)*(bit2)}
+.nodeset v(xdut.xcore.xboost2.xtrim2.midn)={0.86*(bit2)} v(xdut.xcore.xboost2.xtrim2.ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost2.xtrim2.yb)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost2.xtrim2.sa)={vdd-(vdd-0.46)*(bit2)}
+.nodeset v(xdut.xcore.xboost2.xtrim2.sb)={vdd-(vdd-0.46)*(bit2)}
 .nodeset v(xdut.xcore.xboost2.xcross.midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost2.xcross.da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.gn)={0.86*(bit1*bit2)}
-.nodeset v(xdut.xcore.xboost2.xcross.midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.yb)={vdd-(vdd-0.5)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2.xcross.midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.yb)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost2.xcross.sa)={vdd-(vdd-0.46)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2.xcross.sb)={vdd-(vdd-0.46)*(bit1*bit2)}
 .else
 
 * common-mode loops and banks
@@ -196,42 +208,54 @@
 .nodeset v(xdut.xcore.xboost0_net4)=0.47
 .nodeset v(xdut.xcore.xboost0_xbase_midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost0_xbase_q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost0_xbase_net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost0_xbase_net2)={(vdd-0.55)*(1)}
 .nodeset v(xdut.xcore.xboost0_xbase_da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0_xbase_db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost0_xbase_st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost0_xbase_gn)={0.86*(1)}
-.nodeset v(xdut.xcore.xboost0_xbase_midn)={0.86*(1)} v(xdut.xcore.xboost0_xbase_ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost0_xbase_yb)={vdd-(vdd-0.5)*(1)}
+.nodeset v(xdut.xcore.xboost0_xbase_midn)={0.86*(1)} v(xdut.xcore.xboost0_xbase_ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost0_xbase_yb)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost0_xbase_sa)={vdd-(vdd-0.46)*(1)}
+.nodeset v(xdut.xcore.xboost0_xbase_sb)={vdd-(vdd-0.46)*(1)}
 .nodeset v(xdut.xcore.xboost0_xtrim1_midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost0_xtrim1_q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost0_xtrim1_net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost0_xtrim1_net2)={(vdd-0.55)*(bit1)}
 .nodeset v(xdut.xcore.xboost0_xtrim1_da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0_xtrim1_db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost0_xtrim1_st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost0_xtrim1_gn)={0.86*(bit1)}
-.nodeset v(xdut.xcore.xboost0_xtrim1_midn)={0.86*(bit1)} v(xdut.xcore.xboost0_xtrim1_ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost0_xtrim1_yb)={vdd-(vdd-0.5)*(bit1)}
+.nodeset v(xdut.xcore.xboost0_xtrim1_midn)={0.86*(bit1)} v(xdut.xcore.xboost0_xtrim1_ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost0_xtrim1_yb)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost0_xtrim1_sa)={vdd-(vdd-0.46)*(bit1)}
+.nodeset v(xdut.xcore.xboost0_xtrim1_sb)={vdd-(vdd-0.46)*(bit1)}
 .nodeset v(xdut.xcore.xboost0_xtrim2_midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost0_xtrim2_q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost0_xtrim2_net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost0_xtrim2_net2)={(vdd-0.55)*(bit2)}
 .nodeset v(xdut.xcore.xboost0_xtrim2_da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0_xtrim2_db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost0_xtrim2_st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost0_xtrim2_gn)={0.86*(bit2)}
-.nodeset v(xdut.xcore.xboost0_xtrim2_midn)={0.86*(bit2)} v(xdut.xcore.xboost0_xtrim2_ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost0_xtrim2_yb)={vdd-(vdd-0.5)*(bit2)}
+.nodeset v(xdut.xcore.xboost0_xtrim2_midn)={0.86*(bit2)} v(xdut.xcore.xboost0_xtrim2_ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost0_xtrim2_yb)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost0_xtrim2_sa)={vdd-(vdd-0.46)*(bit2)}
+.nodeset v(xdut.xcore.xboost0_xtrim2_sb)={vdd-(vdd-0.46)*(bit2)}
 .nodeset v(xdut.xcore.xboost0_xcross_midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost0_xcross_da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_gn)={0.86*(bit1*bit2)}
-.nodeset v(xdut.xcore.xboost0_xcross_midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_yb)={vdd-(vdd-0.5)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0_xcross_midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_yb)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost0_xcross_sa)={vdd-(vdd-0.46)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost0_xcross_sb)={vdd-(vdd-0.46)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost1_vbpl)={vdd-2.0} v(xdut.xcore.xboost1_net1)={vdd-0.04} v(xdut.xcore.xboost1_net2)={vdd-0.08} v(xdut.xcore.xboost1_net3)={vdd-0.55}
 .nodeset v(xdut.xcore.xboost1_net4)=0.47
 .nodeset v(xdut.xcore.xboost1_xbase_midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost1_xbase_q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost1_xbase_net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost1_xbase_net2)={(vdd-0.55)*(1)}
 .nodeset v(xdut.xcore.xboost1_xbase_da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1_xbase_db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost1_xbase_st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost1_xbase_gn)={0.86*(1)}
-.nodeset v(xdut.xcore.xboost1_xbase_midn)={0.86*(1)} v(xdut.xcore.xboost1_xbase_ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost1_xbase_yb)={vdd-(vdd-0.5)*(1)}
+.nodeset v(xdut.xcore.xboost1_xbase_midn)={0.86*(1)} v(xdut.xcore.xboost1_xbase_ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost1_xbase_yb)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost1_xbase_sa)={vdd-(vdd-0.46)*(1)}
+.nodeset v(xdut.xcore.xboost1_xbase_sb)={vdd-(vdd-0.46)*(1)}
 .nodeset v(xdut.xcore.xboost1_xtrim1_midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost1_xtrim1_q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost1_xtrim1_net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost1_xtrim1_net2)={(vdd-0.55)*(bit1)}
 .nodeset v(xdut.xcore.xboost1_xtrim1_da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1_xtrim1_db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost1_xtrim1_st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost1_xtrim1_gn)={0.86*(bit1)}
-.nodeset v(xdut.xcore.xboost1_xtrim1_midn)={0.86*(bit1)} v(xdut.xcore.xboost1_xtrim1_ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost1_xtrim1_yb)={vdd-(vdd-0.5)*(bit1)}
+.nodeset v(xdut.xcore.xboost1_xtrim1_midn)={0.86*(bit1)} v(xdut.xcore.xboost1_xtrim1_ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost1_xtrim1_yb)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost1_xtrim1_sa)={vdd-(vdd-0.46)*(bit1)}
+.nodeset v(xdut.xcore.xboost1_xtrim1_sb)={vdd-(vdd-0.46)*(bit1)}
 .nodeset v(xdut.xcore.xboost1_xtrim2_midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost1_xtrim2_q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost1_xtrim2_net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost1_xtrim2_net2)={(vdd-0.55)*(bit2)}
 .nodeset v(xdut.xcore.xboost1_xtrim2_da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1_xtrim2_db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost1_xtrim2_st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost1_xtrim2_gn)={0.86*(bit2)}
-.nodeset v(xdut.xcore.xboost1_xtrim2_midn)={0.86*(bit2)} v(xdut.xcore.xboost1_xtrim2_ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost1_xtrim2_yb)={vdd-(vdd-0.5)*(bit2)}
+.nodeset v(xdut.xcore.xboost1_xtrim2_midn)={0.86*(bit2)} v(xdut.xcore.xboost1_xtrim2_ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost1_xtrim2_yb)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost1_xtrim2_sa)={vdd-(vdd-0.46)*(bit2)}
+.nodeset v(xdut.xcore.xboost1_xtrim2_sb)={vdd-(vdd-0.46)*(bit2)}
 .nodeset v(xdut.xcore.xboost1_xcross_midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost1_xcross_da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_gn)={0.86*(bit1*bit2)}
-.nodeset v(xdut.xcore.xboost1_xcross_midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_yb)={vdd-(vdd-0.5)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1_xcross_midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_yb)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost1_xcross_sa)={vdd-(vdd-0.46)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost1_xcross_sb)={vdd-(vdd-0.46)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost2_vbpl)={vdd-2.0} v(xdut.xcore.xboost2_net1)={vdd-0.04} v(xdut.xcore.xboost2_net2)={vdd-0.08} v(xdut.xcore.xboost2_net3)={vdd-0.55}
 .nodeset v(xdut.xcore.xboost2_net4)=0.47
 .nodeset v(xdut.xcore.xboost2_xbase_midp)={(vdd-0.04)*(1)} v(xdut.xcore.xboost2_xbase_q)={(vdd-0.08)*(1)} v(xdut.xcore.xboost2_xbase_net1)={(vdd-0.55)*(1)} v(xdut.xcore.xboost2_xbase_net2)={(vdd-0.55)*(1)}
 .nodeset v(xdut.xcore.xboost2_xbase_da)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2_xbase_db)={vdd-(vdd-0.7)*(1)} v(xdut.xcore.xboost2_xbase_st)={vdd-(vdd-0.45)*(1)} v(xdut.xcore.xboost2_xbase_gn)={0.86*(1)}
-.nodeset v(xdut.xcore.xboost2_xbase_midn)={0.86*(1)} v(xdut.xcore.xboost2_xbase_ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost2_xbase_yb)={vdd-(vdd-0.5)*(1)}
+.nodeset v(xdut.xcore.xboost2_xbase_midn)={0.86*(1)} v(xdut.xcore.xboost2_xbase_ya)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost2_xbase_yb)={vdd-(vdd-0.5)*(1)} v(xdut.xcore.xboost2_xbase_sa)={vdd-(vdd-0.46)*(1)}
+.nodeset v(xdut.xcore.xboost2_xbase_sb)={vdd-(vdd-0.46)*(1)}
 .nodeset v(xdut.xcore.xboost2_xtrim1_midp)={(vdd-0.04)*(bit1)} v(xdut.xcore.xboost2_xtrim1_q)={(vdd-0.08)*(bit1)} v(xdut.xcore.xboost2_xtrim1_net1)={(vdd-0.55)*(bit1)} v(xdut.xcore.xboost2_xtrim1_net2)={(vdd-0.55)*(bit1)}
 .nodeset v(xdut.xcore.xboost2_xtrim1_da)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2_xtrim1_db)={vdd-(vdd-0.7)*(bit1)} v(xdut.xcore.xboost2_xtrim1_st)={vdd-(vdd-0.45)*(bit1)} v(xdut.xcore.xboost2_xtrim1_gn)={0.86*(bit1)}
-.nodeset v(xdut.xcore.xboost2_xtrim1_midn)={0.86*(bit1)} v(xdut.xcore.xboost2_xtrim1_ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost2_xtrim1_yb)={vdd-(vdd-0.5)*(bit1)}
+.nodeset v(xdut.xcore.xboost2_xtrim1_midn)={0.86*(bit1)} v(xdut.xcore.xboost2_xtrim1_ya)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost2_xtrim1_yb)={vdd-(vdd-0.5)*(bit1)} v(xdut.xcore.xboost2_xtrim1_sa)={vdd-(vdd-0.46)*(bit1)}
+.nodeset v(xdut.xcore.xboost2_xtrim1_sb)={vdd-(vdd-0.46)*(bit1)}
 .nodeset v(xdut.xcore.xboost2_xtrim2_midp)={(vdd-0.04)*(bit2)} v(xdut.xcore.xboost2_xtrim2_q)={(vdd-0.08)*(bit2)} v(xdut.xcore.xboost2_xtrim2_net1)={(vdd-0.55)*(bit2)} v(xdut.xcore.xboost2_xtrim2_net2)={(vdd-0.55)*(bit2)}
 .nodeset v(xdut.xcore.xboost2_xtrim2_da)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2_xtrim2_db)={vdd-(vdd-0.7)*(bit2)} v(xdut.xcore.xboost2_xtrim2_st)={vdd-(vdd-0.45)*(bit2)} v(xdut.xcore.xboost2_xtrim2_gn)={0.86*(bit2)}
-.nodeset v(xdut.xcore.xboost2_xtrim2_midn)={0.86*(bit2)} v(xdut.xcore.xboost2_xtrim2_ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost2_xtrim2_yb)={vdd-(vdd-0.5)*(bit2)}
+.nodeset v(xdut.xcore.xboost2_xtrim2_midn)={0.86*(bit2)} v(xdut.xcore.xboost2_xtrim2_ya)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost2_xtrim2_yb)={vdd-(vdd-0.5)*(bit2)} v(xdut.xcore.xboost2_xtrim2_sa)={vdd-(vdd-0.46)*(bit2)}
+.nodeset v(xdut.xcore.xboost2_xtrim2_sb)={vdd-(vdd-0.46)*(bit2)}
 .nodeset v(xdut.xcore.xboost2_xcross_midp)={(vdd-0.04)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_q)={(vdd-0.08)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_net1)={(vdd-0.55)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_net2)={(vdd-0.55)*(bit1*bit2)}
 .nodeset v(xdut.xcore.xboost2_xcross_da)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_db)={vdd-(vdd-0.7)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_st)={vdd-(vdd-0.45)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_gn)={0.86*(bit1*bit2)}
-.nodeset v(xdut.xcore.xboost2_xcross_midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_yb)={vdd-(vdd-0.5)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2_xcross_midn)={0.86*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_ya)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_yb)={vdd-(vdd-0.5)*(bit1*bit2)} v(xdut.xcore.xboost2_xcross_sa)={vdd-(vdd-0.46)*(bit1*bit2)}
+.nodeset v(xdut.xcore.xboost2_xcross_sb)={vdd-(vdd-0.46)*(bit1*bit2)}
 .endif

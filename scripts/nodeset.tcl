@@ -40,7 +40,7 @@ set gilbert {vbpl {vdd-2.0} net1 {vdd-0.04} net2 {vdd-0.08} net3 {vdd-0.55} net4
 set gilslice {
     midp {(vdd-0.04)*E} q {(vdd-0.08)*E} net1 {(vdd-0.55)*E} net2 {(vdd-0.55)*E}
     da {vdd-(vdd-0.7)*E} db {vdd-(vdd-0.7)*E} st {vdd-(vdd-0.45)*E} gn {0.86*E} midn {0.86*E}
-    ya {vdd-(vdd-0.5)*E} yb {vdd-(vdd-0.5)*E}
+    ya {vdd-(vdd-0.5)*E} yb {vdd-(vdd-0.5)*E} sa {vdd-(vdd-0.46)*E} sb {vdd-(vdd-0.46)*E}
 }
 
 # Format one guess
