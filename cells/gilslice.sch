@@ -304,20 +304,20 @@ C {devices/lab_pin.sym} 1280 660 0 0 {name=l32 lab=AVDD}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l33 lab=EA}
 C {devices/lab_pin.sym} 1340 660 0 1 {name=l34 lab=EB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 760 0 0 {name=MI1
-w="\{170u*scale\}"
+w="\{194u*scale\}"
 l=0.5u
 ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 760 0 1 {name=MI2
-w="\{170u*scale\}"
+w="\{194u*scale\}"
 l=0.5u
 ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {input pair: gm 1.7 mS at 86 uA, 1.31 mS degenerated;
+T {input pair: gm 1.8 mS at 86 uA, 1.45 mS degenerated;
 the width buys the gm, so the current and its noise stay} 1120 760 0 0 0.2 0.2 {layer=8}
 C {devices/lab_pin.sym} 640 760 0 1 {name=l35 lab=AVSS}
 C {devices/lab_pin.sym} 1000 760 0 0 {name=l36 lab=AVSS}
@@ -344,20 +344,20 @@ C {devices/lab_pin.sym} 720 760 0 1 {name=l41 lab=AVDD}
 C {devices/lab_pin.sym} 820 760 0 1 {name=l42 lab=AVDD}
 C {sg13g2_pr/rppd.sym} 620 830 0 0 {name=RS1
 w="\{17.5u*scale\}"
-l=10u
+l=9.35u
 b=0
 model=rppd
 body=ST
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1020 830 0 0 {name=RS2
 w="\{17.5u*scale\}"
-l=10u
+l=9.35u
 b=0
 model=rppd
 body=ST
 spiceprefix=X}
-T {152 ohm: 1/gm is 3.8 times the degeneration,
-as in the gmcell, so k is a ratio of like transconductors} 1060 820 0 0 0.2 0.2 {layer=8}
+T {142 ohm: 1/gm is 3.9 times the degeneration,
+near the gmcell's 3.8, so k is a ratio of like transconductors} 1060 820 0 0 0.2 0.2 {layer=8}
 C {devices/lab_wire.sym} 620 800 0 1 {name=l65 lab=SA}
 C {devices/lab_wire.sym} 1020 800 0 0 {name=l66 lab=SB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 920 0 0 {name=MT
@@ -429,21 +429,23 @@ C {devices/lab_wire.sym} 1000 160 0 0 {name=l62 lab=Q}
 C {devices/lab_wire.sym} 820 75 0 0 {name=l63 lab=MIDP}
 C {devices/lab_wire.sym} 250 750 0 0 {name=l64 lab=MIDN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 860 0 0 {name=MX1
-w="\{max(1u, 2.36u*scale)\}"
-l="\{max(1u, 2.36u*scale)/(2.36*scale)\}"
+w="\{max(1u, 1.89u*scale)\}"
+l="\{max(1u, 1.89u*scale)/(1.89*scale)\}"
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 860 0 1 {name=MX2
-w="\{max(1u, 2.36u*scale)\}"
-l="\{max(1u, 2.36u*scale)/(2.36*scale)\}"
+w="\{max(1u, 1.89u*scale)\}"
+l="\{max(1u, 1.89u*scale)/(1.89*scale)\}"
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {output feedback beside the input pair, 0.7 % of its gm,
-at least 1 um wide (longer in the small slices):
+T {output feedback beside the input pair, about 0.5 % of its gm,
+at least 1 um wide (longer in the small slices),
+sized so that the DC shift is centred between ss_cold
+and ff, 3.0 V, 125 C:
 steered with it, it loads the outputs with k times a small
 conductance that stands in for the quad's, which the steer
 removes, so the DC gain holds over BOOST} 1420 940 0 0 0.2 0.2 {layer=8}
