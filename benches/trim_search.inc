@@ -3,11 +3,12 @@
 * first code at or above 10 MHz. That code and its two neighbours are then
 * measured in both ranges, and the one whose worse error is least is kept
 * and left applied. Only the trim bench sweeps all eight codes.
-* operating points: Newton from the generic guesses, then gmin stepping
-* Source stepping fails on this channel and the transient fallback would
-* give figures of a circuit not at rest, so both are off, and a failed
-* operating point stops the deck.
-optran 1 1 0 0 0 0
+* operating points: Newton from the generic guesses, then gmin stepping,
+* then a 50 us transient from rest in 100 ns steps. Source stepping fails
+* on this channel, so it is off. The channel settles within 3 us of a
+* 1 us supply ramp at every corner (startup bench), so 50 us leaves it at
+* rest. An operating point that none of these reaches stops the deck.
+optran 1 1 0 100n 50u 0
 setplot const
 set trim_best = 0
 set trim_least = 1e9
