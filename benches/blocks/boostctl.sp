@@ -149,6 +149,9 @@ if $check_dead = 0
 end
 set node_p = xctl.vbu
 set node_n = xctl.vbu
+* the include lowers these to its margin
+set pm_code = 1e3
+set pm_least = 1e3
 .include ../stability_margin.inc
 let loop_ugf_mhz = 1e-6*ugf
 let loop_pm_deg = pm

@@ -65,8 +65,8 @@ IV1N 0 V1N dc 0 ac 0.5 180
 .nodeset v(xgm3.xc.gp)={vdd-0.6} v(xgm3.xc.gm)={vdd-0.6} v(xgm3.xc.sp)=2.2 v(xgm3.xc.gn)=0.8 v(xgm3.xc.gnm)=0.8 v(xgm3.xc.sn)=0.3
 
 .control
-* stop on an operating point that does not converge directly
-optran 1 0 0 0 0 0
+* Newton, then gmin stepping; stop on an operating point that neither reaches
+optran 1 1 0 0 0 0
 
 * find the CTN level with no CM current in the holding inductors
 let ctn_null = 0
