@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second set of cases was worked through the first cut, and the revised plan was read once more. This table keeps each finding that held, with the fix that went into the design and the run that covers it. Results named "on the extracted core" are from ``signoff run signoff/cumgm.toml`` with the drawn filter core simulated from its extraction; the others are from schematic runs of the channel and of the leaf decks in ``doc/block_runs.md`` on the second cut, before the core was drawn. A run marked "not built yet" does not exist, and a run marked "not rerun" was run on the first cut only. The review decks are described in ``doc/review_runs.md``.
+The plan was reviewed before design work, a second set of cases was worked through the first cut, and the revised plan was read once more. A fourth round (C1 to C10) took the drawn core to the corner crossings, and a fifth (Q1 to Q5) read the fixes planned for it. This table keeps each finding that held, with the fix that went into the design and the run that covers it. Results named "on the extracted core" are from ``signoff run signoff/cumgm.toml`` with the drawn filter core simulated from its extraction; the others are from schematic runs of the channel and of the leaf decks in ``doc/block_runs.md`` on the second cut, before the core was drawn. A run marked "not built yet" does not exist, and a run marked "not rerun" was run on the first cut only. The C and Q rows name the crossings run by ``make corners`` (``doc/crossings.md``) and the review decks run at this revision. The review decks are described in ``doc/review_runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - Headroom binds at ss_hot with TRIM 7. A stacked Gilbert cell loses its input device's saturation at full steer, and a replica on untrimmed current sets VSTEER low.
      - Risks boost, gdelay and the corner at ss_hot
      - VSTEER comes from a replica of a Gilbert input and steering half at VCM on the trimmed VBN line (H11).
-     - Gilbert block deck at full steer: least margin 155, 154, 178 and 184 mV at tt, ss_hot, ss_cold and ff_cold with the inputs together, 90 to 121 mV with them 0.2 V apart. The channel levels deck (``make levels``): at BOOST 15 every device keeps 100 mV at every corner. At BOOST 0 the Gilbert input devices keep only 94.9 mV at tt, 76.4 mV at ss_hot and 89.8 mV at ss_cold (107.9 mV at ff_cold), because VSTEER is set for full steer and the balanced steering devices leave DA lower. This exception is open.
+     - Gilbert block deck at full steer: least margin 155, 154, 178 and 184 mV at tt, ss_hot, ss_cold and ff_cold with the inputs together, 90 to 121 mV with them 0.2 V apart. The channel levels deck (``make levels``): at BOOST 15 every device keeps 100 mV at every corner. At BOOST 0 the Gilbert input devices keep only 94.9 mV at tt, 76.4 mV at ss_hot and 89.8 mV at ss_cold (107.9 mV at ff_cold), because VSTEER is set for full steer and the balanced steering devices leave DA lower. That exception is closed: the levels deck now finds every device at 100 mV or more at BOOST 0 at every corner and crossing where it finds an operating point (C5).
    * - R3
      - Input noise budgeted at 27 °C misses 12 nV/√Hz at ss_hot once kT, rppd, the Gilbert current sources and the NMOS 1/f noise are counted.
      - Blocks noise_in
@@ -156,4 +156,79 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - The IM3 terms added in phase left nothing for the Gilbert residue and the CMFB.
      - Risks im3 at ff_cold
      - gmcells degenerated, preamp at −72 dBc or better.
-     - The im3 row (R1). The split by block at ff_cold is not built yet.
+     - The im3 row (R1). The split by block at ff_cold, TRIM 0 (``make im3split``, extracted core): −34.99 dBc in all on the 2f2 − f1 side, gmcells and CMFB −36.01, preamp −58.66 and Gilbert residue −61.56 dBc, against −36.8, −39, −56 and −56 in the budget; it stays open in ``signoff/pending``.
+   * - C1
+     - At ss, 3.0 V, 125 °C with res and cap bcs the channel gave 10.47 dB (function), and 10.81 dB at ff, 3.0 V, 125 °C. The preamp's tail was a fixed multiple of IREF and its 1/gm (about 240 Ω) was not small against RS, so its gain fell with temperature and did not follow the rppd corner.
+     - Blocks function at a crossing
+     - A constant-gm cell referred to a 16 kΩ rppd sets every preamp current, the folding sinks follow it, and a PMOS diode at the pair's density places the fold level; RS is 300 Ω (``doc/design_notes.md``).
+     - Preamp block deck (schematic): 11.82 to 12.39 dB over the four corners and six crossings. Function on the extracted core at the six crossings (``make corners``, ``doc/crossings.md``): 11.65, 11.70, 11.55, 11.13, 11.19 and 11.80 dB at ss, 3.0 V, −40 °C; the same with bcs passives; ss, 3.0 V, 125 °C, bcs; ff, 3.0 V, 125 °C; the same with bcs passives; and ff, 3.6 V, −40 °C, wcs. Every one is inside 11–13 dB; the two at ff, 3.0 V, 125 °C are inside the 0.3 dB margin, which stays open in ``signoff/pending``.
+   * - C2
+     - At the same crossing the peak at BOOST 15 was 8.92 dB wide, still rising at code 15: k was the ratio of an undegenerated Gilbert pair to an rppd-degenerated gmcell.
+     - Blocks boost_wide at a crossing
+     - The Gilbert input pair carries 152 Ω of rppd at the gmcell's density, its width raised 3.09 times to keep its gm at the same current.
+     - Boost on the extracted core at the six crossings (``doc/crossings.md``): 9.63, 9.29, 9.79, 9.93, 9.73 and 9.68 dB wide and 9.79, 9.53, 10.12, 10.17, 10.10 and 9.75 dB narrow, in the order of C1. 9.29 dB at ss, 3.0 V, −40 °C, bcs is inside the row but not its 0.5 dB margin; k_monotonic holds at each.
+   * - C3
+     - VC_full was IREF·rppd, 445 mV at that crossing against 643 mV at ss_hot TRIM 7, so the steer was incomplete at bcs and overdriven where TRIM[0] was set; the Gilbert Cout change reached 7.7 % at ss_hot.
+     - Risks boost; misses the constant-Cout property
+     - A replica steering pair in ``boostctl`` held at 98 % steer by a loop on VBU sets VC_full; VCP takes a quarter of VC and VCN the rest, which holds DA where it sits at BOOST 0. The Cin and Cout change rows bind at 5 %.
+     - Boost bench: the steer at code 15 is printed, 99.08 to 99.39 % at the six crossings. gcap at TRIM 0 and 7 at the four corners, binding in ``signoff/cumgm.toml``: the figures are in the README's table. The loop is in the stability and start-up benches.
+   * - C4
+     - Each quad loaded V3 with 10.2 µS at BOOST 0 and 0.76 µS at full steer, so the DC gain moved +0.44 dB with BOOST, 2 of 10 mismatch samples fell outside ±0.5 dB, and the filter lost 0.74 dB at 1 MHz.
+     - Risks function and boost_dc_shift
+     - The steering devices stay at L = 2 µm (Q1). A small steered pair in each slice (MX1, MX2) adds back the conductance that the steer removes, and a cross-coupled pair on each slice's tail (MY1, MY2) cancels about 0.6 of what remains.
+     - boost_dc_shift at the four corners and the six crossings: −0.23, −0.31, +0.04, +0.44, +0.40 and +0.07 dB at the crossings, in the order of C1. ``make mc``, ten samples at tt (``doc/mismatch_runs.md``): −0.37 to +0.23 dB, all ten within ±0.5 dB.
+   * - C5
+     - VCM's margin term was IREF·rppd, so the gmcell NMOS tail kept 106 mV at res bcs against 154 mV at res wcs.
+     - Margin
+     - The term is the Vgs step between two NMOS devices at different densities, one fed from an NMOS sink.
+     - Levels deck (schematic core): the gmcell tail keeps 116 to 119 mV at the cold corners and 191 to 204 mV hot. Every device keeps 100 mV at BOOST 0 at every corner and crossing run; at BOOST 15 the Gilbert stack keeps 94.3 mV on the input devices at ss, 3.0 V, 125 °C, bcs and 99.9 mV at ss, 3.0 V, −40 °C, bcs; on the schematic core the deck finds no operating point at ff_cold (code 1) and at ss, 3.0 V, −40 °C (code 3), which stays open in ``signoff/pending``.
+   * - C6
+     - The core is over its area and its wiring puts 2.0 to 2.7 pF that is not MIM on each filter node, P and N 12 % apart, so the wide/narrow corner split moves with the cap corner.
+     - Risks f3db_narrow; misses the area
+     - Open: the compact redraw of the core comes with the drawn preamp.
+     - ``filter.area_um2`` 0.829 mm² against 0.35 mm²; the trim rows at every corner and crossing (``doc/crossings.md``).
+   * - C7
+     - ``make corners`` ran only block decks at stand-in levels, so the channel's misses at the crossings looked like 0.08 dB and 0.2 of k.
+     - Blocks closing the corners
+     - ``make corners`` runs function, trim, noise, boost, gdelay, im3, stability and a 1 µs start-up on the extracted core at six crossings, each with the code it chooses there, and keeps the block decks.
+     - ``doc/crossings.md``, from ``make corners`` at this revision.
+   * - C8
+     - ``im3.tcl`` judged only im3_dbc: small tones or tones off a bin could pass.
+     - Risks a false im3 pass
+     - The run fails unless each tone is within ±2 % of 150 mVpp and on a bin; the frequencies come from the deck; f1 + f2 and f2 − f1 are printed.
+     - ``tests/test_im3.tcl`` cases for each; im3 at every corner and crossing. The f1 + f2 and f2 − f1 products are printed beside im3_dbc; ``doc/design_notes.md`` gives their cause.
+   * - C9
+     - At that crossing the trim picked code 4 and the input noise read 12.88 nV/√Hz, with the filter at 10.6.
+     - Blocks noise_in at a crossing
+     - The preamp gain restored and its noise cut to 6.56 nV/√Hz there; the filter's share falls with the gain ahead of it. The steering overdrive is not raised, since the stack has no room (C5).
+     - Noise on the extracted core at the six crossings: 8.50, 8.57, 11.59, 11.30, 11.19 and 8.15 nV/√Hz, in the order of C1; 11.59 is inside the 12 of the row but not its 0.5 nV/√Hz margin. The split at ss, 3.0 V, 125 °C, bcs, code 5 (``benches/review/noise_split.sp``): preamp 6.56, gmcells 6.40, Gilbert quads 6.89, Gilbert load sources 1.59, CMFB 1.00 nV/√Hz, 11.62 in all (schematic core); on the extracted core the total is 11.59 with the preamp at 6.56.
+   * - C10
+     - The model takes its filter parameters from the channel's own nodes and cannot tell a faulty law from a right one.
+     - Blocks the model's purpose
+     - Open: the model from block decks comes with its own work.
+     - The model row at the four corners, as before.
+   * - Q1
+     - A quad conductance of 0.7 % of Gm a cell needs L ≈ 7–8 µm (internal pole 32–57 MHz) or a cascode that needs 0.25 V the stack lacks.
+     - Blocks the plan as written
+     - The steering devices stay at L = 2 µm; the BOOST-0 conductance is budgeted in the node loss and its change with the steer is compensated in each slice (C4).
+     - As C4. Filter DC loss at 1 MHz at ss, 3.0 V, 125 °C, bcs: 0.27 dB (channel gain 3.780 against the preamp's 3.900, ``noise_split.sp``, extracted core).
+   * - Q2
+     - A steering pair at 125 °C reaches only 86 % of full steer at √2·Vov; no fixed ratio of Vov serves hot and cold.
+     - Risks boost at ss_hot and the crossing
+     - VC_full from the replica loop at 98 % steer (C3).
+     - Boost at every corner and crossing with the steer printed; the loop's phase margin (stability) and its settling (startup) at every corner and crossing (``doc/crossings.md``).
+   * - Q3
+     - A constant-gm preamp at the crossing would take its unchanged sinks 60–105 mV into triode.
+     - Risks function and im3 at the crossing
+     - The sinks follow the same law and the fold level tracks the pair's Vsg through a PMOS diode (C1).
+     - Levels deck at every corner and crossing: pair and sinks keep at least 113 mV (schematic).
+   * - Q4
+     - The filter's noise share had no mechanism, and more Gilbert current for C2 would have raised the noise.
+     - Risks noise_in at the crossing and power
+     - C2's gm bought by width; the preamp gain restored and its noise cut; the steering overdrive is not raised (C9).
+     - As C9; power at tt in ``signoff run``.
+   * - Q5
+     - The block decks carry 0.12 pF of wire estimate a node while the drawn core carries more.
+     - Risks the model row
+     - Open: it comes with the model from block decks.
+     - None yet.

@@ -46,7 +46,7 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 ## Model
 
-**The DC gain rises by 0.44 dB from BOOST 0 to 15, which leaves little room for mismatch (open).** The Gilbert block deck gives each cell 10.2 µS of output conductance at BOOST 0, where balanced steering leaves the quad without cascode gain, and 0.76 µS at full steer (tt, code 4). The three cells on V3 thus shed 28 µS, 5.8 % of the gmcell Gm of about 0.49 mS, and with V3's other losses near 7 % of Gm (the model bench fits 0.066 at BOOST 0) the DC gain rises by 20·log10(1 + 0.058/1.07), +0.46 dB, against +0.44 dB from the boost bench. Under mismatch the shift spreads by about ±0.2 dB (`doc/mismatch_runs.md`). Lengthening the steering devices would lower the conductance at BOOST 0 but takes the internal pole below 200 MHz; no fix has been tried yet.
+**The DC gain rose by 0.44 dB from BOOST 0 to 15, which left little room for mismatch (compensated since by MX1 and MX2; see Corner crossings).** The Gilbert block deck gives each cell 10.2 µS of output conductance at BOOST 0, where balanced steering leaves the quad without cascode gain, and 0.76 µS at full steer (tt, code 4). The three cells on V3 thus shed 28 µS, 5.8 % of the gmcell Gm of about 0.49 mS, and with V3's other losses near 7 % of Gm (the model bench fits 0.066 at BOOST 0) the DC gain rises by 20·log10(1 + 0.058/1.07), +0.46 dB, against +0.44 dB from the boost bench. Under mismatch the shift spreads by about ±0.2 dB (`doc/mismatch_runs.md`). Lengthening the steering devices would lower the conductance at BOOST 0 but takes the internal pole below 200 MHz.
 
 **Fitted at 2 MHz, the model read 3.0 dB high at BOOST 4 and 1.7 dB high at BOOST 15 at the corner (tt).** At 2 MHz the highpass P − V1 − V2 is only a few per cent of the input, so small differences between the Gilbert cells' weights dominated it, and k read 4.7 at full boost against 3.4 from the same nodes at 10 MHz. The node terms moved with frequency too (V2's stray conductance 0.008 at 2 MHz against 0.027 at 10 MHz), because the cells' excess phase shows as conductance. Every filter parameter is now read at 10 MHz, next to the corner where the row compares, and the worst difference at tt is 0.16 dB.
 
