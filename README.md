@@ -69,8 +69,8 @@ make test
 | `make extract` | extracts the core through signoff and reduces it for simulation (`build/extracted/`) | 1 min |
 | `make core` | signs off the drawn core alone (`signoff/filter.toml`: DRC, LVS, extraction and the `core` bench) and redraws `doc/filter_layout.png` | 5 min |
 | `make signoff` | signs off the core and then the channel | about 25 min |
-| `make corners` | runs each block's deck at the corner crossings and writes `doc/crossings.md` | 1 min |
-| `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | 10 min |
+| `make corners` | runs the channel's function, trim, noise, boost, gdelay, im3, stability and start-up benches on the extracted core at six corner crossings, each with the code it chooses there, and each block's deck at the same crossings, and writes `doc/crossings.md` | about 80 min |
+| `make mc` | runs ten fixed-seed mismatch samples of the trim, boost, im3 (ff_cold) and offset benches on the extracted core and writes `doc/mismatch_runs.md` | about 40 min |
 | `make model` | fits the model at one corner (`CORNER=tt`) and prints the table of model against transistors | 2 min |
 | `make records` | fits the model at tt and runs its long records (pulse trains, two tones against level, noise against boost) into `doc/records.md` | 2 min |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off runs and the records | 5 s |
