@@ -4,6 +4,9 @@
 .option method=gear reltol=1e-4 itl1=100
 * ngspice runs noise only on its sparse solver
 .option sparse
+* With the default partial pivoting, sparse Newton found no operating point
+* at ff_cold, code 3, where KLU found one; a larger pivot threshold finds it.
+.option pivrel=1e-2
 
 .control
 .include trim_search.inc

@@ -44,6 +44,8 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The peak at BOOST 15 read 9.07 dB at ff_cold and 9.08 dB at ss, 3.0 V, −40 °C with bcs passives, and the DC shift −0.55 dB at ss_cold, once the cross-coupled pair had raised the DC gain.** The peak is read against the DC gain, so cancelling part of V3's loss took 0.3 to 0.5 dB off it. The Gilbert input pair is now 1.14 times wider, with its degeneration cut from 152 to 142 Ω so that 1/gm stays about 3.9 times the degeneration, which raises k by about 7 % at the same current; MX1 and MX2 are 0.8 times their former width, which moves the DC shift about 0.18 dB up. At ff_cold the peak reads 9.29 dB and the shift −0.04 dB, at ss_cold 9.73 dB and −0.37 dB, at tt 9.71 dB and −0.09 dB, at ss_hot 9.98 dB and +0.01 dB, and at ff, 3.0 V, 125 °C 9.93 dB and +0.44 dB (boost bench, extracted core). The wider input devices have a lower Vgs, so the stack's room at ss, 3.0 V, 125 °C, bcs falls: the input devices keep 94.3 mV at BOOST 15 there, and the steering devices 100.5 mV at ff, 3.0 V, 125 °C, bcs (levels deck, schematic core).
 
+**The noise bench found no operating point at ff_cold (code 3) in a clean-clone `.ci/run`, and its transient fallback ran for 25 min on the sparse solver before it stopped on a time step too small.** The same guesses converge on KLU at that code, and raising gmin or the Newton iteration limit did not help the sparse solver. With a pivot threshold of 0.01 (`.option pivrel=1e-2`) it converges, and the bench reads 8.10 nV/√Hz there. The decks that run on the sparse solver (noise, sim, the model's noise deck and the noise split) now set it.
+
 ## Model
 
 **The DC gain rose by 0.44 dB from BOOST 0 to 15, which left little room for mismatch (compensated since by MX1 and MX2; see Corner crossings).** The Gilbert block deck gives each cell 10.2 µS of output conductance at BOOST 0, where balanced steering leaves the quad without cascode gain, and 0.76 µS at full steer (tt, code 4). The three cells on V3 thus shed 28 µS, 5.8 % of the gmcell Gm of about 0.49 mS, and with V3's other losses near 7 % of Gm (the model bench fits 0.066 at BOOST 0) the DC gain rises by 20·log10(1 + 0.058/1.07), +0.46 dB, against +0.44 dB from the boost bench. Under mismatch the shift spreads by about ±0.2 dB (`doc/mismatch_runs.md`). Lengthening the steering devices would lower the conductance at BOOST 0 but takes the internal pole below 200 MHz.
