@@ -171,7 +171,7 @@ The plan was reviewed before design work, a second set of cases was worked throu
      - VC_full was IREF·rppd, 445 mV at that crossing against 643 mV at ss_hot TRIM 7, so the steer was incomplete at bcs and overdriven where TRIM[0] was set; the Gilbert Cout change reached 7.7 % at ss_hot.
      - Risks boost; misses the constant-Cout property
      - A replica steering pair in ``boostctl`` held at 98 % steer by a loop on VBU sets VC_full; VCP takes a quarter of VC and VCN the rest, which holds DA where it sits at BOOST 0. The Cin and Cout change rows bind at 5 %.
-     - Boost bench: the steer at code 15 is printed, 99.08 to 99.39 % at the six crossings. gcap at TRIM 0 and 7 at the four corners, binding in ``signoff/cumgm.toml``: the figures are in the README's table. The loop is in the stability and start-up benches.
+     - Boost bench: the steer at code 15 is printed, 99.08 to 99.39 % at the six crossings. gcap at TRIM 0 and 7 at the four corners, binding in ``signoff/cumgm.toml``: Cin 4.04 to 4.09 % and Cout 1.01 to 3.86 % at the four corners (clean-clone ``.ci/run`` of this revision). The loop is in the stability and start-up benches.
    * - C4
      - Each quad loaded V3 with 10.2 µS at BOOST 0 and 0.76 µS at full steer, so the DC gain moved +0.44 dB with BOOST, 2 of 10 mismatch samples fell outside ±0.5 dB, and the filter lost 0.74 dB at 1 MHz.
      - Risks function and boost_dc_shift

@@ -16,39 +16,39 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built f
 
 ## Results
 
-The figures below come from one `signoff run signoff/cumgm.toml` and one `signoff run signoff/filter.toml` of this revision on the development machine, at the four locked corners, and are copied from the runs' tables (`build/signoff/cumgm/spec/table.md`, `build/signoff/filter/spec/table.md`). CI makes the same runs and prints the same tables. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". So every figure in the table is of the channel with the extracted core, except the Gilbert capacitance rows, which are of the schematic Gilbert cell alone at TRIM 0 and 7 with each input pin driven in turn, and the `core` row, which is of the extracted filter alone.
+The figures below come from the `signoff run signoff/cumgm.toml` and `signoff run signoff/filter.toml` that a clean-clone `.ci/run` of this revision made at the four locked corners, and are copied from the runs' value lists (`build/signoff/cumgm/spec/values.csv`, `build/signoff/filter/spec/values.csv`). CI makes the same runs and prints their tables. The last column is the worst figure of `make corners` over the six corner crossings (`doc/crossings.md`): the channel benches on the extracted core, each with the code it chooses there. The filter core is simulated from its extracted layout (reduced as described under Layout); the preamp, `biasgen` and `boostctl` are simulated from their schematics with junction areas and estimated wire loads, which is why signoff calls the rows "met on the schematic". So every figure in the table is of the channel with the extracted core, except the Gilbert capacitance rows, which are of the schematic Gilbert cell alone at TRIM 0 and 7 with each input pin driven in turn, and the `core` row, which is of the extracted filter alone.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| trim code chosen | | 3 | 6 | 3 | 1 |
-| worst trim step against 1.106, wide (trim bench) | within ±1 % (budget) | 0.21 | 0.28 | 0.86 | 0.43 |
-| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.59 | 11.22 | 12.25 | 11.69 |
-| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.93 | 11.76 | 8.26 | 8.54 |
-| output noise, 1 kHz to 20 MHz (noise_out) | at most 350 µVrms | 125 | 144 | 113 | 108 |
-| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −42.2 | −43.8 | −41.4 | −39.9 |
-| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | −1.1 | +3.6 | +0.9 | −1.0 |
-| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +1.2 | +4.0 | +1.3 | +3.6 |
-| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | −2.1 to +0.6 | | | |
-| peak above DC gain at BOOST 15, wide (boost_wide) | at least 9 dB | 9.61 | 9.47 | 9.78 | 9.31 |
-| the same, narrow (boost_narrow) | at least 9 dB | 9.64 | 9.42 | 9.71 | 9.41 |
-| group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 3.8 | 4.3 | 3.6 | 3.8 |
-| the same, narrow (gdelay_narrow) | at most 15 % | 2.0 | 2.3 | 1.8 | 2.0 |
-| power (power) | at most 10 mW | 8.39 | | | |
-| least phase margin of the loops (stability) | at least 45° | 57.3 | 47.6 | 61.4 | 55.9 |
-| start-up settling after the ramp (startup) | at most 50 µs | 1.07 | 2.37 | 1.56 | 0.90 |
-| model against transistors, gain at the wide corner at five codes (model) | at most 0.5 dB | 0.07 | 0.19 | 0.07 | 0.07 |
-| k at full boost as the model bench fits it (own row) | at least 3 | 3.18 | 3.06 | 3.22 | 3.09 |
-| peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.65 | 9.53 | 9.84 | 9.35 |
-| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 9.64 | 9.47 | 9.81 | 9.38 |
-| delay change with the bridge held (own row) | at most 15 % | 3.9 | 4.6 | 3.8 | 3.9 |
-| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | +0.44 | +0.44 | +0.41 | +0.45 |
-| peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes |
-| Gilbert Cin change, BOOST 0 against 15, worst of TRIM 0 and 7 (stretch) | at most 5 % | 0.94 | 0.70 | 1.00 | 1.27 |
-| Gilbert Cout change, BOOST 0 against 15, worst of TRIM 0 and 7 (stretch) | at most 5 % | 5.20 | 7.72 | 1.91 | 7.11 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | worst of six crossings |
+|---|---|---|---|---|---|---|
+| trim code chosen | | 4 | 6 | 4 | 2 | 2 to 5 |
+| worst trim step against 1.106, wide (trim bench) | within ±1 % (budget) | 0.40 | 0.54 | 0.99 | 0.54 | |
+| 1 MHz gain from the bridge (function_tt, function) | 11 to 13 dB | 11.79 | 11.63 | 11.73 | 11.85 | 11.13 (ff, 3.0 V, 125 °C) |
+| input noise at 1 MHz (noise_in) | at most 12 nV/√Hz | 9.39 | 11.33 | 8.25 | 8.10 | 11.59 (ss, 3.0 V, 125 °C, bcs) |
+| output noise, 1 kHz to 20 MHz (noise_out) | at most 350 µVrms | 121 | 141 | 107 | 105 | 141 (ss, 3.0 V, 125 °C, bcs) |
+| IM3, 150 mVpp a tone at the output (im3) | at most −36 dBc | −40.4 | −42.7 | −39.3 | −38.2 | −37.8 (ss, 3.0 V, −40 °C, bcs) |
+| −3 dB corner after trim, wide (f3db_wide) | within ±8 % | +1.2 | −3.5 | +4.2 | +1.6 | −4.8 (ss, 3.0 V, −40 °C, bcs) |
+| −3 dB corner after trim, narrow (f3db_narrow) | within ±8 % | +2.3 | −5.2 | +2.9 | +5.0 | +7.4 (ff, 3.0 V, 125 °C, bcs) |
+| −3 dB corner over 10 mismatch samples (f3db_wide_mc) | within ±8 % | −0.5 to +2.6 | | | | |
+| peak above DC gain at BOOST 15, wide (boost_wide) | at least 9 dB | 9.71 | 9.98 | 9.73 | 9.29 | 9.29 (ss, 3.0 V, −40 °C, bcs) |
+| the same, narrow (boost_narrow) | at least 9 dB | 9.89 | 10.06 | 9.77 | 9.55 | 9.53 (ss, 3.0 V, −40 °C, bcs) |
+| group delay change, 0 against full boost, wide (gdelay_wide) | at most 15 % | 3.6 | 4.4 | 2.1 | 3.3 | 5.5 (ff, 3.0 V, 125 °C, bcs) |
+| the same, narrow (gdelay_narrow) | at most 15 % | 0.8 | 1.3 | 0.4 | 0.5 | 2.6 (ff, 3.0 V, 125 °C, bcs) |
+| power (power) | at most 10 mW | 8.19 | | | | |
+| least phase margin of the loops (stability) | at least 45° | 59.4 | 56.7 | 62.6 | 60.2 | 51.3 (ss, 3.0 V, 125 °C, bcs) |
+| start-up settling after the ramp (startup) | at most 50 µs | 2.36 | 3.12 | 2.77 | 1.97 | 2.54 (ff, 3.6 V, −40 °C, wcs) |
+| model against transistors, gain at the wide corner at five codes (model) | at most 0.5 dB | 0.11 | 0.25 | 0.19 | 0.20 | |
+| k at full boost as the model bench fits it (own row) | at least 3 | 3.31 | 3.37 | 3.24 | 3.22 | |
+| peak of the drawn filter alone (core_boost_wide, filter.toml) | at least 9 dB | 9.80 | 10.03 | 9.92 | 9.41 | |
+| peak with the bridge held at +37.5 mV (own row) | at least 9 dB | 9.97 | 10.12 | 9.95 | 9.60 | 9.52 (ss, 3.0 V, −40 °C, bcs) |
+| delay change with the bridge held (own row) | at most 15 % | 3.3 | 3.6 | 2.5 | 3.4 | 5.2 (ff, 3.0 V, 125 °C, bcs) |
+| DC gain change from BOOST 0 to 15 (own row) | within ±0.5 dB | −0.09 | +0.01 | −0.37 | −0.04 | +0.44 (ff, 3.0 V, 125 °C) |
+| peak rises at every BOOST code (own row) | monotonic | yes | yes | yes | yes | yes at all six |
+| Gilbert Cin change, BOOST 0 against 15, worst of TRIM 0 and 7 (own row) | at most 5 % | 4.04 | 4.05 | 4.09 | 4.08 | |
+| Gilbert Cout change, BOOST 0 against 15, worst of TRIM 0 and 7 (own row) | at most 5 % | 2.47 | 1.01 | 3.86 | 2.45 | |
 
-The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.514 mm² (`filter.area_um2`). The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot, IM3 of −40 dBc at ff_cold (−39.94 dBc), and the Gilbert output capacitance change at TRIM 7 at tt, ss_hot and ff_cold, where VC at full code grows with the TRIM[0] current as I·R while the steering overdrive grows only as its square root (`doc/block_runs.md`). The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. Both planted circuit faults are caught at all four corners: the boost DAC fault clears boost_monotonic, and the Gilbert steering-gate fault moves boost_dc_shift to −4.1, −6.6, −5.5 and −2.4 dB.
+The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.829 mm² (`filter.area_um2`), against 0.35 mm² in the plan. The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot (9.39 and 11.33), and IM3 of −40 dBc at ss_cold and ff_cold (−39.28 and −38.18 dBc). Every row is met at the six corner crossings too, but not every margin that the binding corner keeps: the gain at ff, 3.0 V, 125 °C, the noise at ss, 3.0 V, 125 °C with bcs passives, and the peak, IM3 and narrow corner at two more crossings are listed in `signoff/pending` with their figures. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. The three planted circuit faults are caught: the boost DAC fault clears boost_monotonic at all four corners, the Gilbert steering-gate fault moves boost_dc_shift to −5.6 to −9.9 dB at all four, and the swapped inputs of the Gilbert TRIM[1] slice take boost_k_full to 2.05 at ff_cold and below 3 at one more corner, the two whose code sets TRIM[1]; the fault planted in the drawn core fails its LVS.
 
-A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 14 min 54 s on 8 cores, with SIGNOFF PASS on both configurations. `signoff/pending` holds only the project's own open items: the core's area against the plan, the block margins at the corner crossings, the DC gain shift with boost under mismatch, and the IM3 and noise splits by block.
+A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 40 min 40 s on 8 cores, with SIGNOFF PASS on both configurations. That is over the 30 min asked: at ff_cold every operating point of the channel now needs gmin stepping, and the stability bench alone ran for about 15 min there. `signoff/pending` holds only the project's own open items: the core's area, the margins at the corner crossings, the Gilbert stack's room at the hot 3.0 V crossings, the IM3 and noise splits against their budgets, the Gilbert internal pole, the boost control's current, the CI time, and the drawn preamp and the model from block decks, which are not built.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The open items are in `signoff/pending`, which CI prints.
 
@@ -125,7 +125,7 @@ The `model` bench (`benches/model.tcl`, a command bench of signoff) fits it at e
 
 ![filter core](doc/filter_layout.png)
 
-The filter core is drawn by one Magic script, `layout/filter.tcl`, on the kit's device generators. Every cell follows one plan. Its devices stand in a row, each MOS in its own guard ring, and under the row a channel of horizontal Metal3 tracks carries one net each. Every terminal drops straight down on Metal2 to its track, and each port leaves its track on Metal2 at the cell's left end and stops on the bottom edge, where the cell above picks it up. A cell built of cells stacks them as a staircase, so that an upper cell's pins pass left of those below. Differential pairs and the Gilbert quads are split into halves placed A B B A, and each capbank is an 8 by 10 array of 21.46 µm MIM units with the P and N sides interleaved and dummies at the edges. From the bottom, the core holds the three capbanks, the three Gilbert cells, the three CMFBs and two rows of three gmcells, over 0.52 mm².
+The filter core is drawn by one Magic script, `layout/filter.tcl`, on the kit's device generators. Every cell follows one plan. Its devices stand in a row, each MOS in its own guard ring, and under the row a channel of horizontal Metal3 tracks carries one net each. Every terminal drops straight down on Metal2 to its track, and each port leaves its track on Metal2 at the cell's left end and stops on the bottom edge, where the cell above picks it up. A cell built of cells stacks them as a staircase, so that an upper cell's pins pass left of those below. Differential pairs and the Gilbert quads are split into halves placed A B B A, and each capbank is an 8 by 10 array of 21.46 µm MIM units with the P and N sides interleaved and dummies at the edges. From the bottom, the core holds the three capbanks, the three Gilbert cells, the three CMFBs and two rows of three gmcells, over 0.83 mm².
 
 The core is signed off on its own by `signoff/filter.toml`: the kit's KLayout DRC deck, LVS against `build/cells/filter.spice`, and the `core` bench, which drives the extracted filter as the preamp does (2.6 kΩ around VCM) with the channel's own `biasgen` and `boostctl`. The channel's benches use the same extraction. `scripts/reduce.tcl` merges the fingers that Magic extracts one by one and grounds each coupling capacitor under 10 fF at both ends, which keeps every node's total; sign-off checks that this netlist still matches the schematic and holds Magic's capacitance. The wiring puts 2.0 to 2.7 pF on each filter node, which stands in for part of the MIM (`doc/design_notes.md`).
 

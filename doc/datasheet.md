@@ -9,8 +9,8 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2: a folde
 | item | value | from |
 |---|---|---|
 | supply AVDD | 3.0 to 3.6 V, -40 to 125 °C | specification |
-| power at 3.3 V, 27 °C | 8.39 mW | transistors, extracted core |
-| filter core area | 0.514 mm² | extracted layout (`filter.area_um2`) |
+| power at 3.3 V, 27 °C | 8.19 mW | transistors, extracted core |
+| filter core area | 0.829 mm² | extracted layout (`filter.area_um2`) |
 | INP, INN | bridge outputs, CM 0.6 ± 0.05 V, at most 75 mVpp differential | design |
 | OUTP, OUTN | CM at VCM (1.2 to 1.45 V), at most 300 mVpp differential, 2 pF to AVSS each | design |
 | IREF | 10 µA into the pin | design |
@@ -18,26 +18,26 @@ cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2: a folde
 
 ## Performance
 
-Transistors, extracted core, at the trim code that each corner chooses (tt 3, ss_hot 6, ss_cold 3, ff_cold 1). The limits are the specification's.
+Transistors, extracted core, at the trim code that each corner chooses (tt 4, ss_hot 6, ss_cold 4, ff_cold 2). The limits are the specification's.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|
-| 1 MHz gain from the bridge, wide, BOOST 0 | 11.59 | 11.22 | 12.25 | 11.69 | dB |
-| -3 dB corner after trim against 10 MHz, wide | -1.1 | +3.6 | +0.9 | -1.0 | % |
-| -3 dB corner after trim against 2.5 MHz, narrow | +1.2 | +4.0 | +1.3 | +3.6 | % |
-| peak above DC gain at BOOST 15, wide | 9.61 | 9.47 | 9.78 | 9.31 | dB |
-| peak above DC gain at BOOST 15, narrow | 9.64 | 9.42 | 9.71 | 9.41 | dB |
-| group delay change, BOOST 0 against 15, wide | 3.8 | 4.3 | 3.6 | 3.8 | % |
-| group delay change, BOOST 0 against 15, narrow | 2.0 | 2.3 | 1.8 | 2.0 | % |
-| DC gain change, BOOST 0 against 15 | +0.44 | +0.44 | +0.41 | +0.45 | dB |
-| input noise at 1 MHz, BOOST 0 | 9.93 | 11.76 | 8.26 | 8.54 | nV/√Hz |
-| output noise, 1 kHz to 20 MHz, BOOST 0 | 125 | 144 | 113 | 108 | µVrms |
-| IM3, two tones of 150 mVpp at the output | -42.2 | -43.8 | -41.4 | -39.9 | dBc |
-| least phase margin of the loops | 57.3 | 47.6 | 61.4 | 55.9 | ° |
-| start-up settling after a 1 µs ramp | 1.07 | 2.37 | 1.56 | 0.90 | µs |
-| model against transistors, gain at the corner | 0.07 | 0.19 | 0.07 | 0.07 | dB |
+| 1 MHz gain from the bridge, wide, BOOST 0 | 11.79 | 11.63 | 11.73 | 11.85 | dB |
+| -3 dB corner after trim against 10 MHz, wide | +1.2 | -3.5 | +4.2 | +1.6 | % |
+| -3 dB corner after trim against 2.5 MHz, narrow | +2.3 | -5.2 | +2.9 | +5.0 | % |
+| peak above DC gain at BOOST 15, wide | 9.71 | 9.98 | 9.73 | 9.29 | dB |
+| peak above DC gain at BOOST 15, narrow | 9.89 | 10.06 | 9.77 | 9.55 | dB |
+| group delay change, BOOST 0 against 15, wide | 3.6 | 4.4 | 2.1 | 3.3 | % |
+| group delay change, BOOST 0 against 15, narrow | 0.8 | 1.3 | 0.4 | 0.5 | % |
+| DC gain change, BOOST 0 against 15 | -0.09 | +0.01 | -0.37 | -0.04 | dB |
+| input noise at 1 MHz, BOOST 0 | 9.39 | 11.33 | 8.25 | 8.10 | nV/√Hz |
+| output noise, 1 kHz to 20 MHz, BOOST 0 | 121 | 141 | 107 | 105 | µVrms |
+| IM3, two tones of 150 mVpp at the output | -40.4 | -42.7 | -39.3 | -38.2 | dBc |
+| least phase margin of the loops | 59.4 | 56.7 | 62.6 | 60.2 | ° |
+| start-up settling after a 1 µs ramp | 2.36 | 3.12 | 2.77 | 1.97 | µs |
+| model against transistors, gain at the corner | 0.11 | 0.25 | 0.19 | 0.20 | dB |
 
-The noise figures apply at BOOST 0; the boost raises the input noise with the high-frequency gain (model, tt, wide: 9.69 nV/√Hz at 1 MHz at BOOST 0, see `doc/records.md`).
+The noise figures apply at BOOST 0; the boost raises the input noise with the high-frequency gain (model, tt, wide: 9.10 nV/√Hz at 1 MHz at BOOST 0, see `doc/records.md`).
 
 ## Both ranges
 
@@ -53,22 +53,22 @@ Transistors, extracted core: the peak above the DC gain in the wide range at eve
 
 | BOOST | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 0.07 | 0.07 | 0.11 | 0.05 |
-| 1 | 1.51 | 1.06 | 1.96 | 1.70 |
-| 2 | 3.23 | 2.29 | 4.02 | 3.60 |
-| 3 | 4.87 | 3.54 | 5.89 | 5.36 |
-| 4 | 6.27 | 4.66 | 7.42 | 6.81 |
-| 5 | 7.53 | 5.75 | 8.72 | 8.06 |
-| 6 | 8.54 | 6.73 | 9.45 | 8.86 |
-| 7 | 9.17 | 7.59 | 9.68 | 9.18 |
-| 8 | 9.41 | 8.14 | 9.72 | 9.25 |
-| 9 | 9.53 | 8.70 | 9.74 | 9.28 |
-| 10 | 9.56 | 9.06 | 9.75 | 9.28 |
-| 11 | 9.58 | 9.27 | 9.76 | 9.29 |
-| 12 | 9.59 | 9.37 | 9.76 | 9.29 |
-| 13 | 9.59 | 9.42 | 9.77 | 9.30 |
-| 14 | 9.60 | 9.45 | 9.77 | 9.30 |
-| 15 | 9.61 | 9.47 | 9.78 | 9.31 |
+| 0 | -0.00 | -0.00 | 0.01 | -0.01 |
+| 1 | 0.69 | 0.76 | 0.75 | 0.57 |
+| 2 | 1.74 | 1.86 | 1.74 | 1.52 |
+| 3 | 2.82 | 2.99 | 2.77 | 2.54 |
+| 4 | 3.83 | 4.04 | 3.75 | 3.49 |
+| 5 | 4.82 | 5.05 | 4.69 | 4.42 |
+| 6 | 5.73 | 6.00 | 5.59 | 5.29 |
+| 7 | 6.58 | 6.86 | 6.42 | 6.11 |
+| 8 | 7.24 | 7.50 | 7.08 | 6.77 |
+| 9 | 7.93 | 8.21 | 7.79 | 7.43 |
+| 10 | 8.51 | 8.80 | 8.40 | 8.01 |
+| 11 | 8.97 | 9.26 | 8.89 | 8.48 |
+| 12 | 9.30 | 9.57 | 9.24 | 8.82 |
+| 13 | 9.52 | 9.79 | 9.49 | 9.05 |
+| 14 | 9.64 | 9.91 | 9.64 | 9.20 |
+| 15 | 9.71 | 9.98 | 9.73 | 9.29 |
 
 ![boost law](datasheet_boost.png)
 
@@ -78,14 +78,14 @@ To choose a code, measure the -3 dB corner at BOOST 0 in both ranges at each cod
 
 | code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 7.31, 1.871 | 5.67, 1.425 | 7.46, 1.872 | 8.95, 2.346 |
-| 1 | 8.07, 2.067 | 6.29, 1.581 | 8.22, 2.064 | 9.90, 2.590 |
-| 2 | 8.94, 2.288 | 6.93, 1.739 | 9.16, 2.297 | 10.99, 2.878 |
-| 3 | 9.89, 2.531 | 7.67, 1.927 | 10.09, 2.534 | 12.12, 3.182 |
-| 4 | 10.92, 2.804 | 8.49, 2.135 | 11.16, 2.812 | 13.38, 3.522 |
-| 5 | 12.05, 3.102 | 9.39, 2.367 | 12.28, 3.103 | 14.77, 3.894 |
-| 6 | 13.35, 3.434 | 10.36, 2.599 | 13.70, 3.458 | 16.40, 4.332 |
-| 7 | 14.74, 3.793 | 11.46, 2.883 | 15.03, 3.809 | 18.06, 4.784 |
+| 0 | 6.78, 1.706 | 5.27, 1.298 | 6.96, 1.713 | 8.27, 2.141 |
+| 1 | 7.50, 1.888 | 5.86, 1.443 | 7.68, 1.889 | 9.16, 2.369 |
+| 2 | 8.29, 2.085 | 6.44, 1.585 | 8.56, 2.099 | 10.15, 2.625 |
+| 3 | 9.19, 2.313 | 7.15, 1.760 | 9.43, 2.320 | 11.23, 2.909 |
+| 4 | 10.12, 2.559 | 7.89, 1.944 | 10.42, 2.573 | 12.35, 3.216 |
+| 5 | 11.20, 2.834 | 8.75, 2.164 | 11.49, 2.840 | 13.67, 3.561 |
+| 6 | 12.42, 3.133 | 9.65, 2.370 | 12.83, 3.168 | 15.19, 3.957 |
+| 7 | 13.74, 3.471 | 10.73, 2.635 | 14.11, 3.492 | 16.77, 4.380 |
 
 ![trim](datasheet_trim.png)
 
@@ -93,11 +93,11 @@ To choose a code, measure the -3 dB corner at BOOST 0 in both ranges at each cod
 
 ![input noise](datasheet_noise.png)
 
-Model fitted at tt: input noise density in the wide range at BOOST 0, 9.69 nV/√Hz at 1 MHz. The model's noise is white, referred from the transistors at 1 MHz; the transistors give 9.93 nV/√Hz at 1 MHz at tt.
+Model fitted at tt: input noise density in the wide range at BOOST 0, 9.10 nV/√Hz at 1 MHz. The model's noise is white, referred from the transistors at 1 MHz; the transistors give 9.39 nV/√Hz at 1 MHz at tt.
 
 ![IM3 spectrum](datasheet_im3.png)
 
-Transistors, extracted core, tt: the output spectrum of two tones at 5 and 5.5 MHz of 150 mVpp each, in dBc of the larger tone, from the im3 bench's record (IM3 -42.2 dBc).
+Transistors, extracted core, tt: the output spectrum of two tones at 5 and 5.5 MHz of 150 mVpp each, in dBc of the larger tone, from the im3 bench's record (IM3 -40.4 dBc).
 
 ## Layout
 

@@ -8,12 +8,12 @@ A square field of 20 mV at the bridge, rolled off at 2 MHz by the sensor, with a
 
 | range | BOOST | result | output step (mV) | 10-90 % rise (ns) | overshoot (%) | settling to 1 % (ns) |
 |---|---|---|---|---|---|---|
-| wide | 0 | ran | 77.2 | 175.7 | 0.0 | 404 |
-| wide | 8 | ran | 80.9 | 155.6 | 0.0 | 398 |
-| wide | 15 | ran | 81.0 | 155.1 | 0.0 | 398 |
-| narrow | 0 | ran | 77.2 | 206.5 | 1.1 | 469 |
-| narrow | 8 | ran | 80.9 | 77.4 | 24.4 | 690 |
-| narrow | 15 | ran | 81.0 | 75.6 | 25.6 | 691 |
+| wide | 0 | ran | 77.7 | 173.8 | 0.0 | 401 |
+| wide | 8 | ran | 76.9 | 158.4 | 0.0 | 396 |
+| wide | 15 | ran | 76.4 | 152.9 | 0.0 | 394 |
+| narrow | 0 | ran | 77.7 | 207.0 | 0.5 | 386 |
+| narrow | 8 | ran | 76.9 | 94.0 | 14.6 | 657 |
+| narrow | 15 | ran | 76.4 | 72.4 | 25.5 | 667 |
 
 ## Two tones against level
 
@@ -21,20 +21,20 @@ Tones at half and 0.55 of the corner, BOOST 0, each set to the level below at th
 
 | range | each tone at the output (mVpp) | both at the bridge (mVpp) | result | IM3 (dBc) |
 |---|---|---|---|---|
-| wide | 50 | 26.1 | ran | -53.7 |
-| wide | 100 | 52.2 | ran | -41.6 |
-| wide | 150 | 78.3 | ran | -34.6 |
-| wide | 200 | 104.4 | ran | -29.7 |
-| wide | 300 | 156.6 | ran | -22.7 |
-| wide | 400 | 208.8 | ran | -17.9 |
-| wide | 600 | 313.2 | ran | -11.9 |
-| narrow | 50 | 25.9 | ran | -54.2 |
-| narrow | 100 | 51.9 | ran | -42.2 |
-| narrow | 150 | 77.8 | ran | -35.2 |
-| narrow | 200 | 103.8 | ran | -30.3 |
-| narrow | 300 | 155.6 | ran | -23.5 |
-| narrow | 400 | 207.5 | ran | -18.8 |
-| narrow | 600 | 311.3 | ran | -12.8 |
+| wide | 50 | 25.8 | ran | -49.1 |
+| wide | 100 | 51.5 | ran | -37.4 |
+| wide | 150 | 77.3 | ran | -30.9 |
+| wide | 200 | 103.0 | ran | -26.6 |
+| wide | 300 | 154.6 | failed: im3.tcl: tone at 5e+06 Hz is 237.9 mVpp, -20.69 % from 300 mVpp (at most 20 %) | |
+| wide | 400 | 206.1 | failed: im3.tcl: tone at 5e+06 Hz is 279.8 mVpp, -30.04 % from 400 mVpp (at most 20 %) | |
+| wide | 600 | 309.1 | failed: im3.tcl: tone at 5e+06 Hz is 329.2 mVpp, -45.13 % from 600 mVpp (at most 20 %) | |
+| narrow | 50 | 25.5 | ran | -49.3 |
+| narrow | 100 | 51.0 | ran | -37.6 |
+| narrow | 150 | 76.5 | ran | -31.1 |
+| narrow | 200 | 102.0 | ran | -26.9 |
+| narrow | 300 | 152.9 | failed: im3.tcl: tone at 1.25e+06 Hz is 238.8 mVpp, -20.41 % from 300 mVpp (at most 20 %) | |
+| narrow | 400 | 203.9 | failed: im3.tcl: tone at 1.25e+06 Hz is 281.2 mVpp, -29.69 % from 400 mVpp (at most 20 %) | |
+| narrow | 600 | 305.9 | failed: im3.tcl: tone at 1.25e+06 Hz is 331.7 mVpp, -44.72 % from 600 mVpp (at most 20 %) | |
 
 ## Noise against boost
 
@@ -42,16 +42,16 @@ Input noise at 1 MHz, referred to the bridge, and output noise from 1 kHz to 20 
 
 | range | BOOST | result | input noise at 1 MHz (nV/√Hz) | output noise (µVrms) |
 |---|---|---|---|---|
-| wide | 0 | ran | 9.69 | 120.4 |
-| wide | 4 | ran | 21.57 | 329.7 |
-| wide | 8 | ran | 30.86 | 502.6 |
-| wide | 12 | ran | 31.69 | 518.6 |
-| wide | 15 | ran | 31.71 | 519.0 |
-| narrow | 0 | ran | 9.69 | 61.4 |
-| narrow | 4 | ran | 17.98 | 175.8 |
-| narrow | 8 | ran | 22.59 | 271.2 |
-| narrow | 12 | ran | 22.95 | 279.9 |
-| narrow | 15 | ran | 22.96 | 280.2 |
+| wide | 0 | ran | 9.10 | 117.0 |
+| wide | 4 | ran | 15.85 | 233.2 |
+| wide | 8 | ran | 23.07 | 359.0 |
+| wide | 12 | ran | 29.30 | 468.9 |
+| wide | 15 | ran | 30.80 | 495.3 |
+| narrow | 0 | ran | 9.10 | 59.5 |
+| narrow | 4 | ran | 14.29 | 122.7 |
+| narrow | 8 | ran | 18.67 | 192.4 |
+| narrow | 12 | ran | 21.75 | 253.4 |
+| narrow | 15 | ran | 22.42 | 268.1 |
 
 ![pulse train](records_pulse.png)
 
