@@ -40,7 +40,7 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **The schematic core found no operating point at ff_cold (code 1) and at ff, 3.6 V, −40 °C with wcs passives (code 3) after the Gilbert input pair was degenerated.** Newton, gmin stepping and the sparse solver all failed there, and more Newton iterations made it fail at code 3 as well, while the extracted core converged. The degenerated sources SA and SB had no guesses. With SA and SB guessed at 0.46 V in an enabled slice and at AVDD in an idle one (`scripts/nodeset.tcl`), the levels deck converges at ff_cold and the extracted core's figures are unchanged (function at ff, 3.6 V, −40 °C, wcs: 11.805 dB before and after).
 
-**Single operating points failed at crossings and corners that had converged before: noise at ff, 3.0 V, 125 °C (code 5, sparse solver) and boost at ff_cold (BOOST 2).** Direct Newton from the generic guesses and gmin stepping both failed, and small changes (a guess added elsewhere, another Gilbert size) moved the failure from one code to another, so the guesses alone do not make the channel's operating point robust. The benches now fall back on a 50 µs transient from rest, in 100 ns steps, when Newton and gmin stepping fail, as the plan allows; the channel settles within 3 µs of a 1 µs supply ramp at every corner and crossing (startup bench). With it, noise at ff, 3.0 V, 125 °C reads 11.29 nV/√Hz. At ff_cold, BOOST 2, the transient itself stopped on a time step too small on that revision; the revision after it converges there by Newton.
+**Single operating points failed at crossings and corners that had converged before: noise at ff, 3.0 V, 125 °C (code 5, sparse solver) and boost at ff_cold (BOOST 2).** Direct Newton from the generic guesses and gmin stepping both failed, and small changes (a guess added elsewhere, another Gilbert size) moved the failure from one code to another, so the guesses alone do not make the channel's operating point robust. The benches now fall back on a 50 µs transient from rest, in 100 ns steps, when Newton and gmin stepping fail, as the plan allows; the channel settles within 3 µs of a 1 µs supply ramp at every corner and crossing (startup bench). With it, noise at ff, 3.0 V, 125 °C reads 11.29 nV/√Hz. In `make corners` at 5162a2a every channel bench at ff, 3.0 V, 125 °C with bcs passives reached code 4's wide operating point only through this transient (run logs in `build/corners/*_ff_3p0_125_bcs_0`); the code each bench chose there, 5, was reached by gmin stepping, and no run of the clean-clone `.ci/run` at b0b7fa7 used the transient. At ff_cold, BOOST 2, the transient itself stopped on a time step too small on that revision; the revision after it converges there by Newton.
 
 **The peak at BOOST 15 read 9.07 dB at ff_cold and 9.08 dB at ss, 3.0 V, −40 °C with bcs passives, and the DC shift −0.55 dB at ss_cold, once the cross-coupled pair had raised the DC gain.** The peak is read against the DC gain, so cancelling part of V3's loss took 0.3 to 0.5 dB off it. The Gilbert input pair is now 1.14 times wider, with its degeneration cut from 152 to 142 Ω so that 1/gm stays about 3.9 times the degeneration, which raises k by about 7 % at the same current; MX1 and MX2 are 0.8 times their former width, which moves the DC shift about 0.18 dB up. At ff_cold the peak reads 9.29 dB and the shift −0.04 dB, at ss_cold 9.73 dB and −0.37 dB, at tt 9.71 dB and −0.09 dB, at ss_hot 9.98 dB and +0.01 dB, and at ff, 3.0 V, 125 °C 9.93 dB and +0.44 dB (boost bench, extracted core). The wider input devices have a lower Vgs, so the stack's room at ss, 3.0 V, 125 °C, bcs falls: the input devices keep 94.3 mV at BOOST 15 there, and the steering devices 100.5 mV at ff, 3.0 V, 125 °C, bcs (levels deck, schematic core).
 
