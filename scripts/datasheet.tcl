@@ -92,6 +92,7 @@ proc value {row corner {format %.3g}} {
 set trimTable [list "| code | [join $corners { | }] |" "|---|---|---|---|---|"]
 set trimData [open [file join $work trim.txt] w]
 set chosen {}
+set trimMhz {}
 for {set code 0} {$code < 8} {incr code} {
     set row [list $code]
     set data [list $code]
@@ -101,6 +102,7 @@ for {set code 0} {$code < 8} {incr code} {
         set wide [need $figures f3db_wide_mhz_c$code $path]
         set narrow [need $figures f3db_narrow_mhz_c$code $path]
         lappend row [format "%.2f, %.3f" $wide $narrow]
+        dict set trimMhz $corner $code [list $wide $narrow]
         lappend data $wide $narrow
         dict set chosen $corner [format %d [need $figures trim_code $path]]
     }
@@ -108,6 +110,20 @@ for {set code 0} {$code < 8} {incr code} {
     puts $trimData [join $data " "]
 }
 close $trimData
+
+# Spread over temperature at a fixed code: ss_cold against ss_hot
+# The Trim section says that no held code keeps the corner within 8 %
+# over temperature, which holds only while every ratio exceeds 1.08/0.92.
+set spreads {}
+for {set code 0} {$code < 8} {incr code} {
+    foreach cold [dict get $trimMhz ss_cold $code] hot [dict get $trimMhz ss_hot $code] {
+        lappend spreads [expr {$cold / $hot}]
+    }
+}
+set spreads [lsort -real $spreads]
+if {[lindex $spreads 0] <= 1.08 / 0.92} {
+    fail "the corner at ss_cold is only [format %.3f [lindex $spreads 0]] times that at ss_hot at one code: rewrite the Trim section"
+}
 
 # Boost law: peak above DC gain at every code, wide, at every corner
 set boostTable [list "| BOOST | [join $corners { | }] |" "|---|---|---|---|---|"]
@@ -259,13 +275,18 @@ set doc [list "# cumgm datasheet" "" \
 "## Both ranges" "" \
 {![gain and group delay, wide](datasheet_gain_wide.png)} "" \
 {![gain and group delay, narrow](datasheet_gain_narrow.png)} "" \
-"Model fitted at tt. The gain includes the sensor's 2 MHz field roll-off, which the boost restores." "" \
+"Model fitted at tt. The gain includes the sensor's 2 MHz field roll-off. In the wide range BOOST 15 makes up only part of that roll-off, so the response to the field stays below its DC gain and falls before the 10 MHz corner. In the narrow range BOOST 15 more than makes it up, and the response peaks above its DC gain near the 2.5 MHz corner. Choose the BOOST code for the roll-off of the sensor in use." "" \
 "## Boost law" "" \
 "Transistors, extracted core: the peak above the DC gain in the wide range at every BOOST code." "" \
 {*}$boostTable "" \
 {![boost law](datasheet_boost.png)} "" \
 "## Trim" "" \
-"To choose a code, measure the -3 dB corner at BOOST 0 in both ranges at each code and keep the code whose worse error against 10 MHz and 2.5 MHz is least; each code step scales every transconductor by 1.106. Transistors, extracted core: the corner in MHz, wide and narrow, at every code." "" \
+"To choose a code, measure the -3 dB corner at BOOST 0 in both ranges at each code and keep the code whose worse error against 10 MHz and 2.5 MHz is least. Each code step scales every transconductor by 1.106." "" \
+[format "A code holds the corner only at the temperature and supply where it was chosen. At a fixed code the corner moves with both, and it falls as the die warms, so you must choose the code at the operating temperature and supply and choose it again when either changes. A code chosen once at 3.3 V and 27 °C and then held does not keep the corner within ±8 %% at -40 °C and at 125 °C, and a channel used that way misses the corner rows of the specification. The table below shows the spread at the ss process, where ss_cold and ss_hot differ only in temperature: at code %d the wide corner is %.2f MHz at -40 °C and %.2f MHz at 125 °C, a ratio of %.2f, while ±8 %% spans at most 1.08/0.92 = 1.17. The ratio is %.2f to %.2f at every code in both ranges, so no single code serves both ends of the temperature range." \
+    $trimCode [lindex [dict get $trimMhz ss_cold $trimCode] 0] [lindex [dict get $trimMhz ss_hot $trimCode] 0] \
+    [expr {[lindex [dict get $trimMhz ss_cold $trimCode] 0] / [lindex [dict get $trimMhz ss_hot $trimCode] 0]}] \
+    [lindex $spreads 0] [lindex $spreads end]] "" \
+"Transistors, extracted core: the corner in MHz, wide and narrow, at every code." "" \
 {*}$trimTable "" \
 {![trim](datasheet_trim.png)} "" \
 "## Noise and linearity" "" \

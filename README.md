@@ -1,6 +1,6 @@
 # cumgm
 
-cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built from sg13_hv MOS devices on a 3.0 V to 3.6 V supply from −40 °C to 125 °C. A folded, source-degenerated PMOS preamp with 12 dB of gain drives a third-order Gm-C lowpass, Butterworth at 0 dB boost. The lowpass's biquad adds a pair of symmetric real zeros at ±ω0/√k through three Gilbert-cell transconductors, so the high-frequency boost restores the sensor's field roll-off without moving the group delay. RANGE switches the corner between 10 MHz and 2.5 MHz, BOOST[3:0] sets k, and TRIM[2:0] centres the corner at each process corner.
+cumgm is a bridge readout channel for TMR current sensors in IHP SG13G2, built from sg13_hv MOS devices on a 3.0 V to 3.6 V supply from −40 °C to 125 °C. A folded, source-degenerated PMOS preamp with 12 dB of gain drives a third-order Gm-C lowpass, Butterworth at 0 dB boost. The lowpass's biquad adds a pair of symmetric real zeros at ±ω0/√k through three Gilbert-cell transconductors, so the high-frequency boost restores the sensor's field roll-off without moving the group delay. RANGE switches the corner between 10 MHz and 2.5 MHz, BOOST[3:0] sets k, and TRIM[2:0] centres the corner at each process, supply and temperature corner.
 
 ```
                  VINP/VINN                 V1            V2            V3 = OUTP/OUTN
@@ -110,6 +110,8 @@ The project needs these tools, which must be on the PATH:
 Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code step scales every cell by 1.106: TRIM[0] raises every slice current by 1.23, which gives 1.106 in Gm because the degenerated gmcell's Gm goes as I^0.49, and TRIM[1] and TRIM[2] switch in slices of 0.223 and 0.512 of the base width and current, with a third slice of 0.106 behind two series switches for the cross term. The TRIM[2] and cross slices sit off the ideal 0.496 and 0.110 because an enabled slice also adds its input devices' gate capacitance to the nodes, so that with 0.496 the corner on the extracted core rose by only 0.481 of the base cell's (`doc/design_notes.md`). Code 0 gives the lowest corner.
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
+
+A code holds the corner only at the temperature and supply where it was chosen. At a fixed code the corner moves with both, and it falls as the die warms, so you must choose the code at the operating temperature and supply and choose it again when either changes. A code chosen once at 3.3 V and 27 °C and then held does not keep the corner within ±8 % at −40 °C and at 125 °C, and a channel used that way misses the corner rows of the specification. The datasheet's Trim section gives the spread that the sign-off trim runs show at the ss process, where no single code keeps the corner within ±8 % at both ends of the temperature range. The corner rows are met with the code that the trim search chooses at each corner.
 
 ## Datasheet
 
