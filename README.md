@@ -48,7 +48,7 @@ The figures below come from the `signoff run signoff/cumgm.toml` and `signoff ru
 
 The drawn filter alone (`signoff/filter.toml`) is DRC clean and matches its schematic in LVS, over 0.829 mm² (`filter.area_um2`), against 0.35 mm² in the plan. The stretch rows of the specification are missed at some corners: input noise of 9 nV/√Hz at tt and ss_hot (9.39 and 11.33), and IM3 of −40 dBc at ss_cold and ff_cold (−39.28 and −38.18 dBc). Every row is met at the six corner crossings too, but not every margin that the binding corner keeps: the gain at ff, 3.0 V, 125 °C, the noise at ss, 3.0 V, 125 °C with bcs passives, and the peak, IM3 and narrow corner at two more crossings are listed in `signoff/pending` with their figures. The start-up figure is the last time any watched node was outside 10 mV of its operating point, counted from the end of a 1 µs AVDD ramp; after a 100 µs ramp every node is inside its band when the ramp ends. The three planted circuit faults are caught: the boost DAC fault clears boost_monotonic at all four corners, the Gilbert steering-gate fault moves boost_dc_shift to −5.6 to −9.9 dB at all four, and the swapped inputs of the Gilbert TRIM[1] slice take boost_k_full to 2.05 at ff_cold and below 3 at one more corner, the two whose code sets TRIM[1]; the fault planted in the drawn core fails its LVS.
 
-A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 40 min 40 s on 8 cores, with SIGNOFF PASS on both configurations. That is over the 30 min asked: at ff_cold every operating point of the channel now needs gmin stepping, and the stability bench alone ran for about 15 min there. `signoff/pending` holds only the project's own open items: the core's area, the margins at the corner crossings, the Gilbert stack's room at the hot 3.0 V crossings, the IM3 and noise splits against their budgets, the Gilbert internal pole, the boost control's current, the CI time, and the drawn preamp and the model from block decks, which are not built.
+A clean-clone `.ci/run` of this revision with an empty HOME, which makes both runs side by side, ended green in 44 min 18 s on 8 cores, with SIGNOFF PASS on both configurations. That is over the 30 min asked: at ff_cold every operating point of the channel now needs gmin stepping, and the stability bench alone ran for about 18 min there. `signoff/pending` holds only the project's own open items: the core's area, the margins at the corner crossings, the Gilbert stack's room at the hot 3.0 V crossings, the IM3 and noise splits against their budgets, the Gilbert internal pole, the boost control's current, the CI time, and the drawn preamp and the model from block decks, which are not built.
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failing item is on the pending list. The open items are in `signoff/pending`, which CI prints.
 
@@ -111,7 +111,7 @@ Each gmcell and Gilbert cell is built of slices of one drawn slice cell. A code 
 
 To choose a code, measure the −3 dB corner at 0 dB boost in both ranges and keep the code whose worse error against 10 MHz and 2.5 MHz is least. The trim bench sweeps all eight codes and prints the corner at each one. Every other bench bisects on the wide corner, which rises with the code, and then walks from that code to its neighbours in both ranges while the worse error falls, which picks the same code as the sweep.
 
-A code holds the corner only at the temperature and supply where it was chosen. At a fixed code the corner moves with both, and it falls as the die warms, so you must choose the code at the operating temperature and supply and choose it again when either changes. A code chosen once at 3.3 V and 27 °C and then held does not keep the corner within ±8 % at −40 °C and at 125 °C, and a channel used that way misses the corner rows of the specification. The datasheet's Trim section gives the spread that the sign-off trim runs show at the ss process, where no single code keeps the corner within ±8 % at both ends of the temperature range. The corner rows are met with the code that the trim search chooses at each corner.
+A code holds the corner only at the temperature and supply where it was chosen. At a fixed code the corner moves with both, and it falls as the die warms, so you must choose the code at the operating temperature and supply and choose it again when either changes. A code chosen once at 3.3 V and 27 °C and then held does not keep the corner within ±8 % at −40 °C and at 125 °C, and a channel used that way misses the corner rows of the specification. The datasheet's Trim section gives the spread that the sign-off trim runs show at the ss process, where no single code keeps the corner within ±8 % at both ends of the temperature range. Those runs change temperature alone, and the supply's own effect on the corner is not measured apart from it. The corner rows are met with the code that the trim search chooses at each corner.
 
 ## Datasheet
 

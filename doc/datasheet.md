@@ -76,7 +76,7 @@ Transistors, extracted core: the peak above the DC gain in the wide range at eve
 
 To choose a code, measure the -3 dB corner at BOOST 0 in both ranges at each code and keep the code whose worse error against 10 MHz and 2.5 MHz is least. Each code step scales every transconductor by 1.106.
 
-A code holds the corner only at the temperature and supply where it was chosen. At a fixed code the corner moves with both, and it falls as the die warms, so you must choose the code at the operating temperature and supply and choose it again when either changes. A code chosen once at 3.3 V and 27 °C and then held does not keep the corner within ±8 % at -40 °C and at 125 °C, and a channel used that way misses the corner rows of the specification. The table below shows the spread at the ss process, where ss_cold and ss_hot differ only in temperature: at code 4 the wide corner is 10.42 MHz at -40 °C and 7.89 MHz at 125 °C, a ratio of 1.32, while ±8 % spans at most 1.08/0.92 = 1.17. The ratio is 1.31 to 1.34 at every code in both ranges, so no single code serves both ends of the temperature range.
+A code holds the corner only at the temperature and supply where it was chosen. At a fixed code the corner moves with both, and it falls as the die warms, so you must choose the code at the operating temperature and supply and choose it again when either changes. A code chosen once at 3.3 V and 27 °C and then held does not keep the corner within ±8 % at -40 °C and at 125 °C, and a channel used that way misses the corner rows of the specification. The table below shows the spread at the ss process, where ss_cold and ss_hot differ only in temperature: at code 4 the wide corner is 10.42 MHz at -40 °C and 7.89 MHz at 125 °C, a ratio of 1.32, while ±8 % spans at most 1.08/0.92 = 1.17. The ratio is 1.31 to 1.34 at every code in both ranges, so no single code serves both ends of the temperature range. These runs change temperature alone, and the supply's own effect on the corner is not measured apart from it.
 
 Transistors, extracted core: the corner in MHz, wide and narrow, at every code.
 
